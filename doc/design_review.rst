@@ -1,0 +1,64 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it. They worked cases by hand against the Dricap specification and the architecture, and reported only faults that they could show with a failing case. Nothing was simulated in the review. A second reading of the plan added case 10. Each row gives the fix now in the design and the bench or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - Bank drivers written as NAND(sel, drv) hold every plate at VDD in ph1, so the selected bank falls together with EXC in ph2. At Cs = 75.3 Cu the transfer is -9.15 pC instead of +2.37 pC, every trial bit is kept and the code is 255 for any sensor.
+     - fails function
+     - Each bank is driven by AND(sel, drv), a NAND followed by an inverting driver, so plates rest at VSS in ph1 and rise in ph2.
+     - conversion bench at typical (row function_typical); the trim search must end on an interior code
+   * - 2
+     - Settling at slow was sized with nominal capacitors. A unit is 29.5 fF at cap high, the load is 9.1 pF, vint first kicks 0.34 V the wrong way and travels 0.68 V, and bias currents fall to 0.58 to 0.70 of typical. At a 55 degree margin the case takes 610 to 760 ns.
+     - fails settling
+     - The integrator is sized at slow with the cap-high load and the full travel: gm1 of 440 uS or more, 46 uA of slew current or more, about 65 degrees at the settling case, about 470 ns in all.
+     - settling bench at slow; loop bench at every corner
+   * - 3
+     - A non-overlap delay made from the bias current into a MIM capacitor grows to 380 to 460 ns at slow, so ph2 lasts 540 to 620 ns, less than the 600 ns that the settling row allows. The settling bench holds ph2 for 5 us and cannot see this.
+     - margin below zero at slow
+     - Each delay is an RC product of res_high_po and MIM that trips at a fixed fraction of VDD, 200 to 310 ns over corners.
+     - phases bench at every corner (project row ph2_length, 600 ns or more)
+   * - 4
+     - The loop is fastest at Cs = 0 (beta 0.63) and in reset, where the switch resistance adds 13 to 20 degrees of lag. A loop with 55 degrees at the settling case has about 44 there.
+     - margin, locked row still passes
+     - The margin is held at 55 degrees or more at Cs = 0 in transfer and in reset, with the switch in the loop.
+     - loop bench (project rows margin_cs0 and margin_reset)
+   * - 5
+     - A trim step stated in fF tracks VDD. A 4.5 fF step at 1.8 V reads 5.0 fF at 1.62 V, so a design meeting an fF tolerance would leave 6.7 fF of a 60 fF raw offset at 1.62 V.
+     - minor, steers the design
+     - The trim step and the raw offset are both specified in mV at vint.
+     - offset bench at every corner and sample, worst of five conditions
+   * - 6
+     - At slow the beta multiplier cannot conduct until VDD reaches about 1.39 V, 8.6 us into the 10 us ramp, and the plan allowed start-up up to 10 us after the ramp.
+     - margin at zero
+     - The start is budgeted within 5 us of the end of the ramp at every corner.
+     - startup bench at every corner, and the crossing runs
+   * - 7
+     - At cap low the unit is 21.1 fF and the input range is 255.5 Cu = 5.40 pF, so a 6.0 pF sensor reads 255. No locked row sees it, because the benches set sensors in units of Cu.
+     - range short at cap low
+     - None in the circuit. A fixed 25 fF step at typical and a MIM unit that moves from -16% to +18% cannot give 6.375 pF at cap low. The datasheet gives the range at each corner from the simulated array.
+     - conversion bench prints array_pf and range_pf at each corner
+   * - 8
+     - Running every combination of -40/125 C and 1.62/1.98 V as separate offset points repeats the same trim 44 times.
+     - CI load
+     - One offset run for each corner and sample trims once and bisects five conditions in the same ngspice process.
+     - offset bench; CI wall time is recorded with each landing
+   * - 9
+     - At slow and Cs = 0 the first kick takes vint to about 1.40 V, above the 1.25 V top of the output swing.
+     - minor
+     - None needed for the sign of the decision. The output must recover within ph1.
+     - settling bench runs Cs = 0 and prints recovery_ff (project row recovery)
+   * - 10
+     - The production trim uses a fixed 3.2 pF kit capacitor, but a trim that centres the 127/128 transition on it works only when the kit capacitor equals 128 Cu of the part. A cap-high part (Cu = 29.5 fF) has its transition at 3.776 pF, 576 fF away, beyond the +-70 fF trim range. A part with Cu only 1% high trims to a point 32 fF wrong.
+     - fails offset on a tester
+     - The trim decides on zero charge. The hold pin keeps drv low, so EXC and every bit plate stay still while the kit capacitor is connected, and the decision sees only the comparator and integrator offsets, whatever Cu is. The same procedure runs in every bench that trims.
+     - conversion, offset and make trim all trim this way; the offset bench measures what remains at the 127/128 transition

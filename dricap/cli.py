@@ -1,0 +1,71 @@
+"""make run and make trim."""
+
+import argparse
+import re
+import sys
+
+from dricap import setup as setups, trim
+from dricap.macro import Macro
+from dricap.ngspice import SimulationError
+
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9}
+LARGEST_SENSOR = 8e-12
+
+
+def capacitance(text):
+    match = re.fullmatch(r"\s*([0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)\s*([fpn]?)f?\s*", text.lower())
+    if not match:
+        raise ValueError(f"capacitance {text!r} is not a number such as 3.2p")
+    value = float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+    if not 0 <= value <= LARGEST_SENSOR:
+        raise ValueError(f"capacitance {text!r} lies outside 0 to 8 pF")
+    return value
+
+
+def trim_code(text):
+    if not re.fullmatch(r"[0-9]+", text.strip()) or not 0 <= int(text) <= 31:
+        raise ValueError(f"trim {text!r} is not a code from 0 to 31")
+    return int(text)
+
+
+def number(text, what):
+    try:
+        return float(text)
+    except ValueError:
+        raise ValueError(f"{what} {text!r} is not a number") from None
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="dricap")
+    parser.add_argument("command", choices=("run", "trim"))
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--temp", default="27")
+    parser.add_argument("--vdd", default="1.8")
+    parser.add_argument("--cs", default="3.2p")
+    parser.add_argument("--trim", default="")
+    parser.add_argument("--folder", default="build/run")
+    arguments = parser.parse_args(argv)
+    try:
+        temperature = number(arguments.temp, "temperature")
+        supply = number(arguments.vdd, "supply")
+        sensor = capacitance(arguments.cs)
+        fixed = trim_code(arguments.trim) if arguments.trim else None
+        setup = setups.from_arguments(arguments.corner, temperature, supply, arguments.folder)
+        macro = Macro(setup)
+        code = fixed if fixed is not None else trim.trim(macro)
+        if arguments.command == "trim":
+            unit = macro.unit_capacitance(trim.TRIM_TEMPERATURE, trim.TRIM_SUPPLY)
+            edge = trim.transition(macro, code, unit, trim.TRIM_TEMPERATURE, trim.TRIM_SUPPLY)
+            print(f"trim code {code}, residual {(edge - 128 * unit) * 1e15:+.1f} fF at the 127/128 transition")
+            return 0
+        reading, _ = macro.convert(sensor, code, temperature, supply)
+    except (SimulationError, ValueError) as error:
+        print(f"dricap {arguments.command}: {error}", file=sys.stderr)
+        return 2
+    print(f"trim code {code}")
+    print(reading)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,195 @@
+"""Whole-macro decks: one decision, one conversion, and the array's unit capacitance."""
+
+import numpy as np
+
+from dricap.ngspice import SimulationError, session
+from dricap.setup import ROOT
+
+PERIOD = 2e-6
+DECISION_READ = 4.9e-6
+CONVERSION_START = 3e-6
+CONVERSION_END = 19e-6
+CONVERSION_READ = 19.5e-6
+SEL_BITS = 8
+
+
+def _trim_levels(code, supply):
+    if not 0 <= code <= 31:
+        raise ValueError(f"trim code {code} is not 5-bit")
+    return [supply * ((code >> bit) & 1) for bit in (4, 3, 2, 1, 0)]
+
+
+def _bench(setup, temperature, supply, stimulus, save, stop):
+    """Deck text around the afe: supply, clock, reference, sensor model and trim pins."""
+    return f"""* dricap macro bench
+{setup.header}.temp {temperature:g}
+.param vdd={supply:g}
+{setup.netlist}
+.include {ROOT / 'spice' / 'afe.spice'}
+.param cs=3.2p trim4=0 trim3=0 trim2=0 trim1=0 trim0=0 hold=0 msb=0
+
+vdd vdd 0 {{vdd}}
+
+* bench clock and reference through their source resistance
+vclock clock_source 0 pulse(0 {{vdd}} 0 5n 5n 995n {PERIOD:g})
+rclock clock_source clk 200
+vreference reference_source 0 {{vdd/2}}
+rreference reference_source vref 10k
+
+* sensor model
+csensor exc sensor_plate {{cs}}
+rsensor sensor_plate sns 1k
+cparasitic sensor_plate 0 2p
+
+* trim and mode pins
+vtrim4 trim4_source 0 {{trim4}}
+vtrim3 trim3_source 0 {{trim3}}
+vtrim2 trim2_source 0 {{trim2}}
+vtrim1 trim1_source 0 {{trim1}}
+vtrim0 trim0_source 0 {{trim0}}
+rtrim4 trim4_source trim4 1k
+rtrim3 trim3_source trim3 1k
+rtrim2 trim2_source trim2 1k
+rtrim1 trim1_source trim1 1k
+rtrim0 trim0_source trim0 1k
+vhold hold_source 0 {{hold}}
+rhold hold_source hold 1k
+
+xafe vdd 0 clk vref exc sns hold trim4 trim3 trim2 trim1 trim0
++ sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0 cmp afe
+
+{stimulus}
+.save {save}
+.tran 2n {stop:g}
+.end
+"""
+
+
+class Macro:
+    """The afe in one ngspice session, at one corner and sample."""
+
+    def __init__(self, setup):
+        self.setup = setup
+        self.spice = session(str(setup.folder / "ngspice.log"))
+        self.loaded = None
+        self.deck_count = 0
+
+    def _load(self, text, key):
+        self.deck_count += 1
+        path = self.setup.folder / f"deck_{key}.sp"
+        path.write_text(text)
+        self.spice.load(str(path))
+        self.loaded = key
+
+    def _run(self):
+        output = self.spice.command("run")
+        if any("timestep too small" in line.lower() for line in output):
+            raise SimulationError("timestep too small")
+
+    def _set(self, **values):
+        for name, value in values.items():
+            self.spice.command(f"alterparam {name} = {value:.6g}")
+        self.spice.command("reset")
+
+    def decide(self, capacitance, trim, temperature, supply, hold=False):
+        """Decision on the MSB trial (or on zero charge when hold) at the second CLK rise."""
+        key = f"decide_{temperature:g}_{supply:g}"
+        if self.loaded != key:
+            stimulus = "\n".join(
+                ["vsel7 s7 0 {msb}", "rsel7 s7 sel7 2k"] + [f"rsel{bit} sel{bit} 0 2k" for bit in range(7)])
+            self._load(_bench(self.setup, temperature, supply, stimulus, "v(cmp)",
+                              DECISION_READ + 50e-9), key)
+        levels = _trim_levels(trim, supply)
+        self._set(cs=capacitance, hold=supply if hold else 0.0, msb=supply,
+                  **{f"trim{bit}": level for bit, level in zip((4, 3, 2, 1, 0), levels)})
+        self._run()
+        time = self.spice.vector("time")
+        level = float(np.interp(DECISION_READ, time, self._node("cmp")))
+        if abs(level - supply / 2) < 0.25 * supply:
+            raise SimulationError(f"cmp at {level:.3f} V is not a logic level")
+        return int(level > supply / 2)
+
+    def convert(self, capacitance, trim, temperature, supply):
+        """One conversion closed by the SAR; returns the code and the average supply current."""
+        sar = ROOT / "build" / "sar_cosim.vvp"
+        if not sar.exists():
+            raise SimulationError(f"{sar} is not built")
+        bits = " ".join(f"code{bit}" for bit in reversed(range(SEL_BITS)))
+        stimulus = f"""* sar through d_cosim, outputs through 2 kohm as a standard cell drives them
+vreset reset_source 0 pwl(0 0 500n 0 505n {{vdd}})
+vstart start_source 0 pwl(0 0 1.5u 0 1.505u {{vdd}} 3.5u {{vdd}} 3.505u 0)
+ainputs [cmp start_source reset_source clk] [d_cmp d_start d_reset d_clk] sar_in
+.model sar_in adc_bridge in_low={supply / 2:g} in_high={supply / 2:g} rise_delay=1n fall_delay=1n
+asar [d_cmp d_start d_reset d_clk] [d_done d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0
++ d_sel7 d_sel6 d_sel5 d_sel4 d_sel3 d_sel2 d_sel1 d_sel0] sar_logic
+.model sar_logic d_cosim simulation="ivlng" sim_args=["{sar}"]
+aselect [d_sel7 d_sel6 d_sel5 d_sel4 d_sel3 d_sel2 d_sel1 d_sel0] [s7 s6 s5 s4 s3 s2 s1 s0] sar_out
+aresult [d_done d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0] [done {bits}] sar_out
+.model sar_out dac_bridge out_low=0 out_high={supply:g} t_rise=2n t_fall=2n
+""" + "\n".join(f"rsel{bit} s{bit} sel{bit} 2k" for bit in range(SEL_BITS)) + "\n" + \
+            "\n".join(f"rcode{bit} code{bit} 0 1meg" for bit in range(SEL_BITS)) + "\nrdone done 0 1meg\n"
+        key = f"convert_{self.deck_count}"
+        save = "v(done) i(vdd) " + " ".join(f"v({name})" for name in bits.split())
+        text = _bench(self.setup, temperature, supply, stimulus, save, CONVERSION_READ + 50e-9)
+        levels = _trim_levels(trim, supply)
+        for bit, level in zip((4, 3, 2, 1, 0), levels):
+            text = text.replace(f"trim{bit}=0", f"trim{bit}={level:g}", 1)
+        text = text.replace("cs=3.2p", f"cs={capacitance:.6g}", 1)
+        self._load(text, key)
+        self._run()
+        self.loaded = None
+        time = self.spice.vector("time")
+        if float(np.interp(CONVERSION_READ, time, self._node("done"))) < supply / 2:
+            raise SimulationError("DONE did not rise")
+        code = 0
+        for bit in range(SEL_BITS):
+            level = float(np.interp(CONVERSION_READ, time, self._node(f"code{bit}")))
+            code |= int(level > supply / 2) << bit
+        current = -self._branch("vdd")
+        window = (time >= CONVERSION_START) & (time <= CONVERSION_END)
+        average = np.trapezoid(current[window], time[window]) / (CONVERSION_END - CONVERSION_START)
+        self.spice.command("remcirc")
+        return code, average
+
+    def _node(self, name):
+        for candidate in (f"v({name})", name):
+            try:
+                return self.spice.vector(candidate)
+            except SimulationError:
+                pass
+        raise SimulationError(f"no voltage of {name}")
+
+    def _branch(self, source):
+        for name in (f"i({source})", f"{source}#branch"):
+            try:
+                return self.spice.vector(name)
+            except SimulationError:
+                pass
+        raise SimulationError(f"no current of {source}")
+
+    def unit_capacitance(self, temperature, supply):
+        """Total of the array's 255 units over 255, from the charge that moves when all plates rise."""
+        text = f"""* dricap array unit
+{self.setup.header}.temp {temperature:g}
+.param vdd={supply:g}
+{self.setup.netlist}
+vdd vdd 0 {{vdd}}
+vsense sns 0 {{vdd/2}}
+vdrive drv 0 pulse(0 {{vdd}} 100n 2n 2n 500n 1u)
+xarray vdd 0 sns exc drv vdd vdd vdd vdd vdd vdd vdd vdd array
+.save i(vsense)
+.tran 1n 400n
+.end
+"""
+        self._load(text, "unit")
+        self._run()
+        self.loaded = None
+        time = self.spice.vector("time")
+        current = self._branch("vsense")
+        window = (time >= 90e-9) & (time <= 300e-9)
+        charge = abs(np.trapezoid(current[window], time[window]))
+        self.spice.command("remcirc")
+        unit = charge / supply / 255
+        if not 15e-15 < unit < 40e-15:
+            raise SimulationError(f"array unit {unit:g} F is not a MIM unit")
+        return unit

@@ -1,0 +1,106 @@
+"""Waveform measurements for the settling, loop and start-up benches."""
+
+import numpy as np
+
+
+def read_columns(path, columns):
+    """Numeric table written by ngspice's wrdata with wr_singlescale and wr_vecnames."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise ValueError(f"cannot read {path}: {error}") from None
+    if len(lines) < 3:
+        raise ValueError(f"{path} holds no data")
+    body = lines[1:] if not _is_number(lines[0][0]) else lines
+    try:
+        data = np.array([[float(field) for field in row] for row in body])
+    except ValueError:
+        raise ValueError(f"{path} has a line that is not numeric") from None
+    if data.ndim != 2 or data.shape[1] != columns:
+        raise ValueError(f"{path} has {data.shape[1] if data.ndim == 2 else 0} columns, not {columns}")
+    return data.T
+
+
+def _is_number(text):
+    try:
+        float(text)
+        return True
+    except ValueError:
+        return False
+
+
+def rising_crossing(time, signal, level, after=-np.inf):
+    """First time after 'after' at which signal rises through level, interpolated."""
+    above = signal >= level
+    for index in range(1, len(time)):
+        if time[index] <= after:
+            continue
+        if above[index] and not above[index - 1]:
+            fraction = (level - signal[index - 1]) / (signal[index] - signal[index - 1])
+            return time[index - 1] + fraction * (time[index] - time[index - 1])
+    raise ValueError(f"no rising crossing of {level:g}")
+
+
+def falling_crossing(time, signal, level, after=-np.inf):
+    return rising_crossing(time, -signal, -level, after)
+
+
+def settling_time(time, signal, start, band):
+    """Time from start until signal last enters and then stays within band of its final value."""
+    if band <= 0:
+        raise ValueError("band must be positive")
+    if not time[0] <= start < time[-1]:
+        raise ValueError("start lies outside the record")
+    final = signal[-1]
+    outside = np.abs(signal - final) > band
+    outside &= time >= start
+    if not outside.any():
+        return 0.0
+    last = np.nonzero(outside)[0][-1]
+    if time[last] > start + 0.9 * (time[-1] - start):
+        raise ValueError("signal does not stay settled for the last tenth of the record")
+    # interpolate the entry into the band
+    error_before = abs(signal[last] - final)
+    error_after = abs(signal[last + 1] - final)
+    fraction = (error_before - band) / (error_before - error_after) if error_before != error_after else 1.0
+    return time[last] + fraction * (time[last + 1] - time[last]) - start
+
+
+def value_at(time, signal, instant):
+    if not time[0] <= instant <= time[-1]:
+        raise ValueError(f"{instant:g} lies outside the record")
+    return float(np.interp(instant, time, signal))
+
+
+def phase_margin(frequency, gain_db, phase_deg):
+    """Phase margin and unity-gain frequency from a loop gain with the inversion removed."""
+    if len(frequency) < 2 or np.any(np.diff(frequency) <= 0):
+        raise ValueError("frequency must rise")
+    if gain_db[0] <= 0:
+        raise ValueError("loop gain is below 0 dB at the lowest frequency")
+    below = np.nonzero(gain_db <= 0)[0]
+    if len(below) == 0:
+        raise ValueError("loop gain never falls to 0 dB")
+    index = below[0]
+    span = np.log10(frequency[index]) - np.log10(frequency[index - 1])
+    fraction = gain_db[index - 1] / (gain_db[index - 1] - gain_db[index])
+    crossing = 10 ** (np.log10(frequency[index - 1]) + fraction * span)
+    phase = phase_deg[index - 1] + fraction * (phase_deg[index] - phase_deg[index - 1])
+    return 180.0 + phase, crossing
+
+
+def start_time(time, currents, tolerance=0.05, least=1e-6):
+    """Latest time at which any current lies outside tolerance of its final value.
+
+    None when a final current is under 'least', so the block never started.
+    """
+    latest = 0.0
+    for current in currents:
+        final = current[-1]
+        if abs(final) < least:
+            return None
+        outside = np.nonzero(np.abs(current - final) > tolerance * abs(final))[0]
+        if len(outside):
+            latest = max(latest, time[min(outside[-1] + 1, len(time) - 1)])
+    return latest

@@ -1,0 +1,64 @@
+"""Searches and figures shared by the trim, offset and conversion benches."""
+
+import math
+
+TRIM_BITS = 5
+TRIM_NEUTRAL = 16
+
+
+def trim_search(decide):
+    """Successive approximation of the trim code on one decision.
+
+    decide(code) is 1 while the comparator input lies above the trimmed
+    threshold; a higher code raises the threshold.  The result is the lowest
+    code whose decision is 0, so the threshold sits within one step above
+    the zero-charge input.
+    """
+    code = 0
+    for bit in reversed(range(TRIM_BITS)):
+        trial = code | (1 << bit)
+        if decide(trial):
+            code = trial
+    # code is now the highest code still deciding 1
+    if code == (1 << TRIM_BITS) - 1 and decide(code):
+        raise ValueError("trim range exhausted at the top code")
+    if code == 0 and not decide(0):
+        raise ValueError("trim range exhausted at the bottom code")
+    return code + 1
+
+
+def bisect_transition(decide, low, high, resolution):
+    """Input at which decide() turns from 0 (below) to 1 (above), to within resolution."""
+    if not high > low or resolution <= 0:
+        raise ValueError("need low < high and a positive resolution")
+    if decide(low):
+        raise ValueError(f"transition lies below the search window at {low!r}")
+    if not decide(high):
+        raise ValueError(f"transition lies above the search window at {high!r}")
+    while high - low > resolution:
+        middle = 0.5 * (low + high)
+        if decide(middle):
+            high = middle
+        else:
+            low = middle
+    return 0.5 * (low + high)
+
+
+def code_error(code, capacitance, unit):
+    """Error of a reading in steps: the centre of code's step less the input."""
+    if not unit > 0:
+        raise ValueError("unit capacitance must be positive")
+    if not 0 <= code <= 255 or int(code) != code:
+        raise ValueError(f"code {code!r} is not an 8-bit code")
+    return code + 0.5 - capacitance / unit
+
+
+def worst(values):
+    """The value of largest magnitude, with its sign."""
+    values = list(values)
+    if not values:
+        raise ValueError("no values")
+    for value in values:
+        if not math.isfinite(value):
+            raise ValueError(f"value {value!r} is not finite")
+    return max(values, key=abs)

@@ -1,0 +1,27 @@
+"""Production trim: the comparator's threshold is set on a zero-charge decision.
+
+With hold asserted neither EXC nor any bit plate moves, so the decision sees
+the comparator and integrator offsets alone, whatever the sensor and the
+array's unit are.  The kit capacitor stays connected as it is on the tester.
+"""
+
+from dricap import search
+
+TRIM_TEMPERATURE = 27.0
+TRIM_SUPPLY = 1.8
+KIT_CAPACITOR = 3.2e-12
+
+
+def trim(macro):
+    def decide(code):
+        return macro.decide(KIT_CAPACITOR, code, TRIM_TEMPERATURE, TRIM_SUPPLY, hold=True)
+    return search.trim_search(decide)
+
+
+def transition(macro, code, unit, temperature, supply, window=200e-15, resolution=0.5e-15):
+    """Sensor capacitance of the 127/128 transition at one condition, by bisection on the MSB decision."""
+    middle = 128 * unit
+
+    def decide(capacitance):
+        return macro.decide(capacitance, code, temperature, supply)
+    return search.bisect_transition(decide, middle - window, middle + window, resolution)

@@ -1,0 +1,68 @@
+import numpy as np
+import pytest
+
+from dricap import post
+
+
+def write(path, columns):
+    data = np.column_stack(columns)
+    lines = ["time a b c"[: 2 + 2 * len(columns)]] + [" ".join(f"{v:.9e}" for v in row) for row in data]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def settling_folder(tmp_path, tau=45e-9, vdd=1.62, unit=29.5e-15):
+    time = np.linspace(0, 6e-6, 60001)
+    start = 1.0e-6
+    drive = np.where(time < start, 0.0, vdd)
+    vint = 0.81 + np.where(time < start, 0.0, 0.3 * (1 - np.exp(-(time - start) / tau)))
+    write(tmp_path / "settling.dat", [time, vint, drive])
+    reset = np.where((time % 2e-6) < 1e-6, vdd, 0.0)
+    held = 0.81 + np.where((time % 2e-6) >= 1e-6, 0.05, 0.0) + np.where(time > 2.5e-6, 0.2e-3, 0.0)
+    write(tmp_path / "recovery.dat", [time, held, reset])
+    (tmp_path / "run.log").write_text(f"cu_ff = {unit * 1e15}\nvdd_v = {vdd}\n")
+
+
+def test_settling_figures(tmp_path, capsys, monkeypatch):
+    settling_folder(tmp_path)
+    post.settling(tmp_path)
+    out = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    band = 2.5e-15 * 1.62 / (600 * 29.5e-15)
+    assert float(out["settling_ns"]) == pytest.approx(45 * np.log(0.3 / band), rel=0.01)
+    assert float(out["recovery_ff"]) == pytest.approx(0.2e-3 * 600 * 29.5 / 1.62, rel=0.01)
+
+
+def test_settling_needs_its_log(tmp_path):
+    settling_folder(tmp_path)
+    (tmp_path / "run.log").write_text("vdd_v = 1.62\n")
+    with pytest.raises(ValueError):
+        post.settling(tmp_path)
+
+
+def test_loop_figures(tmp_path, capsys):
+    frequency = np.logspace(2, 9, 701)
+    for case, second in (("settle", 1e9), ("cs0", 1e7), ("reset", 1e8)):
+        response = 1000 / (1 + 1j * frequency / 1e4) / (1 + 1j * frequency / second)
+        write(tmp_path / f"loop_{case}.dat",
+              [frequency, 20 * np.log10(abs(response)), np.degrees(np.unwrap(np.angle(response)))])
+    post.loop(tmp_path)
+    out = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(out["phase_margin_deg"]) > 85
+    assert float(out["pm_cs0_deg"]) == pytest.approx(51.8, abs=0.5)
+    assert 80 < float(out["pm_reset_deg"]) < 85
+    assert float(out["ugf_mhz"]) == pytest.approx(10.0, rel=0.02)
+
+
+def test_loop_needs_every_case(tmp_path):
+    with pytest.raises(ValueError):
+        post.loop(tmp_path)
+
+
+def test_startup_figure_and_dead_bias(tmp_path, capsys):
+    time = np.linspace(0, 60e-6, 6001)
+    current = 5e-6 * (1 - np.exp(-np.clip(time - 9e-6, 0, None) / 0.5e-6))
+    write(tmp_path / "startup.dat", [time, np.clip(time / 10e-6, 0, 1) * 1.8, current, current * 0.99])
+    post.startup(tmp_path)
+    assert capsys.readouterr().out.strip() == f"start_us = {9 + 0.5 * np.log(20):.2f}"
+    write(tmp_path / "startup.dat", [time, time, 1e-10 + 0 * time, 1e-10 + 0 * time])
+    post.startup(tmp_path)
+    assert capsys.readouterr().out.splitlines()[-1] == "start_us = 60.00"
