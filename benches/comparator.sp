@@ -32,7 +32,10 @@ cwire cmp 0 20f
 
 .control
 set num_threads=1
-save v(vdd) v(inp) v(source) v(strobe) v(cmp) i(vmeter) v(xdut.outp) v(xdut.outm)
+save v(vdd) v(inp) v(source) v(inn) v(ref) v(strobe) v(cmp) i(vmeter) v(xdut.outp) v(xdut.outm)
+
+* results are declared before the first analysis so that they live in the
+* const plot and survive the analyses and destroy calls below
 let supply = 0
 let half = 0
 let wrong = 0
@@ -57,10 +60,14 @@ meas tran cmp_first find v(cmp) at=2.29u > /dev/null
 meas tran cmp_second find v(cmp) at=4.29u > /dev/null
 meas tran cmp_third find v(cmp) at=5u > /dev/null
 let wrong = (cmp_first lt half) + (cmp_second gt half) + (cmp_third lt half)
-let kick_size = abs(v(inp) - v(source))
-meas tran kick_peak max kick_size from=2.2u to=5u > /dev/null
+
+* kickback, with inp read only after its own 2 mv input step has settled
+let kick_p = abs(v(inp) - v(source))
+let kick_n = abs(v(inn) - v(ref))
+meas tran kick_peak_p max kick_p from=2.85u to=5u > /dev/null
+meas tran kick_peak_n max kick_n from=2.2u to=5u > /dev/null
 meas tran current avg i(vmeter) from=2.3u to=4.3u > /dev/null
-let kickback_mv = 1000*kick_peak
+let kickback_mv = 1000*max(kick_peak_p, kick_peak_n)
 let idd_ua = 1e6*current
 if wrong gt 0
   echo "wrong_decisions = $&wrong"
@@ -79,6 +86,8 @@ let preamp_gain = mag(v(xdut.outp) - v(xdut.outm))
 echo "preamp_gain = $&preamp_gain"
 
 * thresholds at codes 0, 16 and 31, bisecting the input over +-24 mv
+* each trial is the first decision after the operating point, taken while
+* vstep still adds its +1 mv, which is added back to the result
 foreach code 0 16 31
   let bits = $code
   let level = supply*floor(bits/16)

@@ -18,3 +18,34 @@ Phases
 The non-overlap delay was 345 ns at slow. A regular-Vt trip inverter with l = 2 um switches in subthreshold at ss, -40 C and 1.62 V and added 48 ns. The trip inverter is now an nfet_01v8 against a pfet_01v8_lvt, which trips near 0.40 VDD, rises to 0.43 VDD at slow and falls to 0.375 VDD at fast. This moves against the RC spread and cuts it from +20/-17% to +14/-11%.
 
 ngspice's meas prints each result as "name = value", which the sign-off reads as a figure. The phases bench sends every meas to /dev/null and echoes only its figures.
+
+Integrator
+----------
+
+With the reset switch open the summing node has no DC path, and the loop bench's operating point put vint at a rail, so the loop gain read -38 dB. The loop and noise benches now close the loop at DC with a 1e9 H inductor from vint to sns, which is open at every analysed frequency.
+
+The folding sources were first one 80 um device mirrored from a 5 um reference, which gave 35 uA instead of 46 uA at slow. The kit's width-dependent threshold and binning, and 1.2 V against 0.3 V across the two devices, caused it. The sources are now 16 copies of the reference device, and the reference is cascoded at the same current density.
+
+lvt PMOS cascodes at l = 0.35 um have an intrinsic gain of about 12, which left the loop gain at 47 dB. They are now 40/1, which gives 59 dB. The longer cascode then left only 0.09 V across the folding sources at slow, so the cascode gate diode was narrowed to 0.42/1.
+
+With 10 pF on vref behind the bench's 10 kOhm, the kick from the input devices of the OTA and the preamp decayed over 100 ns. The loop multiplies a vref error by about 2.1, so settling at slow took 513 ns. The decoupling is now 4.95 pF, and settling at slow takes 296 ns.
+
+Comparator
+----------
+
+The NAND SR latch loaded the two StrongARM outputs differently with the held state, so a 1 mV decision followed the previous one. Each latch output now drives an inverter of its own, so both sides see the same load during precharge.
+
+The latch kicked about 3 mV back into inp. The preamp pair now has cascodes. A cascode gate at VDD left them in triode at fast, so the gate is taken from a resistor replica of the load drop.
+
+With the trim switches on the preamp outputs, the uneven switch network turned the latch kick into a 2 mV dynamic offset and wrong decisions at fast. The trim current is now injected at the cascode sources.
+
+The precharge kicked the preamp outputs by 0.5 to 1.1 mV at fast. Weak precharge devices and 35 fF of MIM on each preamp output bring it to 0.23 mV.
+
+The raw offset sigma was 2.1 mV at the input. The preamp pair is now 60/1.5 and the latch input pair 8/0.3, which gives 0.88 mV (20 seeds at typical).
+
+With 0.42/7.5 trim current sources the trim step rose 14% at 125 C. Sources of 0.84/15, at the same W/L, track the pair's gm within -3% and +10% over the process corners.
+
+Whole macro
+-----------
+
+In the first whole-macro runs the comparator decided correctly after the first transfer and wrongly after the second, with 85 mV at its input. With ngspice's default trapezoidal integration and the large steps taken during the hold period, the strobe edge rang between 1.5 and 1.9 V and the SR latch flipped before the strobe rose. The macro benches now use Gear integration, which decides every case correctly.

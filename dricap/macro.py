@@ -59,6 +59,8 @@ xafe vdd 0 clk vref exc sns hold trim4 trim3 trim2 trim1 trim0
 + sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0 cmp afe
 
 {stimulus}
+* trapezoidal steps through the hold period made the strobe edge ring
+.options method=gear
 .save {save}
 .tran 2n {stop:g}
 .end
