@@ -49,3 +49,13 @@ Whole macro
 -----------
 
 In the first whole-macro runs the comparator decided correctly after the first transfer and wrongly after the second, with 85 mV at its input. With ngspice's default trapezoidal integration and the large steps taken during the hold period, the strobe edge rang between 1.5 and 1.9 V and the SR latch flipped before the strobe rose. The macro benches now use Gear integration, which decides every case correctly.
+
+Offset searches: decisions not monotonic in the sensor
+------------------------------------------------------
+
+The first offset runs with mismatch stopped with the MSB decision falling as the sensor grew, and without mismatch the offset wandered by 8 fF between conditions. One step of sensor, 1 fF, is 0.12 mV at vint. ngspice's default tolerances allow about 0.9 mV there (reltol 1e-3) and 10 fC of charge (chgtol 1e-14), so the integrated charge was only as good as the time steps that happened to be taken. A sweep of 2 fF steps at -40 C and 1.98 V decided 0, 1, 0, 1, 0 across 8 fF at the default tolerances and changed once at reltol 1e-4 with chgtol 1e-16, as it did at 1e-5 and 1e-17. The whole-macro decks now use reltol 1e-4 and chgtol 1e-16; a decision costs about 5 s instead of 3.5 s.
+
+Offset before trim larger than the comparator's share
+-----------------------------------------------------
+
+The comparator alone has 0.88 mV of raw offset sigma at its input, about 7 fF at 1.8 V. The whole macro's offset before trim spread from -31 to 29 fF over the eight fixed-seed samples at typical (sigma 23.5 fF), because the integrator's own input offset reaches vint unchanged: in reset the OTA follows vref plus its offset, and the comparator compares vint with vref. The trim, which decides on zero charge, removes both at once, and its +-70 fF range holds three sigma of this spread; after trim the eight samples lie within -4.5 to 8.5 fF at the five conditions. Offset before trim is reported only, so nothing is changed; a larger OTA pair and mirror would narrow it if the trim range ever runs short.

@@ -1,12 +1,15 @@
 """Whole-macro decks: one decision, one conversion, and the array's unit capacitance."""
 
+import json
+import os
+
 import numpy as np
 
 from dricap.ngspice import SimulationError, session
 from dricap.setup import ROOT
 
 PERIOD = 2e-6
-DECISION_READ = 4.9e-6
+DECISION_READ = 2.9e-6
 CONVERSION_START = 3e-6
 CONVERSION_END = 19e-6
 CONVERSION_READ = 19.5e-6
@@ -60,7 +63,9 @@ xafe vdd 0 clk vref exc sns hold trim4 trim3 trim2 trim1 trim0
 
 {stimulus}
 * trapezoidal steps through the hold period made the strobe edge ring
-.options method=gear
+* 1 fF of sensor is 0.12 mV at vint; the default reltol (0.9 mV there) and chgtol (10 fC)
+* made the decision flip back and forth over 8 fF
+.options method=gear reltol=1e-4 chgtol=1e-16
 .save {save}
 .tran 2n {stop:g}
 .end
@@ -94,7 +99,7 @@ class Macro:
         self.spice.command("reset")
 
     def decide(self, capacitance, trim, temperature, supply, hold=False):
-        """Decision on the MSB trial (or on zero charge when hold) at the second CLK rise."""
+        """Decision on the MSB trial (or on zero charge when hold) after the first transfer, at the second CLK rise."""
         key = f"decide_{temperature:g}_{supply:g}"
         if self.loaded != key:
             stimulus = "\n".join(
@@ -112,7 +117,39 @@ class Macro:
         return int(level > supply / 2)
 
     def convert(self, capacitance, trim, temperature, supply):
-        """One conversion closed by the SAR; returns the code and the average supply current."""
+        """One conversion closed by the SAR; returns the code and the average supply current.
+
+        Icarus keeps its state in the library that d_cosim loads, and a VVP
+        simulation cannot run twice in one process, so each conversion runs
+        in a forked copy of this session whose parent has never started one.
+        """
+        reader, writer = os.pipe()
+        child = os.fork()
+        if child == 0:
+            os.close(reader)
+            try:
+                result = {"code": self._convert(capacitance, trim, temperature, supply)}
+            except (SimulationError, ValueError) as error:
+                result = {"error": str(error)}
+            except BaseException as error:  # the child must never return into the caller
+                result = {"error": f"{type(error).__name__}: {error}"}
+            with os.fdopen(writer, "w") as pipe:
+                json.dump(result, pipe)
+            os._exit(0)
+        os.close(writer)
+        with os.fdopen(reader) as pipe:
+            text = pipe.read()
+        _, status = os.waitpid(child, 0)
+        self.deck_count += 1
+        try:
+            result = json.loads(text)
+        except json.JSONDecodeError:
+            raise SimulationError(f"the conversion process ended with status {status} and no result") from None
+        if "error" in result:
+            raise SimulationError(result["error"])
+        return tuple(result["code"])
+
+    def _convert(self, capacitance, trim, temperature, supply):
         sar = ROOT / "build" / "sar_cosim.vvp"
         if not sar.exists():
             raise SimulationError(f"{sar} is not built")
@@ -150,8 +187,7 @@ aresult [d_done d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0]
         current = -self._branch("vdd")
         window = (time >= CONVERSION_START) & (time <= CONVERSION_END)
         average = np.trapezoid(current[window], time[window]) / (CONVERSION_END - CONVERSION_START)
-        self.spice.command("remcirc")
-        return code, average
+        return code, float(average)
 
     def _node(self, name):
         for candidate in (f"v({name})", name):

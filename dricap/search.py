@@ -27,13 +27,16 @@ def trim_search(decide):
     return code + 1
 
 
-def bisect_transition(decide, low, high, resolution):
-    """Input at which decide() turns from 0 (below) to 1 (above), to within resolution."""
+def bisect_transition(decide, low, high, resolution, checked=False):
+    """Input at which decide() turns from 0 (below) to 1 (above), to within resolution.
+
+    checked: the caller has already seen decide(low) == 0 and decide(high) == 1.
+    """
     if not high > low or resolution <= 0:
         raise ValueError("need low < high and a positive resolution")
-    if decide(low):
+    if not checked and decide(low):
         raise ValueError(f"transition lies below the search window at {low!r}")
-    if not decide(high):
+    if not checked and not decide(high):
         raise ValueError(f"transition lies above the search window at {high!r}")
     while high - low > resolution:
         middle = 0.5 * (low + high)
@@ -42,6 +45,40 @@ def bisect_transition(decide, low, high, resolution):
         else:
             low = middle
     return 0.5 * (low + high)
+
+
+def bracket_transition(decide, guess, half_width, limit, resolution):
+    """Transition near guess: a window of +-half_width that doubles outward until
+    it holds the transition (at most limit from guess), then bisection.
+
+    Each condition's transition lies near the last one, so a narrow first
+    window saves decisions; the expansion keeps a far transition measurable.
+    """
+    if not half_width > 0 or not limit >= half_width or resolution <= 0:
+        raise ValueError("need 0 < half_width <= limit and a positive resolution")
+    known = {}
+
+    def cached(value):
+        if value not in known:
+            known[value] = decide(value)
+        return known[value]
+    low, high = guess - half_width, guess + half_width
+    width = half_width
+    while True:
+        low_decides, high_decides = cached(low), cached(high)
+        if not low_decides and high_decides:
+            return bisect_transition(decide, low, high, resolution, checked=True)
+        if low_decides and not high_decides:
+            raise ValueError(f"decision falls with input between {low!r} and {high!r}")
+        width *= 2
+        if width > limit:
+            side = "below" if low_decides else "above"
+            raise ValueError(f"transition lies {side} the search window of +-{limit!r} about {guess!r}")
+        if low_decides:
+            # the transition lies below low; the new window ends where the old one began
+            low, high = guess - width, low
+        else:
+            low, high = high, guess + width
 
 
 def code_error(code, capacitance, unit):

@@ -18,10 +18,12 @@ def trim(macro):
     return search.trim_search(decide)
 
 
-def transition(macro, code, unit, temperature, supply, window=200e-15, resolution=0.5e-15):
-    """Sensor capacitance of the 127/128 transition at one condition, by bisection on the MSB decision."""
-    middle = 128 * unit
-
+def transition(macro, code, unit, temperature, supply, guess=None, half_width=16e-15,
+               limit=800e-15, resolution=0.5e-15):
+    """Sensor capacitance of the 127/128 transition at one condition: a window about
+    guess (128 units when none) that widens until it holds the transition, then
+    bisection on the MSB decision to resolution."""
     def decide(capacitance):
         return macro.decide(capacitance, code, temperature, supply)
-    return search.bisect_transition(decide, middle - window, middle + window, resolution)
+    start = 128 * unit if guess is None else guess
+    return search.bracket_transition(decide, start, half_width, limit, resolution)

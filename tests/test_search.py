@@ -68,3 +68,36 @@ def test_worst_refuses_empty_or_nan():
         search.worst([])
     with pytest.raises(ValueError):
         search.worst([1.0, float("nan")])
+
+
+def counting(edge):
+    calls = []
+
+    def decide(value):
+        calls.append(value)
+        return int(value > edge)
+    return decide, calls
+
+
+@pytest.mark.parametrize("edge", [3.2e-12 + 1.3e-15, 3.2e-12 - 1.3e-15, 3.2e-12 + 37e-15, 3.2e-12 - 150e-15])
+def test_bracket_finds_near_and_far_transitions_on_either_side(edge):
+    decide, calls = counting(edge)
+    found = search.bracket_transition(decide, 3.2e-12, 4e-15, 400e-15, 0.5e-15)
+    assert abs(found - edge) <= 0.5e-15
+
+
+def test_bracket_costs_few_decisions_near_the_guess():
+    decide, calls = counting(3.2e-12 + 1.1e-15)
+    search.bracket_transition(decide, 3.2e-12, 4e-15, 400e-15, 0.5e-15)
+    assert len(calls) <= 6
+
+
+def test_bracket_refuses_a_transition_beyond_the_limit_and_a_falling_decision():
+    with pytest.raises(ValueError, match="above"):
+        search.bracket_transition(lambda c: int(c > 10.0), 0.0, 1.0, 4.0, 0.1)
+    with pytest.raises(ValueError, match="below"):
+        search.bracket_transition(lambda c: int(c > -10.0), 0.0, 1.0, 4.0, 0.1)
+    with pytest.raises(ValueError, match="falls"):
+        search.bracket_transition(lambda c: int(c < 0.2), 0.0, 1.0, 4.0, 0.1)
+    with pytest.raises(ValueError):
+        search.bracket_transition(lambda c: int(c > 0.2), 0.0, 0.0, 4.0, 0.1)
