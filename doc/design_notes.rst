@@ -59,3 +59,8 @@ Offset before trim larger than the comparator's share
 -----------------------------------------------------
 
 The comparator alone has 0.88 mV of raw offset sigma at its input, about 7 fF at 1.8 V. The whole macro's offset before trim spread from -31 to 29 fF over the eight fixed-seed samples at typical (sigma 23.5 fF), because the integrator's own input offset reaches vint unchanged: in reset the OTA follows vref plus its offset, and the comparator compares vint with vref. The trim, which decides on zero charge, removes both at once, and its +-70 fF range holds three sigma of this spread; after trim the eight samples lie within -4.5 to 8.5 fF at the five conditions. Offset before trim is reported only, so nothing is changed; a larger OTA pair and mirror would narrow it if the trim range ever runs short.
+
+The SAR runs once per process
+-----------------------------
+
+The conversion bench stopped at its second conversion with "DONE did not rise": Icarus printed "This VVP simulation has already run and can not be reused". Icarus keeps its state in the library that d_cosim loads, so one process can run one VVP simulation, and a search by alterparam and reset cannot rerun it. Every deck that holds the SAR (each decision of the trim and offset searches, and each conversion) is now loaded once in the bench's ngspice session and run in a forked copy of that session, whose parent never starts the SAR. The searches keep one loaded circuit, one set of models and the sample's mismatch, and each run starts the SAR afresh.

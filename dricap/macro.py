@@ -9,7 +9,10 @@ from dricap.ngspice import SimulationError, session
 from dricap.setup import ROOT
 
 PERIOD = 2e-6
-DECISION_READ = 2.9e-6
+DECISION_START = 0.6e-6      # START high across the first CLK fall at 1 us
+DECISION_TRANSFER = 1.6e-6   # inside the first ph2
+DECISION_READ = 2.9e-6       # after the strobe at the second CLK rise
+CONVERSION_REQUEST = 1.5e-6  # START high across the CLK fall at 3 us
 CONVERSION_START = 3e-6
 CONVERSION_END = 19e-6
 CONVERSION_READ = 19.5e-6
@@ -29,7 +32,7 @@ def _bench(setup, temperature, supply, stimulus, save, stop):
 .param vdd={supply:g}
 {setup.netlist}
 .include {ROOT / 'spice' / 'afe.spice'}
-.param cs=3.2p trim4=0 trim3=0 trim2=0 trim1=0 trim0=0 hold=0 msb=0
+.param cs=3.2p trim4=0 trim3=0 trim2=0 trim1=0 trim0=0 hold=0
 
 vdd vdd 0 {{vdd}}
 
@@ -72,6 +75,27 @@ xafe vdd 0 clk vref exc sns hold trim4 trim3 trim2 trim1 trim0
 """
 
 
+def _sar_stimulus(supply, start_rise):
+    """The SAR through d_cosim; START is high for one CLK fall from start_rise."""
+    sar = ROOT / "build" / "sar_cosim.vvp"
+    if not sar.exists():
+        raise SimulationError(f"{sar} is not built")
+    bits = " ".join(f"code{bit}" for bit in reversed(range(SEL_BITS)))
+    return f"""* sar through d_cosim, outputs through 2 kohm as a standard cell drives them
+vreset reset_source 0 pwl(0 0 500n 0 505n {{vdd}})
+vstart start_source 0 pwl(0 0 {start_rise:g} 0 {start_rise + 5e-9:g} {{vdd}} {start_rise + 2e-6:g} {{vdd}} {start_rise + 2.005e-6:g} 0)
+ainputs [cmp start_source reset_source clk] [d_cmp d_start d_reset d_clk] sar_in
+.model sar_in adc_bridge in_low={supply / 2:g} in_high={supply / 2:g} rise_delay=1n fall_delay=1n
+asar [d_cmp d_start d_reset d_clk] [d_done d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0
++ d_sel7 d_sel6 d_sel5 d_sel4 d_sel3 d_sel2 d_sel1 d_sel0] sar_logic
+.model sar_logic d_cosim simulation="ivlng" sim_args=["{sar}"]
+aselect [d_sel7 d_sel6 d_sel5 d_sel4 d_sel3 d_sel2 d_sel1 d_sel0] [s7 s6 s5 s4 s3 s2 s1 s0] sar_out
+aresult [d_done d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0] [done {bits}] sar_out
+.model sar_out dac_bridge out_low=0 out_high={supply:g} t_rise=2n t_fall=2n
+""" + "\n".join(f"rsel{bit} s{bit} sel{bit} 2k" for bit in range(SEL_BITS)) + "\n" + \
+        "\n".join(f"rcode{bit} code{bit} 0 1meg" for bit in range(SEL_BITS)) + "\nrdone done 0 1meg\n"
+
+
 class Macro:
     """The afe in one ngspice session, at one corner and sample."""
 
@@ -98,37 +122,20 @@ class Macro:
             self.spice.command(f"alterparam {name} = {value:.6g}")
         self.spice.command("reset")
 
-    def decide(self, capacitance, trim, temperature, supply, hold=False):
-        """Decision on the MSB trial (or on zero charge when hold) after the first transfer, at the second CLK rise."""
-        key = f"decide_{temperature:g}_{supply:g}"
-        if self.loaded != key:
-            stimulus = "\n".join(
-                ["vsel7 s7 0 {msb}", "rsel7 s7 sel7 2k"] + [f"rsel{bit} sel{bit} 0 2k" for bit in range(7)])
-            self._load(_bench(self.setup, temperature, supply, stimulus, "v(cmp)",
-                              DECISION_READ + 50e-9), key)
-        levels = _trim_levels(trim, supply)
-        self._set(cs=capacitance, hold=supply if hold else 0.0, msb=supply,
-                  **{f"trim{bit}": level for bit, level in zip((4, 3, 2, 1, 0), levels)})
-        self._run()
-        time = self.spice.vector("time")
-        level = float(np.interp(DECISION_READ, time, self._node("cmp")))
-        if abs(level - supply / 2) < 0.25 * supply:
-            raise SimulationError(f"cmp at {level:.3f} V is not a logic level")
-        return int(level > supply / 2)
-
-    def convert(self, capacitance, trim, temperature, supply):
-        """One conversion closed by the SAR; returns the code and the average supply current.
+    def _forked(self, measure):
+        """measure() in a forked copy of this session.
 
         Icarus keeps its state in the library that d_cosim loads, and a VVP
-        simulation cannot run twice in one process, so each conversion runs
-        in a forked copy of this session whose parent has never started one.
+        simulation cannot run twice in one process.  The parent loads each
+        d_cosim deck but never runs one; every run happens in a child that
+        alters the parameters, resets and runs on a fresh copy.
         """
         reader, writer = os.pipe()
         child = os.fork()
         if child == 0:
             os.close(reader)
             try:
-                result = {"code": self._convert(capacitance, trim, temperature, supply)}
+                result = {"value": measure()}
             except (SimulationError, ValueError) as error:
                 result = {"error": str(error)}
             except BaseException as error:  # the child must never return into the caller
@@ -140,54 +147,69 @@ class Macro:
         with os.fdopen(reader) as pipe:
             text = pipe.read()
         _, status = os.waitpid(child, 0)
-        self.deck_count += 1
         try:
             result = json.loads(text)
         except json.JSONDecodeError:
-            raise SimulationError(f"the conversion process ended with status {status} and no result") from None
+            raise SimulationError(f"the simulation process ended with status {status} and no result") from None
         if "error" in result:
             raise SimulationError(result["error"])
-        return tuple(result["code"])
+        return result["value"]
 
-    def _convert(self, capacitance, trim, temperature, supply):
-        sar = ROOT / "build" / "sar_cosim.vvp"
-        if not sar.exists():
-            raise SimulationError(f"{sar} is not built")
-        bits = " ".join(f"code{bit}" for bit in reversed(range(SEL_BITS)))
-        stimulus = f"""* sar through d_cosim, outputs through 2 kohm as a standard cell drives them
-vreset reset_source 0 pwl(0 0 500n 0 505n {{vdd}})
-vstart start_source 0 pwl(0 0 1.5u 0 1.505u {{vdd}} 3.5u {{vdd}} 3.505u 0)
-ainputs [cmp start_source reset_source clk] [d_cmp d_start d_reset d_clk] sar_in
-.model sar_in adc_bridge in_low={supply / 2:g} in_high={supply / 2:g} rise_delay=1n fall_delay=1n
-asar [d_cmp d_start d_reset d_clk] [d_done d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0
-+ d_sel7 d_sel6 d_sel5 d_sel4 d_sel3 d_sel2 d_sel1 d_sel0] sar_logic
-.model sar_logic d_cosim simulation="ivlng" sim_args=["{sar}"]
-aselect [d_sel7 d_sel6 d_sel5 d_sel4 d_sel3 d_sel2 d_sel1 d_sel0] [s7 s6 s5 s4 s3 s2 s1 s0] sar_out
-aresult [d_done d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0] [done {bits}] sar_out
-.model sar_out dac_bridge out_low=0 out_high={supply:g} t_rise=2n t_fall=2n
-""" + "\n".join(f"rsel{bit} s{bit} sel{bit} 2k" for bit in range(SEL_BITS)) + "\n" + \
-            "\n".join(f"rcode{bit} code{bit} 0 1meg" for bit in range(SEL_BITS)) + "\nrdone done 0 1meg\n"
-        key = f"convert_{self.deck_count}"
-        save = "v(done) i(vdd) " + " ".join(f"v({name})" for name in bits.split())
-        text = _bench(self.setup, temperature, supply, stimulus, save, CONVERSION_READ + 50e-9)
+    def _parameters(self, capacitance, trim, supply, hold):
         levels = _trim_levels(trim, supply)
-        for bit, level in zip((4, 3, 2, 1, 0), levels):
-            text = text.replace(f"trim{bit}=0", f"trim{bit}={level:g}", 1)
-        text = text.replace("cs=3.2p", f"cs={capacitance:.6g}", 1)
-        self._load(text, key)
-        self._run()
-        self.loaded = None
-        time = self.spice.vector("time")
-        if float(np.interp(CONVERSION_READ, time, self._node("done"))) < supply / 2:
-            raise SimulationError("DONE did not rise")
-        code = 0
-        for bit in range(SEL_BITS):
-            level = float(np.interp(CONVERSION_READ, time, self._node(f"code{bit}")))
-            code |= int(level > supply / 2) << bit
-        current = -self._branch("vdd")
-        window = (time >= CONVERSION_START) & (time <= CONVERSION_END)
-        average = np.trapezoid(current[window], time[window]) / (CONVERSION_END - CONVERSION_START)
-        return code, float(average)
+        return dict(cs=capacitance, hold=supply if hold else 0.0,
+                    **{f"trim{bit}": level for bit, level in zip((4, 3, 2, 1, 0), levels)})
+
+    def decide(self, capacitance, trim, temperature, supply, hold=False):
+        """Decision on the MSB trial (or on zero charge when hold) after the first transfer.
+
+        START is taken at the first CLK fall, so the SAR sets sel = 1000_0000
+        for the first transfer, and cmp is read after the second CLK rise.
+        """
+        key = f"decide_{temperature:g}_{supply:g}"
+        if self.loaded != key:
+            stimulus = _sar_stimulus(supply, DECISION_START)
+            self._load(_bench(self.setup, temperature, supply, stimulus, "v(cmp) v(sel7)",
+                              DECISION_READ + 50e-9), key)
+        values = self._parameters(capacitance, trim, supply, hold)
+
+        def measure():
+            self._set(**values)
+            self._run()
+            time = self.spice.vector("time")
+            if float(np.interp(DECISION_TRANSFER, time, self._node("sel7"))) < supply / 2:
+                raise SimulationError("the SAR did not set sel7 for the first transfer")
+            level = float(np.interp(DECISION_READ, time, self._node("cmp")))
+            if abs(level - supply / 2) < 0.25 * supply:
+                raise SimulationError(f"cmp at {level:.3f} V is not a logic level")
+            return int(level > supply / 2)
+        return self._forked(measure)
+
+    def convert(self, capacitance, trim, temperature, supply):
+        """One conversion closed by the SAR; returns the code and the average supply current."""
+        key = f"convert_{temperature:g}_{supply:g}"
+        if self.loaded != key:
+            bits = " ".join(f"code{bit}" for bit in reversed(range(SEL_BITS)))
+            save = "v(done) i(vdd) " + " ".join(f"v({name})" for name in bits.split())
+            stimulus = _sar_stimulus(supply, CONVERSION_REQUEST)
+            self._load(_bench(self.setup, temperature, supply, stimulus, save, CONVERSION_READ + 50e-9), key)
+        values = self._parameters(capacitance, trim, supply, False)
+
+        def measure():
+            self._set(**values)
+            self._run()
+            time = self.spice.vector("time")
+            if float(np.interp(CONVERSION_READ, time, self._node("done"))) < supply / 2:
+                raise SimulationError("DONE did not rise")
+            code = 0
+            for bit in range(SEL_BITS):
+                level = float(np.interp(CONVERSION_READ, time, self._node(f"code{bit}")))
+                code |= int(level > supply / 2) << bit
+            current = -self._branch("vdd")
+            window = (time >= CONVERSION_START) & (time <= CONVERSION_END)
+            average = np.trapezoid(current[window], time[window]) / (CONVERSION_END - CONVERSION_START)
+            return code, float(average)
+        return tuple(self._forked(measure))
 
     def _node(self, name):
         for candidate in (f"v({name})", name):

@@ -27,7 +27,8 @@ def main():
         unit = macro.unit_capacitance(trim.TRIM_TEMPERATURE, trim.TRIM_SUPPLY)
         code = trim.trim(macro)
         trimmed = offsets(macro, code, unit)
-        untrimmed = offsets(macro, search.TRIM_NEUTRAL, unit)
+        # at the neutral code the trimmed searches have already measured it
+        untrimmed = trimmed if code == search.TRIM_NEUTRAL else offsets(macro, search.TRIM_NEUTRAL, unit)
     except (SimulationError, ValueError) as error:
         sys.exit(f"offset: {error}")
     for (temperature, supply), value in zip(CONDITIONS, trimmed):
