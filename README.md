@@ -30,7 +30,7 @@ make test       # builds the SAR, runs the unit tests and the whole sign-off
 
 ## Results
 
-From the whole `signoff run signoff/dricap.toml` that `.ci/run` made on a clean clone on 2026-12-22 (SIGNOFF OPEN, 16 min 24 s in all). Every analog figure is from the schematic netlists of the five blocks, simulated in ngspice at the typical (tt, 27 C, 1.8 V), slow (ss, -40 C, 1.62 V, res and cap high) and fast (ff, 125 C, 1.98 V, res and cap low) corners and, for the sampled offset rows, in eight fixed-seed mismatch samples at typical; nothing is drawn or extracted yet. The logic rows are from Icarus and the routed SAR. The model row is not measured because the model is not built; `signoff/pending` lists it and every other open item.
+From the whole `signoff run signoff/dricap.toml` that `.ci/run` made on a clean clone on 2026-12-22 (SIGNOFF OPEN, 18 min 49 s in all; the longest run, one offset sample, took about 13 minutes). Every analog figure is from the schematic netlists of the five blocks, simulated in ngspice at the typical (tt, 27 C, 1.8 V), slow (ss, -40 C, 1.62 V, res and cap high) and fast (ff, 125 C, 1.98 V, res and cap low) corners and, for the sampled offset rows, in eight fixed-seed mismatch samples at typical; nothing is drawn or extracted yet. The logic rows are from Icarus and the routed SAR. The model row is not measured because the model is not built; `signoff/pending` lists it and every other open item.
 
 At the three corners the array unit was 25.06, 29.47 and 21.12 fF, so the input range (255.5 units) was 6.40, 7.53 and 5.40 pF, and the macro drew 227, 146 and 372 uA on average during a conversion. The trim codes over the eight samples ran from 10 to 23.
 
@@ -41,9 +41,9 @@ At the three corners the array unit was 25.06, 29.47 and 21.12 fF, so the input 
 | Code error after trim, stretch goal | at most 0.5 | 0.4 | LSB | typical | 0.4 | met on the schematic (stretch) |
 | Model against transistors, worst difference in code error | at most 0.5 |  | LSB |  |  | not measured |
 | Average supply current during a conversion | at most 280 | 227 | uA | typical | 227 | met on the schematic |
-| Offset after trim at 27 C and 1.8 V, worst of 27 C 1.8 V and the four extremes of -40/125 C and 1.62/1.98 V | at least -12.5, at most 12.5 | -2.12 | fF | slow | -2.12 to 0.87 | met on the schematic |
+| Offset after trim at 27 C and 1.8 V, worst of 27 C 1.8 V and the four extremes of -40/125 C and 1.62/1.98 V | at least -12.5, at most 12.5 | 0.88 | fF | slow | 0.75 to 0.88 | met on the schematic |
 | Offset after trim in each mismatch sample, worst of the same five conditions | at least -12.5, at most 12.5 | 8.5 | fF | typical sample 2 | -4.5 to 8.5 | met on the schematic |
-| Offset before trim (trim code 16), worst of the same five conditions, reported only | no limit | 3.75 | fF | typical sample 1 | -31 to 29 | measured on the schematic (stretch) |
+| Offset before trim (trim code 16), worst of the same five conditions, reported only | no limit | 3.88 | fF | typical sample 1 | -31 to 29 | measured on the schematic (stretch) |
 | Integrator settling to 2.5 fF of charge, 255 units against the 128-unit bit | at most 600 | 418.3 | ns | slow | 418.3 | met on the schematic |
 | Integrator loop phase margin at the settling feedback factor | at least 55 | 99.7 | deg | slow | 99.7 to 104.9 | met on the schematic |
 | Comparator decision time for 1 mV at its input | at most 50 | 0.90083 | ns | slow | 0.34064 to 0.90083 | met on the schematic |
