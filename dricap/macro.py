@@ -17,6 +17,7 @@ CONVERSION_START = 3e-6
 CONVERSION_END = 19e-6
 CONVERSION_READ = 19.5e-6
 SEL_BITS = 8
+CODE_NODES = [f"code{bit}" for bit in reversed(range(SEL_BITS))]
 
 
 def _trim_levels(code, supply):
@@ -80,7 +81,6 @@ def _sar_stimulus(supply, start_rise):
     sar = ROOT / "build" / "sar_cosim.vvp"
     if not sar.exists():
         raise SimulationError(f"{sar} is not built")
-    bits = " ".join(f"code{bit}" for bit in reversed(range(SEL_BITS)))
     return f"""* sar through d_cosim, outputs through 2 kohm as a standard cell drives them
 vreset reset_source 0 pwl(0 0 500n 0 505n {{vdd}})
 vstart start_source 0 pwl(0 0 {start_rise:g} 0 {start_rise + 5e-9:g} {{vdd}} {start_rise + 2e-6:g} {{vdd}} {start_rise + 2.005e-6:g} 0)
@@ -90,7 +90,7 @@ asar [d_cmp d_start d_reset d_clk] [d_done d_code7 d_code6 d_code5 d_code4 d_cod
 + d_sel7 d_sel6 d_sel5 d_sel4 d_sel3 d_sel2 d_sel1 d_sel0] sar_logic
 .model sar_logic d_cosim simulation="ivlng" sim_args=["{sar}"]
 aselect [d_sel7 d_sel6 d_sel5 d_sel4 d_sel3 d_sel2 d_sel1 d_sel0] [s7 s6 s5 s4 s3 s2 s1 s0] sar_out
-aresult [d_done d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0] [done {bits}] sar_out
+aresult [d_done d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0] [done {' '.join(CODE_NODES)}] sar_out
 .model sar_out dac_bridge out_low=0 out_high={supply:g} t_rise=2n t_fall=2n
 """ + "\n".join(f"rsel{bit} s{bit} sel{bit} 2k" for bit in range(SEL_BITS)) + "\n" + \
         "\n".join(f"rcode{bit} code{bit} 0 1meg" for bit in range(SEL_BITS)) + "\nrdone done 0 1meg\n"
@@ -103,10 +103,8 @@ class Macro:
         self.setup = setup
         self.spice = session(str(setup.folder / "ngspice.log"))
         self.loaded = None
-        self.deck_count = 0
 
     def _load(self, text, key):
-        self.deck_count += 1
         path = self.setup.folder / f"deck_{key}.sp"
         path.write_text(text)
         self.spice.load(str(path))
@@ -122,8 +120,8 @@ class Macro:
             self.spice.command(f"alterparam {name} = {value:.6g}")
         self.spice.command("reset")
 
-    def _forked(self, measure):
-        """measure() in a forked copy of this session.
+    def _forked(self, values, read):
+        """Set values, run, and return read(time) in a forked copy of this session.
 
         Icarus keeps its state in the library that d_cosim loads, and a VVP
         simulation cannot run twice in one process.  The parent loads each
@@ -135,7 +133,9 @@ class Macro:
         if child == 0:
             os.close(reader)
             try:
-                result = {"value": measure()}
+                self._set(**values)
+                self._run()
+                result = {"value": read(self.spice.vector("time"))}
             except (SimulationError, ValueError) as error:
                 result = {"error": str(error)}
             except BaseException as error:  # the child must never return into the caller
@@ -155,6 +155,10 @@ class Macro:
             raise SimulationError(result["error"])
         return result["value"]
 
+    def _level(self, time, name, at, supply):
+        """Logic level of a node at one time."""
+        return int(float(np.interp(at, time, self._node(name))) > supply / 2)
+
     def _parameters(self, capacitance, trim, supply, hold):
         levels = _trim_levels(trim, supply)
         return dict(cs=capacitance, hold=supply if hold else 0.0,
@@ -173,43 +177,33 @@ class Macro:
                               DECISION_READ + 50e-9), key)
         values = self._parameters(capacitance, trim, supply, hold)
 
-        def measure():
-            self._set(**values)
-            self._run()
-            time = self.spice.vector("time")
-            if float(np.interp(DECISION_TRANSFER, time, self._node("sel7"))) < supply / 2:
+        def read(time):
+            if not self._level(time, "sel7", DECISION_TRANSFER, supply):
                 raise SimulationError("the SAR did not set sel7 for the first transfer")
             level = float(np.interp(DECISION_READ, time, self._node("cmp")))
             if abs(level - supply / 2) < 0.25 * supply:
                 raise SimulationError(f"cmp at {level:.3f} V is not a logic level")
             return int(level > supply / 2)
-        return self._forked(measure)
+        return self._forked(values, read)
 
     def convert(self, capacitance, trim, temperature, supply):
         """One conversion closed by the SAR; returns the code and the average supply current."""
         key = f"convert_{temperature:g}_{supply:g}"
         if self.loaded != key:
-            bits = " ".join(f"code{bit}" for bit in reversed(range(SEL_BITS)))
-            save = "v(done) i(vdd) " + " ".join(f"v({name})" for name in bits.split())
+            save = "v(done) i(vdd) " + " ".join(f"v({name})" for name in CODE_NODES)
             stimulus = _sar_stimulus(supply, CONVERSION_REQUEST)
             self._load(_bench(self.setup, temperature, supply, stimulus, save, CONVERSION_READ + 50e-9), key)
         values = self._parameters(capacitance, trim, supply, False)
 
-        def measure():
-            self._set(**values)
-            self._run()
-            time = self.spice.vector("time")
-            if float(np.interp(CONVERSION_READ, time, self._node("done"))) < supply / 2:
+        def read(time):
+            if not self._level(time, "done", CONVERSION_READ, supply):
                 raise SimulationError("DONE did not rise")
-            code = 0
-            for bit in range(SEL_BITS):
-                level = float(np.interp(CONVERSION_READ, time, self._node(f"code{bit}")))
-                code |= int(level > supply / 2) << bit
+            code = sum(self._level(time, f"code{bit}", CONVERSION_READ, supply) << bit for bit in range(SEL_BITS))
             current = -self._branch("vdd")
             window = (time >= CONVERSION_START) & (time <= CONVERSION_END)
             average = np.trapezoid(current[window], time[window]) / (CONVERSION_END - CONVERSION_START)
             return code, float(average)
-        return tuple(self._forked(measure))
+        return tuple(self._forked(values, read))
 
     def _node(self, name):
         for candidate in (f"v({name})", name):

@@ -27,16 +27,13 @@ def trim_search(decide):
     return code + 1
 
 
-def bisect_transition(decide, low, high, resolution, checked=False):
-    """Input at which decide() turns from 0 (below) to 1 (above), to within resolution.
-
-    checked: the caller has already seen decide(low) == 0 and decide(high) == 1.
-    """
+def bisect_transition(decide, low, high, resolution):
+    """Input at which decide() turns from 0 (below) to 1 (above), to within resolution."""
     if not high > low or resolution <= 0:
         raise ValueError("need low < high and a positive resolution")
-    if not checked and decide(low):
+    if decide(low):
         raise ValueError(f"transition lies below the search window at {low!r}")
-    if not checked and not decide(high):
+    if not decide(high):
         raise ValueError(f"transition lies above the search window at {high!r}")
     while high - low > resolution:
         middle = 0.5 * (low + high)
@@ -67,7 +64,8 @@ def bracket_transition(decide, guess, half_width, limit, resolution):
     while True:
         low_decides, high_decides = cached(low), cached(high)
         if not low_decides and high_decides:
-            return bisect_transition(decide, low, high, resolution, checked=True)
+            # the ends are cached, so bisection checks them at no cost
+            return bisect_transition(cached, low, high, resolution)
         if low_decides and not high_decides:
             raise ValueError(f"decision falls with input between {low!r} and {high!r}")
         width *= 2
