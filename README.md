@@ -30,7 +30,7 @@ make test       # builds the SAR, runs the unit tests and the whole sign-off
 
 ## Results
 
-From the whole `signoff run signoff/dricap.toml` that `.ci/run` made on a clean clone on 2026-12-22 (SIGNOFF OPEN, 18 min 49 s in all; the longest run, one offset sample, took about 13 minutes). Every analog figure is from the schematic netlists of the five blocks, simulated in ngspice at the typical (tt, 27 C, 1.8 V), slow (ss, -40 C, 1.62 V, res and cap high) and fast (ff, 125 C, 1.98 V, res and cap low) corners and, for the sampled offset rows, in eight fixed-seed mismatch samples at typical; nothing is drawn or extracted yet. The logic rows are from Icarus and the routed SAR. The model row is not measured because the model is not built; `signoff/pending` lists it and every other open item.
+From the whole `signoff run signoff/dricap.toml` that `.ci/run` made on a clean clone on 2026-12-22 (SIGNOFF OPEN, 18 min 29 s in all; the longest run, one offset sample, took about 13 minutes). Every analog figure is from the schematic netlists of the five blocks, simulated in ngspice at the typical (tt, 27 C, 1.8 V), slow (ss, -40 C, 1.62 V, res and cap high) and fast (ff, 125 C, 1.98 V, res and cap low) corners and, for the sampled offset rows, in eight fixed-seed mismatch samples at typical; nothing is drawn or extracted yet. The logic rows are from Icarus and the routed SAR. The model row is not measured because the model is not built; `signoff/pending` lists it and every other open item.
 
 At the three corners the array unit was 25.06, 29.47 and 21.12 fF, so the input range (255.5 units) was 6.40, 7.53 and 5.40 pF, and the macro drew 227, 146 and 372 uA on average during a conversion. The trim codes over the eight samples ran from 10 to 23.
 
