@@ -4,10 +4,11 @@ VDD ?= 1.8
 CS ?= 3.2p
 TRIM ?=
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 
 export TMPDIR := /tmp
 
-.PHONY: all build run trim sar flow test pytest signoff clean
+.PHONY: all build run trim sar flow core crossings mismatch trimstep test pytest signoff clean
 
 all: build
 
@@ -18,16 +19,29 @@ build/sar_cosim.vvp: rtl/sar.sv rtl/sar_cosim.sv
 	iverilog -g2012 -o $@ $^
 
 run: build
-	@$(PYTHON) -m dricap.cli run --corner '$(CORNER)' --temp '$(TEMP)' --vdd '$(VDD)' --cs '$(CS)' --trim '$(TRIM)'
+	@$(PYTHON) -m dricap.cli run '--corner=$(CORNER)' '--temp=$(TEMP)' '--vdd=$(VDD)' '--cs=$(CS)' '--trim=$(TRIM)'
 
 trim: build
-	@$(PYTHON) -m dricap.cli trim --corner '$(CORNER)'
+	@$(PYTHON) -m dricap.cli trim '--corner=$(CORNER)'
 
 sar:
 	$(PYTHON) -m dricap.sarbench
 
 flow:
 	$(PYTHON) -m dricap.flow
+
+core:
+	$(PYTHON_EXE) layout/comparator_core.py build/layout/comparator_core.gds
+	signoff extract signoff/comparator.toml comparator_core
+
+crossings: build
+	$(PYTHON) -m dricap.crossings
+
+mismatch: build
+	$(PYTHON) -m dricap.mismatch
+
+trimstep:
+	$(PYTHON) -m dricap.trimstep
 
 pytest: build
 	$(PYTHON) -m pytest -q tests

@@ -1,5 +1,8 @@
 comparator decision time, trim and kickback
 
+.include spice/comparator.spice
+.include spice/bias.spice
+
 vsupply vdd 0 {vdd}
 vmeter vdd vdd_comparator 0
 
@@ -7,14 +10,25 @@ vmeter vdd vdd_comparator 0
 xbias vdd 0 ibias_int ibias_cmp bias
 xload ibias_int ibias_int 0 0 sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* inputs behind the integrator and vref source impedances
+* integrator output behind 1 kohm: mid-supply while sampled, then a step of v(amplitude)
+* times +1, -1 and +1 in the three transfers that end at 1, 3 and 5 us
 vref ref 0 {vdd/2}
-vstep step ref pwl(0 1m 0.8u 1m 0.805u -1m 2.8u -1m 2.805u 1m)
-voffset source step dc 0 ac 1
-rinp source inp 1k
-rinn ref inn 1k
+vamplitude amplitude 0 dc 1m
+vshape shape 0 pwl(0 0 0.25u 0 0.252u 1 1.2u 1 1.202u 0 2.25u 0 2.252u -1 3.2u -1 3.202u 0
++ 4.25u 0 4.252u 1 5.2u 1 5.202u 0)
+bsource source 0 v = v(ref) + v(amplitude)*v(shape)
+rinp source vint 1k
 
-vstrobe strobe_source 0 pulse(0 {vdd} 0.3u 2n 2n 1.248u 2u)
+* phases as the phase generator gives them: sample falls 150 ns after ph1 and
+* 100 ns before the transfer, strobe rises at the end of the transfer
+vsample sample_source 0 pwl(0 {vdd} 0.15u {vdd} 0.152u 0 1.25u 0 1.252u {vdd} 2.15u {vdd} 2.152u 0
++ 3.25u 0 3.252u {vdd} 4.15u {vdd} 4.152u 0)
+rsample sample_source sample 500
+vsample_b sample_b_source 0 pwl(0 0 0.154u 0 0.156u {vdd} 1.25u {vdd} 1.252u 0 2.154u 0 2.156u {vdd}
++ 3.25u {vdd} 3.252u 0 4.154u 0 4.156u {vdd})
+rsample_b sample_b_source sample_b 500
+vstrobe strobe_source 0 pwl(0 0 1u 0 1.002u {vdd} 2.25u {vdd} 2.252u 0 3u 0 3.002u {vdd} 4.25u {vdd}
++ 4.252u 0 5u 0 5.002u {vdd})
 rstrobe strobe_source strobe 200
 
 vtrim4 trim4 0 {vdd}
@@ -22,8 +36,9 @@ vtrim3 trim3 0 0
 vtrim2 trim2 0 0
 vtrim1 trim1 0 0
 vtrim0 trim0 0 0
+vhold hold 0 0
 
-xdut vdd_comparator 0 inp inn strobe trim4 trim3 trim2 trim1 trim0 cmp ibias_cmp comparator
+xdut vdd_comparator 0 vint sample sample_b strobe hold trim4 trim3 trim2 trim1 trim0 cmp ibias_cmp comparator
 cwire cmp 0 20f
 
 * the latch sees under 10 mv on a 1.4 v common mode, and at the default reltol
@@ -32,18 +47,13 @@ cwire cmp 0 20f
 
 .control
 set num_threads=1
-save v(vdd) v(inp) v(source) v(inn) v(ref) v(strobe) v(cmp) i(vmeter) v(xdut.outp) v(xdut.outm)
+save v(vdd) v(vint) v(source) v(strobe) v(cmp) i(vmeter) v(xdut.outp) v(xdut.outm) v(xdut.held)
 
-* results are declared before the first analysis so that they live in the
-* const plot and survive the analyses and destroy calls below
+* search state lives in the const plot, so that destroy all in the search keeps it;
+* figures are set only once measured
 let supply = 0
 let half = 0
-let wrong = 0
-let kickback_mv = 0
-let idd_ua = 0
-let resolve_ns = 0
-let preamp_gain = 0
-let threshold = vector(3)
+let threshold = vector(4)
 let index = 0
 let bits = 0
 let level = 0
@@ -53,42 +63,42 @@ let middle = 0
 let decision = 0
 
 * decisions of +1, -1 and +1 mv, each flipping the last
-tran 0.2n 5u
+tran 0.2n 5.3u
 let supply = v(vdd)[0]
 let half = supply/2
-meas tran cmp_first find v(cmp) at=2.29u > /dev/null
-meas tran cmp_second find v(cmp) at=4.29u > /dev/null
-meas tran cmp_third find v(cmp) at=5u > /dev/null
+meas tran cmp_first find v(cmp) at=2.9u > /dev/null
+meas tran cmp_second find v(cmp) at=4.9u > /dev/null
+meas tran cmp_third find v(cmp) at=5.3u > /dev/null
 let wrong = (cmp_first lt half) + (cmp_second gt half) + (cmp_third lt half)
-
-* kickback, with inp read only after its own 2 mv input step has settled
-let kick_p = abs(v(inp) - v(source))
-let kick_n = abs(v(inn) - v(ref))
-meas tran kick_peak_p max kick_p from=2.85u to=5u > /dev/null
-meas tran kick_peak_n max kick_n from=2.2u to=5u > /dev/null
-meas tran current avg i(vmeter) from=2.3u to=4.3u > /dev/null
-let kickback_mv = 1000*max(kick_peak_p, kick_peak_n)
-let idd_ua = 1e6*current
-if wrong gt 0
-  echo "wrong_decisions = $&wrong"
-else
-  meas tran fall_time trig v(strobe) val=$&half rise=1 td=2.2u targ v(cmp) val=$&half fall=1 td=2.2u > /dev/null
-  meas tran rise_time trig v(strobe) val=$&half rise=1 td=4.2u targ v(cmp) val=$&half rise=1 td=4.2u > /dev/null
+echo "wrong_decisions = $&wrong"
+if wrong eq 0
+  meas tran fall_time trig v(strobe) val=$&half rise=1 td=2.9u targ v(cmp) val=$&half fall=1 td=2.9u > /dev/null
+  meas tran rise_time trig v(strobe) val=$&half rise=1 td=4.9u targ v(cmp) val=$&half rise=1 td=4.9u > /dev/null
   let resolve_ns = 1e9*max(fall_time, rise_time)
   echo "resolve_ns = $&resolve_ns"
 end
-echo "kickback_mv = $&kickback_mv"
-echo "idd_ua = $&idd_ua"
 
-* preamp gain
-ac lin 1 1k 1k
-let preamp_gain = mag(v(xdut.outp) - v(xdut.outm))
+* preamp gain from the outputs just before the strobe, at +1 and -1 mv
+let preamp_out = v(xdut.outp) - v(xdut.outm)
+meas tran out_high find preamp_out at=0.98u > /dev/null
+meas tran out_low find preamp_out at=2.98u > /dev/null
+let preamp_gain = (out_high - out_low)/2m
 echo "preamp_gain = $&preamp_gain"
 
-* thresholds at codes 0, 16 and 31, bisecting the input over +-24 mv
-* each trial is the first decision after the operating point, taken while
-* vstep still adds its +1 mv, which is added back to the result
-foreach code 0 16 31
+* kickback on the integrator output, and the held level's step across a decision
+let kick = abs(v(vint) - v(source))
+meas tran kick_peak max kick from=2.9u to=3.25u > /dev/null
+meas tran held_before find v(xdut.held) at=2.95u > /dev/null
+meas tran held_after find v(xdut.held) at=3.2u > /dev/null
+let kickback_mv = 1000*max(kick_peak, abs(held_after - held_before))
+echo "kickback_mv = $&kickback_mv"
+meas tran current avg i(vmeter) from=1u to=3u > /dev/null
+let idd_ua = 1e6*current
+echo "idd_ua = $&idd_ua"
+
+* thresholds at codes 0, 16 and 31 and at code 16 in hold, bisecting the step over +-16 mv;
+* each trial is the first decision after the operating point
+foreach code 0 16 31 16
   let bits = $code
   let level = supply*floor(bits/16)
   alter vtrim4 dc = $&level
@@ -100,13 +110,15 @@ foreach code 0 16 31
   alter vtrim1 dc = $&level
   let level = supply*(bits - 2*floor(bits/2))
   alter vtrim0 dc = $&level
-  let low = -24m
-  let high = 24m
-  repeat 13
+  let level = supply*floor(index/3)
+  alter vhold dc = $&level
+  let low = -16m
+  let high = 16m
+  repeat 15
     let middle = (low + high)/2
-    alter voffset dc = $&middle
-    tran 0.5n 0.4u
-    meas tran cmp_final find v(cmp) at=0.39u > /dev/null
+    alter vamplitude dc = $&middle
+    tran 0.5n 1.1u
+    meas tran cmp_final find v(cmp) at=1.09u > /dev/null
     let decision = cmp_final
     destroy all
     if decision gt half
@@ -115,15 +127,19 @@ foreach code 0 16 31
       let low = middle
     end
   end
-  let threshold[index] = 1m + (low + high)/2
+  let threshold[index] = (low + high)/2
   let index = index + 1
 end
 let offset_mv = 1000*threshold[1]
 let trim_range_mv = 1000*(threshold[2] - threshold[0])
 let trim_step_mv = trim_range_mv/31
+let hold_shift_mv = 1000*(threshold[3] - threshold[1])
+let hold_step_ratio = hold_shift_mv/trim_step_mv
 echo "offset_mv = $&offset_mv"
 echo "trim_step_mv = $&trim_step_mv"
 echo "trim_range_mv = $&trim_range_mv"
+echo "hold_shift_mv = $&hold_shift_mv"
+echo "hold_step_ratio = $&hold_step_ratio"
 .endc
 
 .end

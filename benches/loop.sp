@@ -1,5 +1,6 @@
 Dricap integrator loop gain
 
+.include spice/comparator.spice
 .param cu = {sw_cap_mim_ca*(3.39+sw_cap_mim_dw*1e6)**2}
 .param csensor = {255*cu}
 .param phase1 = 0
@@ -18,6 +19,10 @@ vph1 ph1_source 0 {phase1*vdd}
 rph1 ph1_source ph1 500
 vph1b ph1_b_source 0 {(1-phase1)*vdd}
 rph1b ph1_b_source ph1_b 500
+vsample sample_source 0 {phase1*vdd}
+rsample sample_source sample 500
+vsample_b sample_b_source 0 {(1-phase1)*vdd}
+rsample_b sample_b_source sample_b 500
 vdrv drv_source 0 {transfer*vdd}
 rdrv drv_source drv 500
 
@@ -44,8 +49,8 @@ lbias vint sns 1e9
 xintegrator vdd 0 vref sns vint ph1 ph1_b ibias_int integrator
 xarray vdd 0 sns exc drv sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0 array
 
-* comparator held in precharge at trim code 16
-xcomparator vdd 0 vint vref 0 vdd 0 0 0 0 cmp ibias_cmp comparator
+* comparator in precharge at trim code 16, its sample switch closed only in reset
+xcomparator vdd 0 vint sample sample_b 0 0 vdd 0 0 0 0 cmp ibias_cmp comparator
 
 .control
 set num_threads=1

@@ -8,7 +8,7 @@ rclock clock_source clk 200
 vhold hold_source 0 pwl(0 0 8.5u 0 8.51u {vdd})
 rhold hold_source hold 1k
 
-xphases vdd 0 clk hold ph1 ph1_b ph2 drv strobe phases
+xphases vdd 0 clk hold ph1 ph1_b ph2 drv strobe sample sample_b phases
 
 * reset switch and dummy gates
 xreset vint ph1 sns 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -21,9 +21,13 @@ cdrv drv 0 60f
 cstrobe strobe 0 80f
 cph2 ph2 0 5f
 
+* sample switch and its dummy
+csample sample 0 10f
+csample_b sample_b 0 5f
+
 .control
 set num_threads=1
-save vdd clk ph1 ph2 drv strobe vsupply#branch
+save vdd clk ph1 ph2 drv strobe sample vsupply#branch
 tran 0.2n 12u
 
 * measures are sent to /dev/null because signoff reads every printed name = value line as a figure
@@ -38,6 +42,8 @@ meas tran t_ph2_rise when v(ph2)=half rise=3 > /dev/null
 meas tran t_ph2_next when v(ph2)=half fall=4 > /dev/null
 meas tran t_strobe_rise when v(strobe)=half rise=3 > /dev/null
 meas tran t_drv_fall when v(drv)=half fall=3 > /dev/null
+meas tran t_sample_fall when v(sample)=half fall=1 td=t_ph1_fall > /dev/null
+meas tran t_drv_rise when v(drv)=half rise=1 td=t_ph1_fall > /dev/null
 meas tran i_supply avg vsupply#branch from=4.1u to=6.1u > /dev/null
 
 * fifth period, hold high
@@ -54,6 +60,8 @@ end
 let clear = (t_drv_fall - t_ph1_rise)*1e9
 let strobe_delay = (t_strobe_rise - t_clk_rise)*1e9
 let current = -i_supply*1e6
+let sample_delay = (t_sample_fall - t_ph1_fall)*1e9
+let sample_lead = (t_drv_rise - t_sample_fall)*1e9
 echo "ph1_ns = $&ph1_width"
 echo "ph2_ns = $&ph2_width"
 echo "nonoverlap_ns = $&gap"
@@ -61,6 +69,8 @@ echo "drv_clear_ns = $&clear"
 echo "strobe_ns = $&strobe_delay"
 echo "phases_ua = $&current"
 echo "drv_in_hold_v = $&v_drv_hold"
+echo "sample_delay_ns = $&sample_delay"
+echo "sample_lead_ns = $&sample_lead"
 .endc
 
 .end

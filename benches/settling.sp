@@ -1,5 +1,6 @@
 Dricap integrator settling
 
+.include spice/comparator.spice
 .param cu = {sw_cap_mim_ca*(3.39+sw_cap_mim_dw*1e6)**2}
 .param csensor = {255*cu}
 .param reset_again = 10u
@@ -20,6 +21,11 @@ vph1 ph1_source 0 pwl(0 {vdd} 750n {vdd} 752n 0 {reset_again} 0 {reset_again+2n}
 rph1 ph1_source ph1 500
 vph1b ph1_b_source 0 pwl(0 0 750n 0 752n {vdd} {reset_again} {vdd} {reset_again+2n} 0 {reset_again+750n} 0 {reset_again+752n} {vdd})
 rph1b ph1_b_source ph1_b 500
+* the sample switch opens 150 ns after ph1
+vsample sample_source 0 pwl(0 {vdd} 900n {vdd} 902n 0 {reset_again} 0 {reset_again+2n} {vdd} {reset_again+900n} {vdd} {reset_again+902n} 0)
+rsample sample_source sample 500
+vsample_b sample_b_source 0 pwl(0 0 900n 0 902n {vdd} {reset_again} {vdd} {reset_again+2n} 0 {reset_again+900n} 0 {reset_again+902n} {vdd})
+rsample_b sample_b_source sample_b 500
 vdrv drv_source 0 pwl(0 0 1000n 0 1002n {vdd} {reset_again+10n} {vdd} {reset_again+12n} 0)
 rdrv drv_source drv 500
 
@@ -42,8 +48,8 @@ cparasitic sense 0 2p
 xintegrator vdd 0 vref sns vint ph1 ph1_b ibias_int integrator
 xarray vdd 0 sns exc drv sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0 array
 
-* comparator held in precharge at trim code 16
-xcomparator vdd 0 vint vref 0 vdd 0 0 0 0 cmp ibias_cmp comparator
+* comparator in precharge at trim code 16
+xcomparator vdd 0 vint sample sample_b 0 0 vdd 0 0 0 0 cmp ibias_cmp comparator
 
 .control
 set num_threads=1

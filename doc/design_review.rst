@@ -62,3 +62,55 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - fails offset on a tester
      - The trim decides on zero charge. The hold pin keeps drv low, so EXC and every bit plate stay still while the kit capacitor is connected, and the decision sees only the comparator and integrator offsets, whatever Cu is. The same procedure runs in every bench that trims.
      - conversion, offset and make trim all trim this way; the offset bench measures what remains at the 127/128 transition
+
+Cases 11 to 15 come from a review of the planned trim on the latch and of the drawn core, and case 16 from a 32-sample offset run of the previous design. Cases 17 and 18 come from a review of the sampled reference that answers case 16.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 11
+     - A trim inside the StrongARM latch made of extra width, switched capacitance or current into the drain nodes moves its step by 20% or more over temperature and supply, so a 3-sigma part keeps about 15 fF after trim.
+     - fails offset for a 3-sigma part
+     - The trim is an auxiliary pair in the latch at the main pair's length, its gates driven from a current DAC into res_high_po strings that hang from VDD at the preamp outputs' common mode. Its step still moves by more than the 10% budget (see the design notes), and the budget stays open.
+     - comparator bench prints trim_step_mv and trim_range_mv (project row trim_range); make trimstep records the 15 figures
+   * - 12
+     - The trim search ends at the lowest code that decides 0, so the residual lies between 0 and one whole step, always of one sign.
+     - margin, about 2 fF
+     - While HOLD is high the fixed DAC unit is dumped to VDD, which raises the threshold by half a step, so the same search rounds to the nearest code.
+     - comparator bench prints hold_step_ratio (project row hold_half_step, 0.4 to 0.6); offset bench; make trim
+   * - 13
+     - The latch's inner nodes hold about 9 fF each, so 0.1 fF of routing asymmetry moves the offset by 6 to 11 fF and drifts with supply.
+     - fails offset at about 0.25 fF of asymmetry
+     - The latch is drawn mirror-symmetric with mirrored routes for drain_a/b and latch_a/b. The offset at code 16 on the extracted core is compared with the schematic.
+     - comparator bench on the extracted core against the schematic, recorded in the design notes
+   * - 14
+     - A bench that declares its figures as 0 before measuring them prints 0 when a probe or a measure fails, and resolve_ns = 0 passes its row.
+     - a row can pass unmeasured
+     - No figure is given a value before its measure. A failed measure or a missing vector leaves the figure unprinted, and the row fails as unmeasured. Probes inside the core use port names, which survive extraction.
+     - tests/test_missing_probe.py runs copies of the comparator bench with a probe renamed
+   * - 15
+     - A planted fault that swaps array select lines 0 and 1 gives code errors within one step at the five bench values, so it is not caught.
+     - the fault would not be caught
+     - Lines 3 and 4 are swapped instead. The fault belongs with the model, which must show the moved bank weights, and is not built yet.
+     - pending (fault-array-select-swap)
+   * - 16
+     - Offset after trim over 32 samples of the previous design: mean +3.3 fF, sigma 4.2 fF, mean + 3 sigma 16 fF against 12.5 fF. The comparator compared vint with VREF and so saw the integrator's own offset (raw sigma 22.4 fF), and the trim step drifted against it.
+     - fails offset_after_trim_mismatch for a 3-sigma part
+     - The comparator compares vint with its own reset level, held on 1 pF through a sample switch with a half-size dummy, so the integrator's offset cancels and the trim corrects only the comparator's.
+     - make mismatch (32 samples, recorded in the mismatch record); offset rows at every corner and sample
+   * - 17
+     - A sample switch that opens a few ns after the reset switch keeps part of the reset switch's injection that the loop has not yet removed.
+     - margin, about 1.8 fF
+     - The phase generator has its own `sample` output, an RC delay that opens the switch about 150 ns after ph1 falls and tracks the ph2 delay.
+     - phases bench prints sample_delay_ns and sample_lead_ns at every corner (project row sample_lead, 70 ns or more)
+   * - 18
+     - .noise needs a DC path at the held node, and with the sample switch closed the integrator's and VREF's noise cancel between the preamp inputs, so the estimate reads low.
+     - an estimate that reads low
+     - The noise bench freezes the held node with a DC-only path in transfer, and adds the noise of the held reset level and of the reset switch on Cf as powers. Its figure is an estimate and says so.
+     - noise bench at typical (locked row), and at the crossings

@@ -13,7 +13,7 @@ LARGEST_SENSOR = 8e-12
 
 
 def capacitance(text):
-    match = re.fullmatch(r"\s*([0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)\s*([fpn]?)f?\s*", text.lower())
+    match = re.fullmatch(r"\s*([-+]?[0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)\s*([fpn]?)f?\s*", text.lower())
     if not match:
         raise ValueError(f"capacitance {text!r} is not a number such as 3.2p")
     value = float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
@@ -35,16 +35,41 @@ def number(text, what):
         raise ValueError(f"{what} {text!r} is not a number") from None
 
 
+OPTIONS = {"corner": "tt", "temp": "27", "vdd": "1.8", "cs": "3.2p", "trim": "", "folder": "build/run"}
+
+
+def joined(argv):
+    """'--cs -1p' as '--cs=-1p': argparse takes a separate value that starts with '-' for an option,
+    and would then print its usage in place of the error."""
+    names = {f"--{option}" for option in OPTIONS}
+    words, index = [], 0
+    while index < len(argv):
+        word = argv[index]
+        if word in names and index + 1 < len(argv) and argv[index + 1] not in names:
+            words.append(f"{word}={argv[index + 1]}")
+            index += 2
+        else:
+            words.append(word)
+            index += 1
+    return words
+
+
+class Parser(argparse.ArgumentParser):
+    def error(self, message):
+        raise ValueError(message)
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="dricap")
+    parser = Parser(prog="dricap")
     parser.add_argument("command", choices=("run", "trim"))
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--temp", default="27")
-    parser.add_argument("--vdd", default="1.8")
-    parser.add_argument("--cs", default="3.2p")
-    parser.add_argument("--trim", default="")
-    parser.add_argument("--folder", default="build/run")
-    arguments = parser.parse_args(argv)
+    for option, default in OPTIONS.items():
+        parser.add_argument(f"--{option}", default=default)
+    argv = sys.argv[1:] if argv is None else list(argv)
+    try:
+        arguments = parser.parse_args(joined(argv))
+    except ValueError as error:
+        print(f"dricap: {error}", file=sys.stderr)
+        return 2
     try:
         temperature = number(arguments.temp, "temperature")
         supply = number(arguments.vdd, "supply")

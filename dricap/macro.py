@@ -32,6 +32,7 @@ def _bench(setup, temperature, supply, stimulus, save, stop):
 {setup.header}.temp {temperature:g}
 .param vdd={supply:g}
 {setup.netlist}
+.include {ROOT / 'spice' / 'comparator.spice'}
 .include {ROOT / 'spice' / 'afe.spice'}
 .param cs=3.2p trim4=0 trim3=0 trim2=0 trim1=0 trim0=0 hold=0
 

@@ -20,6 +20,26 @@ def offsets(macro, code, unit):
     return found
 
 
+def condition_name(temperature, supply):
+    """27c_1p8v or m40c_1p62v, since a figure's name holds neither '-' nor '.'."""
+    sign = "m" if temperature < 0 else ""
+    return f"{sign}{abs(temperature):g}c_{supply:g}v".replace(".", "p")
+
+
+def figures(code, trimmed, untrimmed):
+    """The bench's 'name = number' lines."""
+    if len(trimmed) != len(CONDITIONS) or len(untrimmed) != len(CONDITIONS):
+        raise ValueError(f"need an offset at each of the {len(CONDITIONS)} conditions")
+    lines = [f"trim_code = {code}",
+             f"offset_ff = {search.worst(trimmed):.2f}",
+             f"offset_untrimmed_ff = {search.worst(untrimmed):.2f}"]
+    for (temperature, supply), value in zip(CONDITIONS, trimmed):
+        lines.append(f"offset_{condition_name(temperature, supply)}_ff = {value:.2f}")
+    for (temperature, supply), value in zip(CONDITIONS, untrimmed):
+        lines.append(f"offset_untrimmed_{condition_name(temperature, supply)}_ff = {value:.2f}")
+    return lines
+
+
 def main():
     try:
         setup = setups.from_signoff()
@@ -29,13 +49,10 @@ def main():
         trimmed = offsets(macro, code, unit)
         # at the neutral code the trimmed searches have already measured it
         untrimmed = trimmed if code == search.TRIM_NEUTRAL else offsets(macro, search.TRIM_NEUTRAL, unit)
+        lines = figures(code, trimmed, untrimmed)
     except (SimulationError, ValueError) as error:
         sys.exit(f"offset: {error}")
-    for (temperature, supply), value in zip(CONDITIONS, trimmed):
-        print(f"offset at {temperature:g} C and {supply:g} V is {value:.2f} fF")
-    print(f"trim_code = {code}")
-    print(f"offset_ff = {search.worst(trimmed):.2f}")
-    print(f"offset_untrimmed_ff = {search.worst(untrimmed):.2f}")
+    print("\n".join(lines))
 
 
 if __name__ == "__main__":

@@ -6,11 +6,14 @@ from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-CELLS = ("bias", "phases", "integrator", "array", "comparator")
+CELLS = ("bias", "phases", "integrator", "array", "comparator_core")
+EXTRACTED_CORE = ROOT / "build" / "extracted" / "comparator_core.spice"
 CORNERS = {
     "tt": ("tt", "typical", "typical"),
     "ss": ("ss", "high", "high"),
     "ff": ("ff", "low", "low"),
+    "sf": ("sf", "typical", "typical"),
+    "fs": ("fs", "typical", "typical"),
 }
 TEMPERATURE_RANGE = (-40.0, 125.0)
 SUPPLY_RANGE = (1.62, 1.98)
@@ -93,7 +96,10 @@ def from_arguments(corner, temperature, supply, folder):
         f".include {combined}/rescap/res_{resistor}__cap_{capacitor}__lin.spice",
         ".option seed=1",
     ]
-    netlist = "".join((ROOT / "spice" / f"{cell}.spice").read_text() for cell in CELLS)
+    # the drawn core once make core has extracted it, else its schematic
+    files = [EXTRACTED_CORE if cell == "comparator_core" and EXTRACTED_CORE.exists()
+             else ROOT / "spice" / f"{cell}.spice" for cell in CELLS]
+    netlist = "".join(path.read_text() + "\n" for path in files)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     return Setup("\n".join(lines) + "\n", netlist, folder, temperature, supply, corner)

@@ -1,4 +1,4 @@
-.subckt phases vdd vss clk hold ph1 ph1_b ph2 drv strobe
+.subckt phases vdd vss clk hold ph1 ph1_b ph2 drv strobe sample sample_b
 
 * clock input
 xmi1 clk_b clk vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -30,6 +30,26 @@ xma9 ph1 ph1_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 xma10 ph1 ph1_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xma11 ph1_b ph1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xma12 ph1_b ph1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* sample delay
+* ramp4 is held at vdd while ph1 is high and falls through the resistor once it falls,
+* the same rc as the ph2 delay at 0.6 of its capacitance, so sample opens about 150 ns
+* after ph1 and keeps 40% of the non-overlap before drv at every corner
+xmf1 ramp4 ph1_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmf2 tail4 ph1_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrf1 ramp4 seg4a vss sky130_fd_pr__res_high_po w=0.35 l=106
+xrf2 seg4a seg4b vss sky130_fd_pr__res_high_po w=0.35 l=106
+xrf3 seg4b tail4 vss sky130_fd_pr__res_high_po w=0.35 l=106
+xcf ramp4 vss sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
+xmf3 late4 ramp4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmf4 late4 ramp4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* sample drivers
+* sample_b follows sample by one gate, so the dummy takes its charge just after the switch opens
+xmf5 sample late4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmf6 sample late4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmf7 sample_b sample vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmf8 sample_b sample vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ph2 delay
 xmb1 ramp2 clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -91,5 +111,8 @@ cw6 ph1_b vss 10f
 cw7 ph2 vss 5f
 cw8 drv vss 10f
 cw9 strobe vss 10f
+cw10 ramp4 vss 5f
+cw11 sample vss 5f
+cw12 sample_b vss 5f
 
 .ends phases

@@ -1,3 +1,7 @@
+import shlex
+import subprocess
+import sys
+
 import pytest
 
 from dricap import cli, setup
@@ -43,3 +47,79 @@ def test_signoff_setup_needs_its_environment(monkeypatch):
         monkeypatch.delenv(name, raising=False)
     with pytest.raises(ValueError):
         setup.from_signoff()
+
+
+@pytest.mark.parametrize("arguments", [["run", "--cs", "-1p"], ["run", "--cs=-1p"], ["run", "--temp", "-41"],
+                                       ["run", "--cs"], ["run", "--cs", "--temp", "27"], ["run", "--size", "2"],
+                                       ["convert"]])
+def test_a_value_like_an_option_gives_one_line(arguments, capsys, tmp_path):
+    assert cli.main(arguments + ["--folder", str(tmp_path)]) == 2
+    captured = capsys.readouterr()
+    assert len(captured.err.strip().splitlines()) == 1
+    assert "usage" not in captured.err and captured.out == ""
+
+
+def test_negative_capacitance_reaches_the_range_check(capsys, tmp_path):
+    assert cli.main(["run", "--cs", "-1p", "--folder", str(tmp_path)]) == 2
+    assert "outside 0 to 8 pF" in capsys.readouterr().err
+
+
+def test_joined_keeps_ordinary_words():
+    assert cli.joined(["run", "--cs", "-1p", "--temp=-40", "--vdd", "1.8"]) == \
+        ["run", "--cs=-1p", "--temp=-40", "--vdd=1.8"]
+    assert cli.joined(["run", "--cs", "--temp", "-40"]) == ["run", "--cs", "--temp=-40"]
+
+
+def test_make_run_passes_a_negative_value_whole(tmp_path):
+    # make -n prints the recipe without running it, so only the python line is taken
+    result = subprocess.run(["make", "-n", "--no-print-directory", "run", "CS=-1p", "TEMP=-40"],
+                            cwd=setup.ROOT, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+    line = [text for text in result.stdout.splitlines() if "dricap.cli run" in text]
+    assert len(line) == 1
+    words = shlex.split(line[0])
+    assert "--cs=-1p" in words and "--temp=-40" in words
+    result = subprocess.run([sys.executable, *words[1:], "--folder", str(tmp_path)], cwd=setup.ROOT,
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode == 2
+    assert result.stderr.strip().splitlines() == ["dricap run: capacitance '-1p' lies outside 0 to 8 pF"]
+
+
+@pytest.mark.parametrize("corner, fet, corner_file", [("sf", "parameters_fet_sf", "corners/sf.spice"),
+                                                      ("fs", "parameters_fet_fs", "corners/fs.spice")])
+def test_skewed_corners_take_typical_passives(corner, fet, corner_file, tmp_path):
+    header = setup.from_arguments(corner, 27.0, 1.8, tmp_path).header
+    for part in (fet, corner_file, "parameters_res_nom", "parameters_cap_nom", "res_typical__cap_typical.spice"):
+        assert part in header
+    for part in ("parameters_fet_tt", "res_high", "res_low", "cap_high", "cap_low"):
+        assert part not in header
+
+
+class FakeMacro:
+    """Comparator that decides 1 below trim code 19, and a reading of 128."""
+
+    def __init__(self, setup):
+        self.setup = setup
+        self.decisions = []
+        self.conversions = []
+        FakeMacro.made = self
+
+    def decide(self, capacitance, code, temperature, supply, hold=False):
+        self.decisions.append((temperature, supply, hold))
+        return int(code < 19)
+
+    def convert(self, capacitance, code, temperature, supply):
+        self.conversions.append((capacitance, code, temperature, supply))
+        return 128, 200e-6
+
+
+@pytest.mark.parametrize("corner", ["sf", "fs", "tt"])
+def test_skewed_corner_trims_at_27c_and_1p8v_of_its_process(corner, monkeypatch, capsys, tmp_path):
+    monkeypatch.setattr(cli, "Macro", FakeMacro)
+    assert cli.main(["run", "--corner", corner, "--temp", "-40", "--vdd", "1.62", "--cs", "3.2p",
+                     "--folder", str(tmp_path)]) == 0
+    macro = FakeMacro.made
+    assert f"parameters_fet_{corner}" in macro.setup.header
+    assert macro.decisions and set(macro.decisions) == {(27.0, 1.8, True)}
+    assert macro.conversions == [(pytest.approx(3.2e-12), 19, -40.0, 1.62)]
+    assert capsys.readouterr().out.splitlines() == ["trim code 19", "128"]
