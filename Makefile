@@ -46,7 +46,8 @@ trimstep:
 pytest: build
 	$(PYTHON) -m pytest -q tests
 
-signoff: build
+signoff: build core
+	signoff run signoff/comparator.toml
 	signoff run signoff/dricap.toml
 
 test: pytest signoff

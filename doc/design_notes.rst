@@ -45,6 +45,49 @@ The raw offset sigma was 2.1 mV at the input. The preamp pair is now 60/1.5 and 
 
 With 0.42/7.5 trim current sources the trim step rose 14% at 125 C. Sources of 0.84/15, at the same W/L, track the pair's gm within -3% and +10% over the process corners.
 
+Comparator with a sampled reference
+-----------------------------------
+
+The preamp compared vint with VREF, so it saw the integrator's own offset, and the trim had to correct up to 45 fF with a step that moved against that offset over temperature (32 samples: mean + 3 sigma of 16 fF after trim). The preamp's reference input now holds vint's own reset level on 1 pF of MIM through an nfet_01v8_lvt sample switch with a half-size dummy. The switch opens on the phase generator's new `sample` output, an RC delay of res_high_po and MIM from ph1 falling, at 0.6 of the ph2 delay's capacitance, so it tracks the non-overlap. The phases bench gave 155 ns after ph1 and 96 ns before drv at typical, 178 and 108 ns at slow, and 138 and 85 ns at fast (schematic, signoff sim of the phases bench).
+
+The first trim search with the sampled reference stopped with "RHS invalid" on its search variables. The deck destroys each transient's vectors between trials, and variables first set after an analysis lived in that analysis's plot. The search state is now declared before the first analysis, in the constant plot, and no figure is declared there.
+
+The comparator bench bisected its threshold over +-8 mV. At 125 C the range from code 0 to 31 read exactly 16 mV, the window's width, so the steps recorded there were clipped. The window is now +-16 mV with 15 trials.
+
+Trim on the latch
+-----------------
+
+The trim is an auxiliary pair in the StrongARM latch beside the main pair, at the same length, with its gates on two res_high_po strings of 128 kOhm from VDD. A current DAC of 56 nA units steers one unit from one string to the other for each code, and common-mode sinks put the strings' drop at the preamp outputs' common mode. A fixed unit on trimm balances code 16, and HOLD dumps it into VDD, which raises the threshold by half a step, so the zero-charge search rounds to the nearest code. The comparator bench gave a hold shift of 0.50 to 0.51 steps at the three corners.
+
+The step in mV at the comparator input should hold within +-10% over temperature and supply at each process. It does not. The attempts, each from the comparator bench at tt (schematic, signoff sim with --at), with the step against its value at 27 C and 1.8 V:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - -40 C
+     - 125 C
+   * - Trim pair 1 um wide against a single 8 um main pair, 128 kOhm strings, common-mode sinks
+     - -10.4%
+     - +20.0%
+   * - Trim pair 0.6 um wide
+     - -5.2% to -8.4%
+     - +10.9% to +20.2%
+   * - Main pair as four 2 um fingers and the trim pair as one more finger, strings below a shared 147 kOhm
+     - -19%
+     - +35%
+   * - As above, trim nodes loaded like the preamp outputs so that both pairs see the same kick
+     - -22%
+     - +39%
+   * - Trim pair 0.6 um, DAC units from a reference with a near-flat share (a diode's gate voltage over 1 MOhm)
+     - -6.7% to -9.1%
+     - +12.4% to +22.6%
+   * - Trim pair 0.8 um, trim strings of res_generic_po (tc1 0.89e-3 against 0.51e-3), 1.8 V only
+     - -5.5%
+     - +10.7%
+
+The cause lies in the latch. With an ideal, temperature-flat 3.5 mV a code on the trim pair and its common mode fixed, the step moved by -37% and +41%, and moving the strings' common mode by +0.14 V doubled the step while -0.27 V cut it fifteen-fold. The trim pair's weight against the main pair depends steeply on the difference of their gate voltages during the decision, so both strings must follow the preamp outputs exactly, and the remaining drift follows the bias current's I·R (+24% at 125 C) against the preamp gain (+6%). A flat share in the DAC current broke that tracking and gained nothing. Strings of a resistor with a larger temperature coefficient than the loads lower the trim pair's common mode against the main pair's when hot, and came closest. They were not kept, because the step would then rest on the ratio of two sheet resistances that vary independently (the kit's process spread is 2.5% and 3.5% sigma), and a 10% difference moves the strings' common mode by about 33 mV and the step by about 40%. The design keeps the 0.8 um trim pair with all currents from the bias, which gives 0.38 mV a step at typical, 0.28 mV at slow and 0.55 mV at fast, so that the range from code 0 to 31 covers +-35 fF at 1.8 V at every corner. The budget of +-10% stays open.
+
 Whole macro
 -----------
 

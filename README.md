@@ -4,14 +4,20 @@ Dricap is a capacitance-to-digital hard macro on SKY130 for an industrial pressu
 
 In each 2 us clock period the sensor and the selected part of the array are switched across the full supply in opposite directions. A folded-cascode integrator collects (Cs - Cref)·VDD on Cf, a preamp and StrongARM latch take its sign, and a successive-approximation register sets the next trial. Because both plates swing by the same VDD the balance point does not move with supply, and because the sense node is held at VREF by the integrator the sensor's parasitic capacitance moves no charge. A dummy switch cancels the reset switch's charge injection at the summing node.
 
+The comparator compares vint with its own reset level, which a sample switch holds on 1 pF about 150 ns after ph1 falls, so the integrator's offset and the reset switch's injection cancel and the trim corrects only the comparator's own offset. The 5-bit trim is an auxiliary input pair in the StrongARM latch. While HOLD is high the plates stay still and the threshold rises by half a trim step, so the production trim, a successive approximation on the zero-charge decision, rounds to the nearest code.
+
 ```
-                 +----------------------------- VREF (bench, via 10 kOhm)
-                 |                                   |
- CLK --> phases --ph1, ph1_b--> integrator --vint--> comparator --cmp--> SAR (logic) --> CODE[7:0], DONE
-            |   --drv--------> array --EXC--> sensor --SNS--^   ^ strobe, TRIM[4:0]      |
-            |                    ^ sel[7:0] <--------------------------------------------+
+ CLK ---> phases --ph1, ph1_b------------> integrator --vint--> comparator --cmp--> SAR (logic) --> CODE[7:0], DONE
+ HOLD --> phases --sample, strobe-------------------------------^   ^ TRIM[4:0], HOLD        |
+          phases --drv--> array --EXC--> sensor --SNS--> integrator                         |
+                          array <--sel[7:0]-------------------------------------------------+
+ VREF (bench, via 10 kOhm) --> integrator
  bias --ibias--> integrator, comparator
 ```
+
+The comparator core (preamp, sample switch and latch) is drawn by `layout/comparator_core.py`, and its extracted netlist replaces the schematic in every bench.
+
+![Comparator core layout](doc/comparator_core.png)
 
 ## Getting started
 
@@ -22,7 +28,18 @@ make run        # one conversion at tt, 27 C, 1.8 V with a 3.2 pF sensor; prints
 make test       # builds the SAR, runs the unit tests and the whole sign-off
 ```
 
-`make run` takes `CORNER` (tt, ss or ff), `TEMP`, `VDD`, `CS` and `TRIM`. Without `TRIM` it first trims at 27 C and 1.8 V for that process, as production does. `make trim` prints the trim code and the residual offset at the 127/128 transition. `make sar` runs the logic bench and `make flow` the SAR through the stock OpenROAD flow.
+`make run` takes `CORNER` (tt, ss, ff, or the skewed sf and fs with typical passives), `TEMP`, `VDD`, `CS` and `TRIM`. Without `TRIM` it first trims at 27 C and 1.8 V for that process, as production does. It simulates the extracted comparator core once `make core` has made it, and the schematic before. `make trim` prints the trim code and the residual offset at the 127/128 transition. `make sar` runs the logic bench and `make flow` the SAR through the stock OpenROAD flow.
+
+Runs too long for CI are make targets whose results are recorded in doc/:
+
+| Target | What it runs | Record |
+|---|---|---|
+| `make core` | draws the comparator core and extracts it | doc/comparator_core.png |
+| `make crossings` | each block's shortest bench at the three crossings of process, passives, temperature and supply (benches/crossings.toml) | doc/crossings.rst |
+| `make mismatch` | the offset bench on 32 fixed-seed mismatch samples at typical | doc/mismatch.rst |
+| `make trimstep` | the comparator bench at 27 C 1.8 V and the four extremes, at tt, ss and ff (benches/trimstep.toml) | doc/design_notes.rst |
+
+`make crossings`, `make mismatch` and `make trimstep` take `CORES` to limit how many runs go at once.
 
 ## Sign-off
 
