@@ -34,11 +34,11 @@ def corners(config):
     return names, {process: kinds.pop() for process, kinds in passives.items()}
 
 
-def steps(names, values):
+def steps(names, values, rows=(ROW,)):
     """{(process, temperature, supply): trim step in mV, or None where none was measured}."""
     known = set(names.values())
     for row, where in values:
-        if row != ROW or where not in known:
+        if row not in rows or where not in known:
             raise ValueError(f"values.csv gives {row} at {where}, which {CONFIG} does not hold")
     return {key: values[ROW, name].value if (ROW, name) in values else None for key, name in names.items()}
 
@@ -114,7 +114,8 @@ def main():
                "source": crossings.netlist_source(config)}
         crossings.run_signoff(["run", CONFIG], OUT)
         _, _, items = crossings.read_report(crossings.ROOT / OUT / "report.json")
-        found = steps(names, crossings.read_values(crossings.ROOT / OUT / "spec" / "values.csv"))
+        rows = [row["name"] for row in config.get("spec", [])]
+        found = steps(names, crossings.read_values(crossings.ROOT / OUT / "spec" / "values.csv"), rows)
         changes = deviations(found)
     except ValueError as error:
         sys.exit(f"trimstep: {error}")

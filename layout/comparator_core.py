@@ -298,7 +298,12 @@ hwire("met2", -main.strips[-1] - 0.16, main.strips[-1] + 0.16, y_tail, 0.32)
 row_implant("nsdm", [trim, main])
 row_implant("psdm", [pmos, reset_latch, reset_drain])
 y_precharge = reset_latch.head
-hwire("met2", -STROBE - 0.185, STROBE + 0.185, y_precharge, 0.32)
+
+# each half of the precharge bus is fed from its own met3 strap and stops short of the
+# latch, because run across the middle it lies nearer latch_a's cross wire than latch_b's
+# and the strobe edge then offsets the comparator
+for side in (-1, 1):
+    hwire("met2", side * (reset_latch.gates[0] - 0.16), side * (STROBE + 0.185), y_precharge, 0.32)
 for x in (-STROBE, STROBE):
     via2(x, y_strobe)
     via2(x, y_precharge)

@@ -7,9 +7,10 @@ import pytest
 from dricap import crossings
 
 CASES = Path(__file__).parent / "cases" / "crossings"
-ROWS = {"settling": ("max", 600), "recovery": ("max", 2.5), "phase_margin": ("min", 55),
-        "margin_cs0": ("min", 55), "margin_reset": ("min", 55), "comparator_resolve": ("max", 50),
-        "startup": ("max", 20), "noise": ("max", 2.5), "ph2_length": ("min", 600)}
+ROWS = {"settling": {"max": 600}, "recovery": {"max": 2.5}, "phase_margin": {"min": 55},
+        "margin_cs0": {"min": 55}, "margin_reset": {"min": 55}, "comparator_resolve": {"max": 50},
+        "startup": {"max": 20}, "noise": {"max": 2.5}, "ph2_length": {"min": 600},
+        "sample_lead": {"min": 70}, "trim_range": {"min": 8.4}, "hold_half_step": {"min": 0.4, "max": 0.6}}
 RUN = {"date": "2026-12-23", "commit": "abc1234", "source": "the schematic netlists of every block"}
 
 
@@ -25,9 +26,8 @@ def test_configuration_holds_every_row_at_three_crossings(config):
                                                 ("ff", 125, 1.98, "high", "high")]
     rows = {row["name"]: row for row in config["spec"]}
     assert set(rows) == set(ROWS)
-    for name, (side, limit) in ROWS.items():
-        assert rows[name][side] == limit
-        assert ({"min", "max"} - {side}).isdisjoint(rows[name])
+    for name, bounds in ROWS.items():
+        assert {side: rows[name][side] for side in ("min", "max") if side in rows[name]} == bounds
         assert "corners" not in rows[name] and "samples" not in rows[name] and not rows[name].get("stretch")
     assert {bench["name"] for bench in config["bench"]} == {"settling", "loop", "comparator", "startup",
                                                              "noise", "phases"}
@@ -73,7 +73,7 @@ def test_netlist_source():
 
 def test_values_are_read_exactly():
     values = crossings.read_values(CASES / "values.csv")
-    assert len(values) == 27
+    assert len(values) == 36
     assert values["settling", "hot_fast_slow_passives"] == crossings.Value(612.0, "ns", "schematic")
     assert values["comparator_resolve", "cold_slow"].value == 0.901
     assert values["phase_margin", "hot_fast_slow_passives"].value == 96.4
@@ -146,7 +146,7 @@ def test_page_names_the_run_and_each_result(config):
     assert "     - 612, missed" in text and "     - 418.3, met" in text and "     - 96.4, met" in text
     assert "     - at most 600" in text and "     - at least 55" in text
     assert "Failures" in text and "3 values from 418.3 to 612, 1 outside" in text
-    assert text.count("* - ``") == 9
+    assert text.count("* - ``") == 12
 
 
 def test_values_of_another_configuration_fail(config):
