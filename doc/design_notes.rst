@@ -88,6 +88,33 @@ The step in mV at the comparator input should hold within +-10% over temperature
 
 The cause lies in the latch. With an ideal, temperature-flat 3.5 mV a code on the trim pair and its common mode fixed, the step moved by -37% and +41%, and moving the strings' common mode by +0.14 V doubled the step while -0.27 V cut it fifteen-fold. The trim pair's weight against the main pair depends steeply on the difference of their gate voltages during the decision, so both strings must follow the preamp outputs exactly, and the remaining drift follows the bias current's I·R (+24% at 125 C) against the preamp gain (+6%). A flat share in the DAC current broke that tracking and gained nothing. Strings of a resistor with a larger temperature coefficient than the loads lower the trim pair's common mode against the main pair's when hot, and came closest. They were not kept, because the step would then rest on the ratio of two sheet resistances that vary independently (the kit's process spread is 2.5% and 3.5% sigma), and a 10% difference moves the strings' common mode by about 33 mV and the step by about 40%. The design keeps the 0.8 um trim pair with all currents from the bias, which gives 0.38 mV a step at typical, 0.28 mV at slow and 0.55 mV at fast, so that the range from code 0 to 31 covers +-35 fF at 1.8 V at every corner. The budget of +-10% stays open.
 
+Comparator core layout
+----------------------
+
+The core (preamp pair, cascodes, loads, sample switch with its dummy, and the latch with its trim pair) is drawn by layout/comparator_core.py, mirror-symmetric about one axis. The preamp pair is one diffusion of 15 um fingers, dummy AABBBBAA dummy. The bias mirror, the preamp tail, the cascode gate string, the trim strings and DAC, the 1 pF hold capacitor, the preamp output capacitors, the SR latch and the buffers stay in the wrapper.
+
+In the first drawn core the comparator bench read an offset at code 16, without mismatch, 0.20 mV above the schematic at typical and 0.29 mV at slow. The strobe's precharge bus ran across the middle of the latch on met2, and the two cross-coupling wires sit at different heights, so latch_a coupled 0.383 fF to the strobe and latch_b 0.318 fF. With that pair of capacitors made equal in a copy of the extracted netlist the shift was gone. The bus is now two halves that stop short of the latch, each fed from its own strap.
+
+.. list-table:: Offset at trim code 16 without mismatch, comparator bench (signoff sim), mV
+   :header-rows: 1
+
+   * - Corner
+     - Schematic
+     - Extracted, first layout
+     - Extracted, split strobe bus
+   * - typical
+     - -0.077
+     - +0.125
+     - -0.054
+   * - slow
+     - -0.042
+     - +0.250
+     - -0.029
+   * - fast
+     - -0.204
+     - -0.128
+     - -0.230
+
 Whole macro
 -----------
 
