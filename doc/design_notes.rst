@@ -57,9 +57,9 @@ The comparator bench bisected its threshold over +-8 mV. At 125 C the range from
 Trim on the latch
 -----------------
 
-The trim is an auxiliary pair in the StrongARM latch beside the main pair, at the same length, with its gates on two res_high_po strings of 128 kOhm from VDD. A current DAC of 56 nA units steers one unit from one string to the other for each code, and common-mode sinks put the strings' drop at the preamp outputs' common mode. A fixed unit on trimm balances code 16, and HOLD dumps it into VDD, which raises the threshold by half a step, so the zero-charge search rounds to the nearest code. The comparator bench gave a hold shift of 0.50 to 0.51 steps at the three corners.
+The trim is an auxiliary pair in the StrongARM latch beside the main pair, at the same length, with its gates on two res_high_po strings of 128 kOhm from VDD. A current DAC of 56 nA units steers one unit from one string to the other for each code. A fixed unit on trimm balances code 16, and HOLD dumps it into VDD, which raises the threshold by half a step, so the zero-charge search rounds to the nearest code. The comparator bench gave a hold shift of 0.50 to 0.51 steps at the three corners.
 
-The step in mV at the comparator input should hold within +-10% over temperature and supply at each process. It does not. The attempts, each from the comparator bench at tt (schematic, signoff sim with --at), with the step against its value at 27 C and 1.8 V:
+The step in mV at the comparator input must hold within +-10% over temperature and supply at each process. With the strings' common-mode drop made equal to the preamp loads' drop, from bias-current sinks, it did not. Each attempt below is from the comparator bench at tt (schematic, signoff sim with --at), with the step against its value at 27 C and 1.8 V:
 
 .. list-table::
    :header-rows: 1
@@ -67,7 +67,7 @@ The step in mV at the comparator input should hold within +-10% over temperature
    * - Attempt
      - -40 C
      - 125 C
-   * - Trim pair 1 um wide against a single 8 um main pair, 128 kOhm strings, common-mode sinks
+   * - Trim pair 1 um wide against a single 8 um main pair, common-mode sinks from the bias
      - -10.4%
      - +20.0%
    * - Trim pair 0.6 um wide
@@ -79,14 +79,22 @@ The step in mV at the comparator input should hold within +-10% over temperature
    * - As above, trim nodes loaded like the preamp outputs so that both pairs see the same kick
      - -22%
      - +39%
-   * - Trim pair 0.6 um, DAC units from a reference with a near-flat share (a diode's gate voltage over 1 MOhm)
+   * - Trim pair 0.6 um, DAC units from a reference with a near-flat share
      - -6.7% to -9.1%
      - +12.4% to +22.6%
    * - Trim pair 0.8 um, trim strings of res_generic_po (tc1 0.89e-3 against 0.51e-3), 1.8 V only
      - -5.5%
      - +10.7%
+   * - Trim pair 0.8 um, common-mode sinks of 1.25 times the bias share less a quarter of a near-flat current
+     - -2.4% to -5.8%
+     - +8.3% to +15.8%
+   * - As above with 1.5 times the bias share less half of the near-flat current
+     - -1.0% to +4.1%
+     - +0.4% to +7.4%
 
-The cause lies in the latch. With an ideal, temperature-flat 3.5 mV a code on the trim pair and its common mode fixed, the step moved by -37% and +41%, and moving the strings' common mode by +0.14 V doubled the step while -0.27 V cut it fifteen-fold. The trim pair's weight against the main pair depends steeply on the difference of their gate voltages during the decision, so both strings must follow the preamp outputs exactly, and the remaining drift follows the bias current's I·R (+24% at 125 C) against the preamp gain (+6%). A flat share in the DAC current broke that tracking and gained nothing. Strings of a resistor with a larger temperature coefficient than the loads lower the trim pair's common mode against the main pair's when hot, and came closest. They were not kept, because the step would then rest on the ratio of two sheet resistances that vary independently (the kit's process spread is 2.5% and 3.5% sigma), and a 10% difference moves the strings' common mode by about 33 mV and the step by about 40%. The design keeps the 0.8 um trim pair with all currents from the bias, which gives 0.38 mV a step at typical, 0.28 mV at slow and 0.55 mV at fast, so that the range from code 0 to 31 covers +-35 fF at 1.8 V at every corner. The budget of +-10% stays open.
+The cause lies in the latch. With an ideal, temperature-flat 3.5 mV a code on the trim pair and its common mode held still, the step moved by -37% and +41%. Moving the strings' common mode by +0.14 V doubled the step, and -0.27 V cut it fifteen-fold, so the trim pair's weight against the main pair rises by about e for every 100 mV of its gates against the main pair's. With equal drops both follow the bias current's I·R, and the step followed it (+24% at 125 C) against the preamp gain (+6%). A near-flat share in the DAC units broke the common-mode tracking and gained nothing. Strings of a resistor with a larger temperature coefficient came close, but the step would then rest on the ratio of two sheet resistances that vary independently, and a 10% difference moves it by about 40%.
+
+The design now feeds each string 2.5 uA of bias current less 0.9 uA of a near-flat current, the gate voltage of a diode-connected nfet over 1.1 MOhm of res_high_po. At 27 C the strings drop as much as the loads, when hot about 14 mV more and when cold about 10 mV less, which lowers the trim pair's weight as the bias current rises. The near-flat branch costs 2.6 uA, so the comparator draws about 30 uA against its 25 uA budget. The trim pair is 0.9 um wide so that the range from code 0 to 31 covers +-35 fF at 1.8 V at the slow corner.
 
 Comparator core layout
 ----------------------

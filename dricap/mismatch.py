@@ -28,8 +28,8 @@ KEPT_DEFAULT = f"""{KEPT_HEADING}
 
 .. make mismatch keeps this section as it stands when it writes the page again
 
-The earlier design gave these figures in 32 samples at typical. The netlist of that run is not
-recorded with them.
+The earlier design, which compared vint with VREF and trimmed on the preamp, gave these
+figures in 32 samples of the offset bench at typical, on commit 467e6a5 (schematic).
 
 .. list-table::
    :header-rows: 1

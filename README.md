@@ -81,15 +81,16 @@ At the three corners the array unit was 25.06, 29.47 and 21.12 fF, so the input 
 
 | Path | Contents |
 |---|---|
-| spice/ | one block a file: integrator, array, comparator, bias, phases, and the top `afe` that wires them |
+| spice/ | one block a file: integrator, array, comparator (the wrapper) and comparator_core (the drawn leaf), bias, phases, and the top `afe` that wires them |
 | rtl/ | the SAR (`sar.sv`) and its wrapper for ngspice's d_cosim |
-| benches/ | plain ngspice decks, one per bench, and the SAR's Icarus testbench |
-| dricap/ | the trim, conversion and offset benches, post-processing of bench data, `make run` |
+| benches/ | plain ngspice decks, one per bench, the SAR's Icarus testbench, and the crossing and trim-step configurations |
+| dricap/ | the trim, conversion and offset benches, post-processing of bench data, `make run`, and the crossing, trim-step and mismatch records |
 | flow/ | the OpenROAD flow settings and constraints for the SAR |
-| signoff/ | sign-off configuration, locked limits and the pending list |
+| layout/ | the comparator core's klayout.db script and its plot |
+| signoff/ | sign-off configurations (the macro, and the drawn core), locked limits and the pending list |
 | tests/ | unit tests of the measurements, and the planted faults |
-| doc/ | design review and design notes |
+| doc/ | design review, design notes, crossings and mismatch records |
 
 ## Packages
 
-The Python code uses numpy and pytest, installed from `requirements.txt` by `.ci/run`. SciPy and KLayout, which the specification names for the model and the layout, are not used yet because neither the model nor the drawn core exists.
+The Python code uses numpy and pytest, installed from `requirements.txt` by `.ci/run`. The layout script uses the klayout module of the PDK tools' Python (`$PYTHON_EXE`); `.ci/run` installs klayout from PyPI into python3 where that module is missing. SciPy, which the specification names for the model, is not used yet because the model is not built.
