@@ -48,7 +48,7 @@ With 0.42/7.5 trim current sources the trim step rose 14% at 125 C. Sources of 0
 Comparator with a sampled reference
 -----------------------------------
 
-The preamp compared vint with VREF, so it saw the integrator's own offset, and the trim had to correct up to 45 fF with a step that moved against that offset over temperature (32 samples: mean + 3 sigma of 16 fF after trim). The preamp's reference input now holds vint's own reset level on 1 pF of MIM through an nfet_01v8_lvt sample switch with a half-size dummy. The switch opens on the phase generator's new `sample` output, an RC delay of res_high_po and MIM from ph1 falling, at 0.6 of the ph2 delay's capacitance, so it tracks the non-overlap. The phases bench gave 155 ns after ph1 and 96 ns before drv at typical, 178 and 108 ns at slow, and 138 and 85 ns at fast (schematic, signoff sim of the phases bench).
+The preamp compared vint with VREF, so it saw the integrator's own offset, and the trim had to correct up to 45 fF with a step that moved against that offset over temperature (32 samples: mean + 3 sigma of 16 fF after trim). The preamp's reference input now holds vint's own reset level on 1 pF of MIM through an nfet_01v8_lvt sample switch with a half-size dummy. The switch opens on the phase generator's new `sample` output, an RC delay of res_high_po and MIM from ph1 falling, at 0.6 of the ph2 delay's capacitance, so it tracks the non-overlap. The crossing of slow transistors with fast passives (ss, -40 C, 1.62 V, res and cap low) shortens the non-overlap to 171 ns, and with the sample delay at 0.6 of the ph2 delay's capacitance the switch opened only 64 ns before drv (make crossings, schematic). The capacitor is now 0.55 of it. The phases bench gives 143 ns after ph1 and 107 ns before drv at typical, 164 and 121 ns at slow, 128 and 96 ns at fast, and 99 and 72 ns at that crossing (schematic, signoff sim of the phases bench).
 
 The first trim search with the sampled reference stopped with "RHS invalid" on its search variables. The deck destroys each transient's vectors between trials, and variables first set after an analysis lived in that analysis's plot. The search state is now declared before the first analysis, in the constant plot, and no figure is declared there.
 
@@ -88,13 +88,34 @@ The step in mV at the comparator input must hold within +-10% over temperature a
    * - Trim pair 0.8 um, common-mode sinks of 1.25 times the bias share less a quarter of a near-flat current
      - -2.4% to -5.8%
      - +8.3% to +15.8%
-   * - As above with 1.5 times the bias share less half of the near-flat current
+   * - As above with 1.5 times the bias share less half of the near-flat current (the design, later with 0.55 of it)
      - -1.0% to +4.1%
      - +0.4% to +7.4%
 
 The cause lies in the latch. With an ideal, temperature-flat 3.5 mV a code on the trim pair and its common mode held still, the step moved by -37% and +41%. Moving the strings' common mode by +0.14 V doubled the step, and -0.27 V cut it fifteen-fold, so the trim pair's weight against the main pair rises by about e for every 100 mV of its gates against the main pair's. With equal drops both follow the bias current's I·R, and the step followed it (+24% at 125 C) against the preamp gain (+6%). A near-flat share in the DAC units broke the common-mode tracking and gained nothing. Strings of a resistor with a larger temperature coefficient came close, but the step would then rest on the ratio of two sheet resistances that vary independently, and a 10% difference moves it by about 40%.
 
-The design now feeds each string 2.5 uA of bias current less 0.9 uA of a near-flat current, the gate voltage of a diode-connected nfet over 1.1 MOhm of res_high_po. At 27 C the strings drop as much as the loads, when hot about 14 mV more and when cold about 10 mV less, which lowers the trim pair's weight as the bias current rises. The near-flat branch costs 2.6 uA, so the comparator draws about 30 uA against its 25 uA budget. The trim pair is 0.9 um wide so that the range from code 0 to 31 covers +-35 fF at 1.8 V at the slow corner.
+The design now feeds each string 2.5 uA of bias current less 0.9 uA of a near-flat current, the gate voltage of a diode-connected nfet over 1.1 MOhm of res_high_po. At 27 C the strings drop as much as the loads, when hot about 14 mV more and when cold about 10 mV less, which lowers the trim pair's weight as the bias current rises. The near-flat branch and the larger sinks add about 4.5 uA, so the comparator draws about 30 uA against its 25 uA budget. The trim pair is 0.9 um wide so that the range from code 0 to 31 covers +-35 fF at 1.8 V at the slow corner.
+
+Trim step in mV at the comparator input, from ``make trimstep`` on 2026-12-22 at commit 87427e4. The
+comparator testbench is simulated from the extracted layout of comparator_core and the schematics of
+the other blocks, at each process with the passives of its sign-off corner (tt typical, ss high, ff
+low). The last row gives each process's largest change from its own step at 27 C and 1.8 V, which
+the Dricap architecture (Blocks and budgets) holds within +-10%.
+
+==============  =====  =====  =====
+Condition       tt     ss     ff
+==============  =====  =====  =====
+27 C, 1.8 V     0.345  0.299  0.394
+-40 C, 1.62 V   0.357  0.298  0.413
+-40 C, 1.98 V   0.341  0.291  0.390
+125 C, 1.62 V   0.367  0.318  0.428
+125 C, 1.98 V   0.345  0.301  0.391
+Largest change  +6.3%  +6.5%  +8.8%
+==============  =====  =====  =====
+
+* tt: largest change +6.3%, within the +-10% budget
+* ss: largest change +6.5%, within the +-10% budget
+* ff: largest change +8.8%, within the +-10% budget
 
 Comparator core layout
 ----------------------

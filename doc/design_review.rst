@@ -77,7 +77,7 @@ Cases 11 to 15 come from a review of the planned trim on the latch and of the dr
    * - 11
      - A trim inside the StrongARM latch made of extra width, switched capacitance or current into the drain nodes moves its step by 20% or more over temperature and supply, so a 3-sigma part keeps about 15 fF after trim.
      - fails offset for a 3-sigma part
-     - The trim is an auxiliary pair in the latch at the main pair's length, its gates driven from a current DAC into res_high_po strings that hang from VDD at the preamp outputs' common mode. Its step still moves by more than the 10% budget (see the design notes), and the budget stays open.
+     - The trim is an auxiliary pair in the latch at the main pair's length, its gates driven from a current DAC into res_high_po strings that hang from VDD. The pair's weight rises steeply with its gate common mode against the main pair's, so the strings are fed bias current less a near-flat share, and drop a little more than the preamp loads when hot. The step then holds within +6.3%, +6.5% and +8.8% at tt, ss and ff on the extracted core.
      - comparator bench prints trim_step_mv and trim_range_mv (project row trim_range); make trimstep records the 15 figures
    * - 12
      - The trim search ends at the lowest code that decides 0, so the residual lies between 0 and one whole step, always of one sign.

@@ -33,14 +33,14 @@ xma12 ph1_b ph1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.
 
 * sample delay
 * ramp4 is held at vdd while ph1 is high and falls through the resistor once it falls,
-* the same rc as the ph2 delay at 0.6 of its capacitance, so sample opens about 150 ns
-* after ph1 and keeps 40% of the non-overlap before drv at every corner
+* the same rc as the ph2 delay at 0.55 of its capacitance, so sample opens about 145 ns
+* after ph1 and keeps over 40% of the non-overlap before drv, also at the crossings
 xmf1 ramp4 ph1_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmf2 tail4 ph1_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrf1 ramp4 seg4a vss sky130_fd_pr__res_high_po w=0.35 l=106
 xrf2 seg4a seg4b vss sky130_fd_pr__res_high_po w=0.35 l=106
 xrf3 seg4b tail4 vss sky130_fd_pr__res_high_po w=0.35 l=106
-xcf ramp4 vss sky130_fd_pr__cap_mim_m3_1 w=15.5 l=15.5
+xcf ramp4 vss sky130_fd_pr__cap_mim_m3_1 w=14.85 l=14.85
 xmf3 late4 ramp4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmf4 late4 ramp4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
