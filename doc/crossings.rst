@@ -34,8 +34,8 @@ configuration, under the same names.
 Results
 -------
 
-The figures are from ``make crossings`` on 2026-12-22 at commit 87427e4, judged by signoff 1.6c with
-the verdict FAIL. Every figure is simulated from the extracted layout of comparator_core and the
+The figures are from ``make crossings`` on 2026-12-22 at commit 6e74fd2, judged by signoff 1.6c with
+the verdict PASS. Every figure is simulated from the extracted layout of comparator_core and the
 schematics of the other blocks. The noise figure is an estimate from .noise, which sees no sampling
 and no clock.
 
@@ -115,9 +115,9 @@ and no clock.
    * - ``sample_lead``
      - at least 70
      - ns
-     - 64.33, missed
-     - 78.536, met
-     - 144.092, met
+     - 72.231, met
+     - 88.195, met
+     - 161.957, met
      - schematic
    * - ``trim_range``
      - at least 8.4
@@ -134,9 +134,7 @@ and no clock.
      - 0.517041, met
      - schematic
 
-Failures
---------
+Earlier run
+-----------
 
-Signoff gives these reasons for the rows that did not pass:
-
-* ``sample_lead``: 64.33 ns (at least 70) at cold_slow; 3 values from 64.33 to 144.09, 1 outside
+The first ``make crossings`` on this design, at commit 87427e4, met every row but one. At cold_slow the sample switch opened 64.33 ns before drv, against at least 70 ns. The sample delay's capacitor was then cut from 0.6 to 0.55 of the ph2 delay's (see the design notes), and the run above is after that change.

@@ -107,8 +107,8 @@ Cases 11 to 15 come from a review of the planned trim on the latch and of the dr
    * - 17
      - A sample switch that opens a few ns after the reset switch keeps part of the reset switch's injection that the loop has not yet removed.
      - margin, about 1.8 fF
-     - The phase generator has its own `sample` output, an RC delay that opens the switch about 150 ns after ph1 falls and tracks the ph2 delay.
-     - phases bench prints sample_delay_ns and sample_lead_ns at every corner (project row sample_lead, 70 ns or more)
+     - The phase generator has its own `sample` output, an RC delay that opens the switch about 145 ns after ph1 falls and tracks the ph2 delay. The slow-transistor, fast-passive crossing first left only 64 ns before drv, and the delay capacitor was cut to 0.55 of the ph2 delay's.
+     - phases bench prints sample_delay_ns and sample_lead_ns at every corner (project row sample_lead, 70 ns or more) and at the crossings
    * - 18
      - .noise needs a DC path at the held node, and with the sample switch closed the integrator's and VREF's noise cancel between the preamp inputs, so the estimate reads low.
      - an estimate that reads low
