@@ -29,7 +29,7 @@ xcg cascode_gate vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
 * trim voltages
 * 128 kohm strings from vdd, four times the preamp loads at a quarter of their current,
-* so the trim pair's gates sit at the preamp outputs' common mode
+* so the trim pair's gates sit near the preamp outputs' common mode
 xrtrimp0 vdd trimp1 vss sky130_fd_pr__res_high_po w=0.69 l=33
 xrtrimp1 trimp1 trimp2 vss sky130_fd_pr__res_high_po w=0.69 l=33
 xrtrimp2 trimp2 trimp3 vss sky130_fd_pr__res_high_po w=0.69 l=33
