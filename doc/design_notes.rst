@@ -144,6 +144,11 @@ In the first drawn core the comparator bench read an offset at code 16, without 
      - -0.128
      - -0.230
 
+Offset margin over mismatch
+---------------------------
+
+The 32-sample offset run at typical on the drawn core (make mismatch, the mismatch record) gives offset after trim with a mean of -0.18 fF and a sigma of 4.25 fF, every sample within -11.87 to +7.37 fF, against +3.3 and 4.2 fF for the previous design. The rounding of the trim brings the residual at 27 C and 1.8 V to a sigma of 0.96 fF. Mean - 3 sigma is -12.93 fF, which misses the aim of +-12.5 fF by 0.43 fF. The condition that holds it back is 125 C and 1.62 V, where the trim correction grows by 9.8% and the offset at code 16 drifts with a sigma of 2.39 fF. The comparator's own offset before trim has a sigma of 15.4 fF, about 1.8 mV at its input, twice the 0.9 mV that the architecture expected, so the corrections are larger than planned.
+
 Whole macro
 -----------
 

@@ -102,7 +102,7 @@ Cases 11 to 15 come from a review of the planned trim on the latch and of the dr
    * - 16
      - Offset after trim over 32 samples of the previous design: mean +3.3 fF, sigma 4.2 fF, mean + 3 sigma 16 fF against 12.5 fF. The comparator compared vint with VREF and so saw the integrator's own offset (raw sigma 22.4 fF), and the trim step drifted against it.
      - fails offset_after_trim_mismatch for a 3-sigma part
-     - The comparator compares vint with its own reset level, held on 1 pF through a sample switch with a half-size dummy, so the integrator's offset cancels and the trim corrects only the comparator's.
+     - The comparator compares vint with its own reset level, held on 1 pF through a sample switch with a half-size dummy, so the integrator's offset cancels and the trim corrects only the comparator's. Over 32 samples the offset after trim now has a sigma of 4.25 fF and lies within -11.87 to +7.37 fF, but mean - 3 sigma is -12.93 fF, so the 3-sigma aim stays open (the comparator's own offset is larger than planned, and the correction drifts at 125 C and 1.62 V).
      - make mismatch (32 samples, recorded in the mismatch record); offset rows at every corner and sample
    * - 17
      - A sample switch that opens a few ns after the reset switch keeps part of the reset switch's injection that the loop has not yet removed.
