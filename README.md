@@ -47,35 +47,41 @@ Runs too long for CI are make targets whose results are recorded in doc/:
 
 ## Results
 
-From the whole `signoff run signoff/dricap.toml` that `.ci/run` made on a clean clone on 2026-12-22 (SIGNOFF OPEN, 18 min 29 s in all; the longest run, one offset sample, took about 13 minutes). Every analog figure is from the schematic netlists of the five blocks, simulated in ngspice at the typical (tt, 27 C, 1.8 V), slow (ss, -40 C, 1.62 V, res and cap high) and fast (ff, 125 C, 1.98 V, res and cap low) corners and, for the sampled offset rows, in eight fixed-seed mismatch samples at typical; nothing is drawn or extracted yet. The logic rows are from Icarus and the routed SAR. The model row is not measured because the model is not built; `signoff/pending` lists it and every other open item.
+From the whole `.ci/run` on a clean clone with an empty HOME on 2026-12-22 (31 min 9 s in all, at commit 8dcad03, the last 10 minutes beside the end of the 32-sample run): `signoff run signoff/comparator.toml` ended in SIGNOFF PASS and `signoff run signoff/dricap.toml` in SIGNOFF OPEN, with model_agreement the one open row. Every analog figure is from ngspice at the typical (tt, 27 C, 1.8 V), slow (ss, -40 C, 1.62 V, res and cap high) and fast (ff, 125 C, 1.98 V, res and cap low) corners and, for the sampled offset rows, in eight fixed-seed mismatch samples at typical. The comparator core is simulated from its layout, extracted with capacitance only, in every bench that holds the comparator (marked "extracted core" below); the integrator, array, bias and phase generator are simulated from their schematics. The logic rows are from Icarus and the routed SAR. The comparator configuration found no DRC error in Magic or KLayout, matched its layout to its schematic in netgen, and caught the planted layout fault.
 
-At the three corners the array unit was 25.06, 29.47 and 21.12 fF, so the input range (255.5 units) was 6.40, 7.53 and 5.40 pF, and the macro drew 227, 146 and 372 uA on average during a conversion. The trim codes over the eight samples ran from 10 to 23.
+At the three corners the array unit was 25.06, 29.47 and 21.12 fF, so the input range (255.5 units) was 6.40, 7.53 and 5.40 pF, and the macro drew 235, 151 and 387 uA on average during a conversion. The trim codes over the eight samples ran from 10 to 22. The longest single run, one offset sample, took about 18 minutes.
 
-| Row | Limit | Worst | Unit | Where | Range over runs | Status |
-|---|---|---|---|---|---|---|
-| Whole macro converts at typical (worst \|code error\| of five values) | at most 1 | 0.4 | LSB | typical | 0.4 | met on the schematic |
-| Code error after trim, five values from 0.5 to 6 pF | at most 1 | 0.4 | LSB | typical | 0.4 | met on the schematic |
-| Code error after trim, stretch goal | at most 0.5 | 0.4 | LSB | typical | 0.4 | met on the schematic (stretch) |
-| Model against transistors, worst difference in code error | at most 0.5 |  | LSB |  |  | not measured |
-| Average supply current during a conversion | at most 280 | 227 | uA | typical | 227 | met on the schematic |
-| Offset after trim at 27 C and 1.8 V, worst of 27 C 1.8 V and the four extremes of -40/125 C and 1.62/1.98 V | at least -12.5, at most 12.5 | 0.88 | fF | slow | 0.75 to 0.88 | met on the schematic |
-| Offset after trim in each mismatch sample, worst of the same five conditions | at least -12.5, at most 12.5 | 8.5 | fF | typical sample 2 | -4.5 to 8.5 | met on the schematic |
-| Offset before trim (trim code 16), worst of the same five conditions, reported only | no limit | 3.88 | fF | typical sample 1 | -31 to 29 | measured on the schematic (stretch) |
-| Integrator settling to 2.5 fF of charge, 255 units against the 128-unit bit | at most 600 | 418.3 | ns | slow | 418.3 | met on the schematic |
-| Integrator loop phase margin at the settling feedback factor | at least 55 | 99.7 | deg | slow | 99.7 to 104.9 | met on the schematic |
-| Comparator decision time for 1 mV at its input | at most 50 | 0.90083 | ns | slow | 0.34064 to 0.90083 | met on the schematic |
-| Bias start-up from the start of a 10 us supply ramp | at most 20 | 9.14 | us | slow | 8 to 9.14 | met on the schematic |
-| Input-referred noise of integrator and preamp, rms | at most 2.5 | 1.7808 | fF | typical | 1.7808 | met on the schematic |
-| Self-checking logic bench, failed checks | at most 0 | 0 |  | typical | 0 | met |
-| Self-checking logic bench, conversions checked | at least 256 | 257 |  | typical | 257 | met |
-| Reset test, outputs unknown after reset | at most 0 | 0 |  | typical | 0 | met |
-| Worst setup slack of the routed logic, slow and fast corners | at least 0 | 196.95 | ns | typical | 196.95 | met |
-| Worst hold slack of the routed logic, slow and fast corners | at least 0 | 0.096 | ns | typical | 0.096 | met |
-| Routing and antenna violations of the routed logic | at most 0 | 0 |  | typical | 0 | met |
-| Length of ph2, which must exceed the settling time | at least 600 | 715.11 | ns | slow | 715.11 to 776.48 | met on the schematic |
-| Integrator loop phase margin at Cs = 0, in transfer | at least 55 | 92.1 | deg | typical | 92.1 to 92.4 | met on the schematic |
-| Integrator loop phase margin in reset, through the reset switch | at least 55 | 90.3 | deg | typical | 90.3 to 90.8 | met on the schematic |
-| Integrator output back at its reset value by the end of ph1 after a Cs = 0 transfer | at most 2.5 | 0.4 | fF | slow | 0 to 0.4 | met on the schematic |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Whole macro converts at typical (worst \|code error\| of five values) | at most 1 | 0.4 | LSB | typical | 0.4 | 0.4 | met, extracted core |
+| Code error after trim, five values from 0.5 to 6 pF | at most 1 | 0.4 | LSB | typical | 0.4 | 0.4 | met, extracted core |
+| Code error after trim, stretch goal | at most 0.5 | 0.4 | LSB | typical | 0.4 | 0.4 | met, extracted core (stretch) |
+| Model against transistors, worst difference in code error | at most 0.5 |  | LSB |  |  |  | not measured |
+| Average supply current during a conversion | at most 280 | 235.2 | uA | typical | 235.2 | 235.2 | met, extracted core |
+| Offset after trim at 27 C and 1.8 V, worst of 27 C 1.8 V and the four extremes of -40/125 C and 1.62/1.98 V | at least -12.5, at most 12.5 | -1.5 | fF | fast | -1.5 | -1.12 | met, extracted core |
+| Offset after trim in each mismatch sample, worst of the same five conditions | at least -12.5, at most 12.5 | -4.37 | fF | typical sample 4 | -4.37 | 4 | met, extracted core |
+| Offset before trim (trim code 16), worst of the same five conditions, reported only | no limit | -4 | fF | typical sample 1 | -19.62 | 18.38 | measured, extracted core (stretch) |
+| Integrator settling to 2.5 fF of charge, 255 units against the 128-unit bit | at most 600 | 350.1 | ns | slow | 350.1 | 350.1 | met, extracted core |
+| Integrator loop phase margin at the settling feedback factor | at least 55 | 99.2 | deg | slow | 99.2 | 104.1 | met, extracted core |
+| Comparator decision time for 1 mV at its input | at most 50 | 1.0208 | ns | slow | 0.41474 | 1.0208 | met, extracted core |
+| Bias start-up from the start of a 10 us supply ramp | at most 20 | 9.14 | us | slow | 8 | 9.14 | met on the schematic |
+| Input-referred noise of integrator and preamp, rms | at most 2.5 | 2.1034 | fF | typical | 2.1034 | 2.1034 | met, extracted core |
+| Self-checking logic bench, failed checks | at most 0 | 0 |  | typical | 0 | 0 | met |
+| Self-checking logic bench, conversions checked | at least 256 | 257 |  | typical | 257 | 257 | met |
+| Reset test, outputs unknown after reset | at most 0 | 0 |  | typical | 0 | 0 | met |
+| Worst setup slack of the routed logic, slow and fast corners | at least 0 | 196.95 | ns | typical | 196.95 | 196.95 | met |
+| Worst hold slack of the routed logic, slow and fast corners | at least 0 | 0.096 | ns | typical | 0.096 | 0.096 | met |
+| Routing and antenna violations of the routed logic | at most 0 | 0 |  | typical | 0 | 0 | met |
+| Length of ph2, which must exceed the settling time | at least 600 | 715.11 | ns | slow | 715.11 | 776.5 | met on the schematic |
+| Sample switch open before drv rises | at least 70 | 95.854 | ns | fast | 95.854 | 120.79 | met on the schematic |
+| Trim range from code 0 to 31 at the comparator input, +-35 fF at 1.8 V | at least 8.4 | 9.2344 | mV | slow | 9.2344 | 12.118 | met, extracted core |
+| Threshold shift in hold, in trim steps | at least 0.4, at most 0.6 | 0.51473 |  | typical | 0.51463 | 0.51473 | met, extracted core |
+| Integrator loop phase margin at Cs = 0, in transfer | at least 55 | 90.9 | deg | typical | 90.9 | 91.1 | met, extracted core |
+| Integrator loop phase margin in reset, through the reset switch | at least 55 | 88.6 | deg | typical | 88.6 | 93.3 | met, extracted core |
+| Integrator output back at its reset value by the end of ph1 after a Cs = 0 transfer | at most 2.5 | 0.33 | fF | slow | 0 | 0.33 | met, extracted core |
+| Comparator decision time for 1 mV at its input, extracted core | at most 50 | 1.0208 | ns | slow | 0.41474 | 1.0208 | met, extracted core (comparator configuration) |
+
+Runs kept outside CI are recorded in doc/: the crossings (every row met at the three crossings), the 32-sample offset record (after trim, sigma 4.25 fF and every sample within -11.87 to +7.37 fF, mean - 3 sigma -12.93 fF), and the trim step over temperature and supply (within +6.3%, +6.5% and +8.8% at tt, ss and ff) in the design notes.
 
 ## Layout of the repository
 
