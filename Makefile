@@ -18,10 +18,10 @@ build/sar_cosim.vvp: rtl/sar.sv rtl/sar_cosim.sv
 	@mkdir -p build
 	iverilog -g2012 -o $@ $^
 
-run: build
+run: build core
 	@$(PYTHON) -m dricap.cli run '--corner=$(CORNER)' '--temp=$(TEMP)' '--vdd=$(VDD)' '--cs=$(CS)' '--trim=$(TRIM)'
 
-trim: build
+trim: build core
 	@$(PYTHON) -m dricap.cli trim '--corner=$(CORNER)'
 
 sar:

@@ -4,6 +4,7 @@ from pathlib import Path
 
 import pytest
 
+import signoff_stub
 from dricap import crossings
 
 CASES = Path(__file__).parent / "cases" / "crossings"
@@ -157,13 +158,7 @@ def test_values_of_another_configuration_fail(config):
 
 
 def fake_run(values, report):
-    def run(arguments, out):
-        assert arguments == ["run", crossings.CONFIG]
-        (out / "spec").mkdir(parents=True)
-        shutil.copy(CASES / values, out / "spec" / "values.csv")
-        shutil.copy(CASES / report, out / "report.json")
-        return 0 if "pass" in report else 1
-    return run
+    return signoff_stub.fake_run(crossings.CONFIG, CASES, values, report, 0 if "pass" in report else 1)
 
 
 @pytest.fixture

@@ -1,9 +1,9 @@
 import copy
-import shutil
 from pathlib import Path
 
 import pytest
 
+import signoff_stub
 from dricap import crossings, trimstep
 
 CASES = Path(__file__).parent / "cases" / "trimstep"
@@ -119,13 +119,7 @@ def test_table(config):
 
 
 def fake_run(values, report):
-    def run(arguments, out):
-        assert arguments == ["run", trimstep.CONFIG]
-        (out / "spec").mkdir(parents=True)
-        shutil.copy(CASES / values, out / "spec" / "values.csv")
-        shutil.copy(CASES / report, out / "report.json")
-        return 0
-    return run
+    return signoff_stub.fake_run(trimstep.CONFIG, CASES, values, report, 0)
 
 
 @pytest.fixture
