@@ -47,9 +47,9 @@ Runs too long for CI are make targets whose results are recorded in doc/:
 
 ## Results
 
-From the whole `.ci/run` on a clean clone with an empty HOME on 2026-12-22 (31 min 9 s in all, at commit 8dcad03, the last 10 minutes beside the end of the 32-sample run): `signoff run signoff/comparator.toml` ended in SIGNOFF PASS and `signoff run signoff/dricap.toml` in SIGNOFF OPEN, with model_agreement the one open row. Every analog figure is from ngspice at the typical (tt, 27 C, 1.8 V), slow (ss, -40 C, 1.62 V, res and cap high) and fast (ff, 125 C, 1.98 V, res and cap low) corners and, for the sampled offset rows, in eight fixed-seed mismatch samples at typical. The comparator core is simulated from its layout, extracted with capacitance only, in every bench that holds the comparator (marked "extracted core" below); the integrator, array, bias and phase generator are simulated from their schematics. The logic rows are from Icarus and the routed SAR. The comparator configuration found no DRC error in Magic or KLayout, matched its layout to its schematic in netgen, and caught the planted layout fault.
+From the whole `.ci/run` on a clean clone with an empty HOME on 2026-12-22 (28 min 10 s in all, at commit 1ab6e21): `signoff run signoff/comparator.toml` ended in SIGNOFF PASS and `signoff run signoff/dricap.toml` in SIGNOFF OPEN, with model_agreement the one open row. Every analog figure is from ngspice at the typical (tt, 27 C, 1.8 V), slow (ss, -40 C, 1.62 V, res and cap high) and fast (ff, 125 C, 1.98 V, res and cap low) corners and, for the sampled offset rows, in eight fixed-seed mismatch samples at typical. The comparator core is simulated from its layout, extracted with capacitance only, in every bench that holds the comparator (marked "extracted core" below); the integrator, array, bias and phase generator are simulated from their schematics. The logic rows are from Icarus and the routed SAR. The comparator configuration found no DRC error in Magic or KLayout, matched its layout to its schematic in netgen, and caught the planted layout fault.
 
-At the three corners the array unit was 25.06, 29.47 and 21.12 fF, so the input range (255.5 units) was 6.40, 7.53 and 5.40 pF, and the macro drew 235, 151 and 387 uA on average during a conversion. The trim codes over the eight samples ran from 10 to 22. The longest single run, one offset sample, took about 18 minutes.
+At the three corners the array unit was 25.06, 29.47 and 21.12 fF, so the input range (255.5 units) was 6.40, 7.53 and 5.40 pF, and the macro drew 235, 151 and 387 uA on average during a conversion. The trim codes over the eight samples ran from 10 to 22. The longest single run, one offset sample, took about 15 minutes.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
