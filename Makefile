@@ -8,7 +8,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 
 export TMPDIR := /tmp
 
-.PHONY: all build run trim sar flow core crossings mismatch trimstep test pytest signoff clean
+.PHONY: all build run trim model sar flow core crossings mismatch trimstep offset-curve plots test pytest signoff clean
 
 all: build
 
@@ -23,6 +23,9 @@ run: build core
 
 trim: build core
 	@$(PYTHON) -m dricap.cli trim '--corner=$(CORNER)'
+
+model: build core
+	@$(PYTHON) -m dricap.modelrun '--corner=$(CORNER)' '--temp=$(TEMP)' '--vdd=$(VDD)'
 
 sar:
 	$(PYTHON) -m dricap.sarbench
@@ -42,6 +45,13 @@ mismatch: build
 
 trimstep:
 	$(PYTHON) -m dricap.trimstep
+
+offset-curve: build
+	$(PYTHON) -m dricap.offset_curve
+
+plots:
+	PYTHONPATH=. $(PYTHON) doc/plots/transfer.py
+	PYTHONPATH=. $(PYTHON) doc/plots/offset_curve.py
 
 pytest: build
 	$(PYTHON) -m pytest -q tests

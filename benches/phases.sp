@@ -44,6 +44,7 @@ meas tran t_strobe_rise when v(strobe)=half rise=3 > /dev/null
 meas tran t_drv_fall when v(drv)=half fall=3 > /dev/null
 meas tran t_sample_fall when v(sample)=half fall=1 td=t_ph1_fall > /dev/null
 meas tran t_drv_rise when v(drv)=half rise=1 td=t_ph1_fall > /dev/null
+meas tran t_strobe_next when v(strobe)=half rise=1 td=t_drv_rise > /dev/null
 meas tran i_supply avg vsupply#branch from=4.1u to=6.1u > /dev/null
 
 * fifth period, hold high
@@ -62,6 +63,7 @@ let strobe_delay = (t_strobe_rise - t_clk_rise)*1e9
 let current = -i_supply*1e6
 let sample_delay = (t_sample_fall - t_ph1_fall)*1e9
 let sample_lead = (t_drv_rise - t_sample_fall)*1e9
+let drv_strobe = (t_strobe_next - t_drv_rise)*1e9
 echo "ph1_ns = $&ph1_width"
 echo "ph2_ns = $&ph2_width"
 echo "nonoverlap_ns = $&gap"
@@ -71,6 +73,7 @@ echo "phases_ua = $&current"
 echo "drv_in_hold_v = $&v_drv_hold"
 echo "sample_delay_ns = $&sample_delay"
 echo "sample_lead_ns = $&sample_lead"
+echo "drv_strobe_ns = $&drv_strobe"
 .endc
 
 .end

@@ -15,14 +15,53 @@ module sar_tb;
   integer failures = 0;
   integer conversions = 0;
   integer unknown_outputs = 0;
-  integer sensor_units;
+
+  real    bank_ff[8];
+  real    settling;
+  real    offset_ff;
+  real    sensor_ff;
+  integer count;
+  real    stimulus_ff[];
+  integer expected[];
 
   sar dut (.*);
 
   always #(PERIOD / 2) clk = ~clk;
 
-  // behavioural front end: sensor of sensor_units + 1/2 against the selected array
-  always @(posedge clk) #50 cmp = (sensor_units >= sel);
+  // model front end, the decision equation of dricap/model.py without noise
+  function automatic logic decide(input logic [7:0] trial);
+    real array_ff;
+    array_ff = 0.0;
+    for (int k = 0; k < 8; k++) if (trial[k] === 1'b1) array_ff += bank_ff[k];
+    return (sensor_ff - array_ff) * (1.0 - settling) - offset_ff > 0.0;
+  endfunction
+
+  always @(posedge clk) #50 cmp = decide(sel);
+
+  task automatic read_stimuli();
+    string  path;
+    integer file;
+    real    value_ff;
+    integer value_code;
+    if (!$value$plusargs("stimuli=%s", path)) $fatal(1, "no +stimuli= file given");
+    file = $fopen(path, "r");
+    if (file == 0) $fatal(1, "cannot open %s", path);
+    for (int k = 0; k < 8; k++)
+      if ($fscanf(file, "%f", bank_ff[k]) != 1) $fatal(1, "%s: bank %0d unreadable", path, k);
+    if ($fscanf(file, "%f", settling) != 1) $fatal(1, "%s: settling unreadable", path);
+    if ($fscanf(file, "%f", offset_ff) != 1) $fatal(1, "%s: offset unreadable", path);
+    if ($fscanf(file, "%d", count) != 1 || count < 256) $fatal(1, "%s: too few stimuli", path);
+    stimulus_ff = new[count];
+    expected = new[count];
+    // icarus cannot scan into a dynamic array element, so each line goes through locals
+    for (int i = 0; i < count; i++) begin
+      if ($fscanf(file, "%f %d", value_ff, value_code) != 2 || value_code < 0 || value_code > 255)
+        $fatal(1, "%s: stimulus %0d unreadable", path, i);
+      stimulus_ff[i] = value_ff;
+      expected[i] = value_code;
+    end
+    $fclose(file);
+  endtask
 
   task automatic check_known(input string where);
     if ((^{sel, code, done}) === 1'bx) begin
@@ -31,33 +70,36 @@ module sar_tb;
     end
   endtask
 
-  task automatic convert(input integer units);
-    sensor_units = units;
+  task automatic convert(input integer index);
+    logic [7:0] want;
+    sensor_ff = stimulus_ff[index];
+    want = expected[index];
     @(posedge clk);
     start = 1'b1;
     @(negedge clk);
     #10 start = 1'b0;
     if (done !== 1'b0 || sel !== 8'h80) begin
       failures = failures + 1;
-      $display("start of %0d: sel %h done %b", units, sel, done);
+      $display("start of %g fF: sel %h done %b", sensor_ff, sel, done);
     end
     repeat (8) @(negedge clk);
     #10;
     conversions = conversions + 1;
-    if (done !== 1'b1 || code !== units[7:0]) begin
+    if (done !== 1'b1 || code !== want) begin
       failures = failures + 1;
-      $display("sensor %0d read %0d, done %b", units, code, done);
+      $display("sensor %g fF read %0d, model %0d, done %b", sensor_ff, code, want, done);
     end
     @(negedge clk);
     #10;
-    if (code !== units[7:0] || done !== 1'b1) begin
+    if (code !== want || done !== 1'b1) begin
       failures = failures + 1;
-      $display("result of %0d not held", units);
+      $display("result of %g fF not held", sensor_ff);
     end
   endtask
 
   initial begin
-    sensor_units = 0;
+    read_stimuli();
+    sensor_ff = 0.0;
     cmp = 1'b0;
 
     // reset asserted before any clock edge, then released with the clock running
@@ -73,10 +115,10 @@ module sar_tb;
       $display("reset state: sel %h code %h done %b", sel, code, done);
     end
 
-    for (integer units = 0; units < 256; units = units + 1) convert(units);
+    for (integer index = 0; index < count; index = index + 1) convert(index);
 
     // reset in the middle of a conversion
-    sensor_units = 200;
+    sensor_ff = stimulus_ff[200];
     @(posedge clk) start = 1'b1;
     @(negedge clk) #10 start = 1'b0;
     repeat (3) @(negedge clk);

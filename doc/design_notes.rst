@@ -168,3 +168,8 @@ The SAR runs once per process
 -----------------------------
 
 The conversion bench stopped at its second conversion with "DONE did not rise": Icarus printed "This VVP simulation has already run and can not be reused". Icarus keeps its state in the library that d_cosim loads, so one process can run one VVP simulation, and a search by alterparam and reset cannot rerun it. Every deck that holds the SAR (each decision of the trim and offset searches, and each conversion) is now loaded once in the bench's ngspice session and run in a forked copy of that session, whose parent never starts the SAR. The searches keep one loaded circuit, one set of models and the sample's mismatch, and each run starts the SAR afresh.
+
+Model linearity from a sweep
+----------------------------
+
+The first linearity of the model swept the input in steps of 0.001 Cu and took each code's width from the number of points that read it. With the nominal array every DNL then read 0 or +-0.001 LSB in a regular pattern, which was the sweep's own quantisation and not the array's. The transitions are now found by bisection of the noiseless model, which is valid because every decision rises with the input, so the code never falls as the input rises. The DNL of the nominal array at typical is now +0.005 LSB at most, at the major transitions.

@@ -97,8 +97,8 @@ Cases 11 to 15 come from a review of the planned trim on the latch and of the dr
    * - 15
      - A planted fault that swaps array select lines 0 and 1 gives code errors within one step at the five bench values, so it is not caught.
      - the fault would not be caught
-     - Lines 3 and 4 are swapped instead. The fault belongs with the model, which must show the moved bank weights, and is not built yet.
-     - pending (fault-array-select-swap)
+     - Lines 3 and 4 are swapped instead, at the array's own port list, so the conversion bench's bank weights see the swap as well as its codes.
+     - fault array_select_swap, which must fail code_error at every corner; the conversion bench prints w3 and w4 (about 16 and 8 under the fault), and tests/test_blocks.py checks that the two weights trade places
    * - 16
      - Offset after trim over 32 samples of the previous design: mean +3.3 fF, sigma 4.2 fF, mean + 3 sigma 16 fF against 12.5 fF. The comparator compared vint with VREF and so saw the integrator's own offset (raw sigma 22.4 fF), and the trim step drifted against it.
      - fails offset_after_trim_mismatch for a 3-sigma part

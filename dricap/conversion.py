@@ -1,13 +1,81 @@
-"""Conversion bench: trim at 27 C and 1.8 V, then five conversions at the corner's own conditions."""
+"""Conversion bench: trim at 27 C and 1.8 V, five conversions at the corner's own conditions,
+then the model from block simulations at the same corner, against those conversions."""
 
 import sys
 
-from dricap import search, setup as setups, trim
+import numpy as np
+
+from dricap import blocks, model, search, setup as setups, trim
 from dricap.macro import Macro
 from dricap.ngspice import SimulationError
 
 SENSOR_UNITS = (20.1, 75.3, 130.5, 185.7, 239.9)
 CURRENT_UNITS = 130.5
+RESOLUTION = 0.25e-15
+
+
+def conversions(macro, setup, unit, code):
+    """Codes at the five sensor values and the supply current at the middle one."""
+    codes, current = [], None
+    for units in SENSOR_UNITS:
+        reading, average = macro.convert(units * unit, code, setup.temperature, setup.supply)
+        codes.append(reading)
+        if units == CURRENT_UNITS:
+            current = average
+    return codes, current
+
+
+def offsets(macro, setup, unit, code, msb):
+    """q_os in fF at the trim condition and at the corner's own: the MSB decision's transition
+    less the MSB bank's own capacitance."""
+    conditions = [(trim.TRIM_TEMPERATURE, trim.TRIM_SUPPLY)]
+    if (setup.temperature, setup.supply) != conditions[0]:
+        conditions.append((setup.temperature, setup.supply))
+    found, edges, guess, half_width = {}, {}, msb, 8e-15
+    for temperature, supply in conditions:
+        edge = trim.transition(macro, code, unit, temperature, supply, guess, half_width,
+                               resolution=RESOLUTION)
+        found[model.condition(temperature, supply)] = (edge - msb) * 1e15
+        edges[(temperature, supply)] = edge
+        guess, half_width = edge, 4e-15
+    return found, edges[conditions[0]]
+
+
+def trim_step(macro, unit, code, edge, nominal=2.9e-15):
+    """Shift of the transition for one trim code at the trim condition, in fF."""
+    neighbour = code + 1 if code < 31 else code - 1
+    other = trim.transition(macro, neighbour, unit, trim.TRIM_TEMPERATURE, trim.TRIM_SUPPLY,
+                            edge + (neighbour - code) * nominal, 2e-15, resolution=RESOLUTION)
+    return (other - edge) * 1e15 / (neighbour - code)
+
+
+def fit(macro, setup, unit, code):
+    """The model's parameters, each from its own block simulation."""
+    weights = macro.bank_capacitances(setup.temperature, setup.supply) / unit
+    offset, edge = offsets(macro, setup, unit, code, weights[7] * unit)
+    step = trim_step(macro, unit, code, edge)
+    noise = blocks.noise(setup, setup.temperature, setup.supply)
+    delay = blocks.drv_to_strobe(setup, setup.temperature, setup.supply)
+    residual = blocks.settling(setup, setup.temperature, setup.supply, delay)
+    return model.Parameters(
+        corner=setup.name, unit_ff=unit * 1e15, weights=[float(w) for w in weights],
+        offset_ff=offset, trim_code=code, trim_step_ff=step, noise_ff=noise, settling=residual,
+        source=f"conversion bench, {setup.name}, {setup.temperature:g} C, {setup.supply:g} V")
+
+
+def model_lines(parameters, codes, setup):
+    """The model's parameters and its agreement with the transistor codes."""
+    sensor = np.array(SENSOR_UNITS) * parameters.unit_ff
+    difference, predicted = model.agreement(parameters, sensor, codes, setup.temperature, setup.supply)
+    lines = [f"w{bit} = {weight:.4f}" for bit, weight in enumerate(parameters.weights)]
+    lines += [f"offset_ff = {parameters.offset(setup.temperature, setup.supply):.2f}",
+              f"offset_trim_ff = {parameters.offset(trim.TRIM_TEMPERATURE, trim.TRIM_SUPPLY):.2f}",
+              f"trim_step_ff = {parameters.trim_step_ff:.2f}",
+              f"noise_ff = {parameters.noise_ff:.2f}",
+              f"settling_residual = {parameters.settling:.2e}"]
+    lines += [f"model_code_{units:g}".replace(".", "p") + f" = {code}" for units, code in zip(SENSOR_UNITS, predicted)]
+    lines.append(f"model_error_lsb = {difference:.3f}")
+    return lines
 
 
 def main():
@@ -16,21 +84,26 @@ def main():
         macro = Macro(setup)
         unit = macro.unit_capacitance(setup.temperature, setup.supply)
         code = trim.trim(macro)
-        errors, current = [], None
-        for units in SENSOR_UNITS:
-            reading, average = macro.convert(units * unit, code, setup.temperature, setup.supply)
-            errors.append(search.code_error(reading, units * unit, unit))
-            print(f"code_{units:g}".replace(".", "p") + f" = {reading}")
-            if units == CURRENT_UNITS:
-                current = average
+        codes, current = conversions(macro, setup, unit, code)
+        errors = [search.code_error(reading, units * unit, unit) for reading, units in zip(codes, SENSOR_UNITS)]
     except (SimulationError, ValueError) as error:
         sys.exit(f"conversion: {error}")
+    for units, reading in zip(SENSOR_UNITS, codes):
+        print(f"code_{units:g}".replace(".", "p") + f" = {reading}")
     print(f"cu_ff = {unit * 1e15:.3f}")
     print(f"array_pf = {255 * unit * 1e12:.4f}")
     print(f"range_pf = {255.5 * unit * 1e12:.4f}")
     print(f"trim_code = {code}")
     print(f"idd_ua = {current * 1e6:.1f}")
-    print(f"code_error_lsb = {abs(search.worst(errors)):.3f}")
+    print(f"code_error_lsb = {abs(search.worst(errors)):.3f}", flush=True)
+
+    try:
+        parameters = fit(macro, setup, unit, code)
+        parameters.dump(setup.folder / "model.json")
+        lines = model_lines(parameters, codes, setup)
+    except (SimulationError, ValueError) as error:
+        sys.exit(f"conversion: the model: {error}")
+    print("\n".join(lines))
 
 
 if __name__ == "__main__":

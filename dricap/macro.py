@@ -248,3 +248,45 @@ xarray vdd 0 sns exc drv vdd vdd vdd vdd vdd vdd vdd vdd array
         if not 15e-15 < unit < 40e-15:
             raise SimulationError(f"array unit {unit:g} F is not a MIM unit")
         return unit
+
+    def bank_capacitances(self, temperature, supply):
+        """Capacitance that each bank moves onto sns, banks 0 to 7: one bank selected in each
+        of eight drv pulses, its charge integrated over the rising edge."""
+        window = 600e-9
+        sources = []
+        for bit in range(SEL_BITS):
+            begin = bit * window
+            sources.append(f"vsel{bit} sel{bit}_source 0 pwl(0 0 {begin + 50e-9:g} 0 {begin + 52e-9:g} {{vdd}} "
+                           f"{begin + 550e-9:g} {{vdd}} {begin + 552e-9:g} 0)")
+            sources.append(f"rsel{bit} sel{bit}_source sel{bit} 2k")
+        text = f"""* dricap array banks
+{self.setup.header}.temp {temperature:g}
+.param vdd={supply:g}
+{self.setup.netlist}
+vdd vdd 0 {{vdd}}
+vsense sns 0 {{vdd/2}}
+vdrive drv 0 pulse(0 {{vdd}} 200n 2n 2n 250n {window:g})
+{chr(10).join(sources)}
+xarray vdd 0 sns exc drv sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0 array
+.save i(vsense)
+.tran 1n {SEL_BITS * window:g}
+.end
+"""
+        self._load(text, "banks")
+        self._run()
+        self.loaded = None
+        time = self.spice.vector("time")
+        current = self._branch("vsense")
+        self.spice.command("remcirc")
+        return bank_charges(time, current, window, 150e-9, 400e-9) / supply
+
+
+def bank_charges(time, current, window, begin, end):
+    """Charge in [begin, end) of each window, one window a bank."""
+    charges = []
+    for bit in range(SEL_BITS):
+        inside = (time >= bit * window + begin) & (time <= bit * window + end)
+        if inside.sum() < 3:
+            raise SimulationError(f"the record holds no edge of bank {bit}")
+        charges.append(abs(np.trapezoid(current[inside], time[inside])))
+    return np.array(charges)

@@ -104,3 +104,15 @@ def start_time(time, currents, tolerance=0.05, least=1e-6):
         if len(outside):
             latest = max(latest, time[min(outside[-1] + 1, len(time) - 1)])
     return latest
+
+
+def residual(time, signal, start, instant):
+    """Fraction of a step not yet settled at instant: the step runs from its value
+    just before start to the last value of the record."""
+    if not time[0] < start < instant <= time[-1]:
+        raise ValueError("start and instant must lie in order inside the record")
+    initial = value_at(time, signal, start - (start - time[0]) * 1e-3)
+    final = signal[-1]
+    if final == initial:
+        raise ValueError("the signal takes no step")
+    return float((final - value_at(time, signal, instant)) / (final - initial))

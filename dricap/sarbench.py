@@ -1,36 +1,156 @@
-"""Logic bench: the SAR in Icarus against a behavioural front end, and its reset test."""
+"""Logic bench: the SAR in Icarus against the model's front end at typical, and its reset test."""
 
+import argparse
+import math
 import re
 import subprocess
 import sys
 import tempfile
 from pathlib import Path
 
+import numpy as np
+
+from dricap import model
 from dricap.setup import ROOT
 
 FIGURES = ("failures", "conversions", "unknown_outputs")
+PARAMETERS = ROOT / "benches" / "model_typical.json"
+TABLE = ROOT / "build" / "sar" / "stimuli.txt"
+RTL = ROOT / "rtl" / "sar.sv"
+BENCH = ROOT / "benches" / "sar_tb.sv"
+CORNER = "tt"
+TEMPERATURE = 27.0
+SUPPLY = 1.8
+SEED = 1
+NEAR = 200
+SPREAD_FF = 1.0
+
+# the bench recomputes each decision in its own real arithmetic, so every
+# stimulus keeps this much charge from a decision threshold to avoid a tie
+# that Verilog and Python could break differently
+GUARD_FF = 0.01
 
 
-def main():
+def load(path=PARAMETERS):
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"no model parameters at {path}; make model CORNER={CORNER} writes them")
+    parameters = model.Parameters.load(path)
+    if parameters.corner != CORNER:
+        raise ValueError(f"{path} holds the model at {parameters.corner!r}, not {CORNER}")
+    key = model.condition(TEMPERATURE, SUPPLY)
+    if not isinstance(parameters.offset_ff, dict) or key not in parameters.offset_ff:
+        raise ValueError(f"{path} holds no offset at {key}")
+    numbers = [parameters.unit_ff, parameters.settling, *parameters.weights, parameters.offset_ff[key]]
+    if not all(isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+               for value in numbers):
+        raise ValueError(f"{path} holds a unit, weight, settling or offset that is not a finite number")
+    return parameters
+
+
+def margins(parameters, sensor_ff):
+    """Smallest |charge| over the decisions of each noiseless conversion, in fF."""
+    sensor_ff = np.asarray(sensor_ff, dtype=float)
+    code = np.zeros(sensor_ff.shape, dtype=int)
+    smallest = np.full(sensor_ff.shape, np.inf)
+    for bit in reversed(range(model.BITS)):
+        trial = code | (1 << bit)
+        charge = model.charge(parameters, sensor_ff, trial, TEMPERATURE, SUPPLY)
+        smallest = np.minimum(smallest, np.abs(charge))
+        code = np.where(charge > 0, trial, code)
+    return smallest
+
+
+def clear(parameters, sensor_ff):
+    """Sensor values moved up in steps of 3 guards until no decision lies within a guard."""
+    sensor_ff = np.array(sensor_ff, dtype=float)
+    for _ in range(20):
+        close = margins(parameters, sensor_ff) < GUARD_FF
+        if not close.any():
+            return sensor_ff
+        sensor_ff[close] += 3 * GUARD_FF
+    raise ValueError("cannot place a stimulus clear of the model's transitions")
+
+
+def stimuli(parameters):
+    """Sensor values in fF and the model's codes: every code's centre, then values near transitions."""
+    centres = clear(parameters, (np.arange(model.CODES) + 0.5) * parameters.unit_ff)
+
+    edges = model.transitions(parameters, TEMPERATURE, SUPPLY)
+    rng = np.random.default_rng(SEED)
+    near = []
+    while len(near) < NEAR:
+        edge = rng.choice(edges)
+        distance = rng.uniform(2 * GUARD_FF, SPREAD_FF) * rng.choice((-1.0, 1.0))
+        value = edge + distance
+        if margins(parameters, [value])[0] >= GUARD_FF:
+            near.append(value)
+
+    sensor = np.concatenate((centres, near))
+    return sensor, model.convert(parameters, sensor, TEMPERATURE, SUPPLY)
+
+
+def write(parameters, sensor_ff, codes, path=TABLE):
+    """Plain text for $fscanf: bank charges, settling residual, offset, count, then sensor and code."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    banks = [w * parameters.unit_ff for w in parameters.weights]
+    lines = [" ".join(f"{charge:.17g}" for charge in banks),
+             f"{parameters.settling:.17g}",
+             f"{parameters.offset(TEMPERATURE, SUPPLY):.17g}",
+             str(len(sensor_ff))]
+    lines += [f"{value:.17g} {int(code)}" for value, code in zip(sensor_ff, codes)]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def simulate(table, rtl=RTL, bench=BENCH):
+    """The figures the bench prints, and its other lines."""
     with tempfile.TemporaryDirectory() as folder:
         image = Path(folder) / "sar_tb.vvp"
         try:
-            subprocess.run(["iverilog", "-g2012", "-o", str(image), str(ROOT / "rtl" / "sar.sv"),
-                            str(ROOT / "benches" / "sar_tb.sv")], check=True, timeout=120)
-            result = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True,
-                                    check=True, timeout=300)
+            subprocess.run(["iverilog", "-g2012", "-o", str(image), str(rtl), str(bench)],
+                           check=True, timeout=120)
+            result = subprocess.run(["vvp", "-n", str(image), f"+stimuli={table}"],
+                                    capture_output=True, text=True, timeout=300)
         except (OSError, subprocess.SubprocessError) as error:
-            sys.exit(f"sar bench: {error}")
-    found = {}
+            raise RuntimeError(f"sar bench: {error}") from None
+    if result.returncode != 0:
+        raise RuntimeError(f"sar bench stopped with status {result.returncode}: "
+                           f"{(result.stdout + result.stderr).strip()}")
+    found, other = {}, []
     for line in result.stdout.splitlines():
         match = re.fullmatch(r"(\w+) = (\d+)", line.strip())
         if match and match.group(1) in FIGURES:
             found[match.group(1)] = int(match.group(2))
         elif line.strip():
-            print(line.replace("=", ":"))
+            other.append(line)
     missing = [name for name in FIGURES if name not in found]
     if missing:
-        sys.exit(f"sar bench printed no {', '.join(missing)}")
+        raise RuntimeError(f"sar bench printed no {', '.join(missing)}")
+    return found, other
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("parameters", nargs="?", default=str(PARAMETERS),
+                        help="model parameters at typical (default %(default)s)")
+    options = parser.parse_args(arguments)
+
+    try:
+        parameters = load(options.parameters)
+        sensor, codes = stimuli(parameters)
+        table = write(parameters, sensor, codes, TABLE)
+        found, other = simulate(table)
+    except (ValueError, RuntimeError, OSError) as error:
+        sys.exit(f"sar bench: {error}")
+
+    for line in other:
+        print(line.replace("=", ":"))
+
+    # one more conversion follows the mid-conversion reset
+    if found["conversions"] != len(sensor) + 1:
+        sys.exit(f"sar bench checked {found['conversions']} conversions of {len(sensor) + 1}")
     for name in FIGURES:
         print(f"{name} = {found[name]}")
 

@@ -1,0 +1,394 @@
+Dricap datasheet
+================
+
+Dricap is a capacitance-to-digital hard macro on SKY130 for an industrial pressure transmitter. It reads an external capacitive sensor as an 8-bit code in steps of one unit (Cu) of its on-chip array of cap_mim_m3_1 capacitors, 25 fF at typical, and the reading is ratiometric to that array. The 5-bit offset trim is set once at 27 C and 1.8 V and held over temperature and supply. Absolute gain is left to the transmitter's system calibration.
+
+Each clock period the sensor and the selected part of the array are switched across the full supply in opposite directions. A folded-cascode integrator collects (Cs - Cref)·VDD on its feedback capacitor Cf, a preamp and StrongARM latch take the sign of the result, and a successive-approximation register (SAR) sets the next trial. Eight decisions give code N = floor(Cs/Cu), and the reading of code N is the centre of its step, (N + 1/2)·Cu. Because both plates swing by the same VDD the balance point does not move with supply. The sense node is held at VREF by the integrator, so the sensor's parasitic capacitance to ground moves no charge.
+
+Block diagram
+-------------
+
+::
+
+    CLK ----> phases --ph1, ph1_b-------------> integrator --vint--> comparator --cmp--> SAR --> CODE[7:0], DONE
+    HOLD ---> phases --sample, strobe---------------------------> comparator
+              phases --drv--> array <--sel[7:0]--------------------------------------- SAR
+                              array --EXC--> sensor --SNS--> integrator
+    TRIM[4:0], HOLD --------------------------------------------> comparator
+    START, RST_N, CLK ------------------------------------------------------------> SAR
+    VREF -------------------------------------> integrator
+    bias --ibias------------------------------> integrator, comparator
+
+.. list-table:: Blocks
+   :header-rows: 1
+
+   * - Block
+     - Contents
+   * - integrator
+     - Folded-cascode OTA with an nfet_01v8_lvt input pair, Cf of 600 units (15 pF at typical), reset switch with a half-size dummy on SNS, VREF decoupling
+   * - array
+     - 255 units of cap_mim_m3_1 in banks of 1 to 128, each bank driven by AND(sel, drv) so that its plate rests at VSS in ph1, and the EXC driver
+   * - comparator
+     - Drawn core (preamp with a common-centroid input pair and resistive loads, sample switch with a half-size dummy, StrongARM latch with the trim pair) and a wrapper with the 1 pF hold capacitor, trim strings and trim DAC, SR latch and buffers
+   * - bias
+     - Beta multiplier with res_high_po and a start-up circuit that turns off once the core conducts
+   * - phases
+     - Non-overlap generator with RC delays of res_high_po and MIM, the drv latch, strobe and sample
+   * - SAR
+     - SystemVerilog successive-approximation register on the falling CLK edge, with asynchronous reset, START and DONE
+
+The comparator compares vint with its own reset level, which is held on 1 pF when the sample switch opens after ph1 falls. The integrator's offset and the reset switch's charge injection are in both inputs and cancel, so the trim corrects only the comparator's own offset. The trim is an auxiliary input pair in the StrongARM latch, whose gates are driven from a current DAC into two res_high_po strings.
+
+Pins
+----
+
+The analog front end is the SPICE subcircuit ``afe`` and the logic is the SystemVerilog module ``sar``. The macro pins are listed below with the name they carry in each. The afe's ``sel[7:0]`` and ``cmp`` connect the two inside the macro and are not pins of it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 10 62
+
+   * - Pin
+     - Netlist name
+     - Direction
+     - Description and conditions
+   * - VDD
+     - vdd
+     - supply
+     - 1.62 to 1.98 V
+   * - VSS
+     - vss
+     - ground
+     - 0 V
+   * - CLK
+     - clk (afe and sar)
+     - input
+     - 500 kHz, 50% duty cycle, full swing. The testbenches drive it through 200 Ohm with 5 ns edges.
+   * - VREF
+     - vref
+     - input
+     - VDD/2, the integrator's reference. It is decoupled inside the integrator and driven through 10 kOhm in the testbenches.
+   * - EXC
+     - exc
+     - output
+     - Sensor drive plate, switched between VDD and VSS. It is at VDD in ph1 and at VSS in ph2 of a transfer.
+   * - SNS
+     - sns
+     - input
+     - Sensor sense plate, the integrator's summing node, held at VREF
+   * - HOLD
+     - hold
+     - input
+     - Trim mode, active high. It keeps drv low, so EXC and every bank plate stay still, and raises the comparator threshold by half a trim step.
+   * - TRIM[4:0]
+     - trim4 to trim0
+     - input
+     - Comparator offset trim, static, offset binary. A higher code raises the threshold, and code 16 is nearest neutral.
+   * - START
+     - start
+     - input
+     - Conversion request, taken at a CLK fall while no conversion runs
+   * - RST_N
+     - rst_n
+     - input
+     - Asynchronous reset of the SAR, active low. It clears sel, CODE and DONE.
+   * - CODE[7:0]
+     - code
+     - output
+     - Result, valid while DONE is high
+   * - DONE
+     - done
+     - output
+     - High from the end of a conversion until the CLK fall that takes the next START
+
+In the testbenches each SAR output reaches the array through 2 kOhm with 2 ns edges, as a standard cell would drive it, and each trim and hold input is driven through 1 kOhm.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typical
+     - Max
+     - Unit
+   * - Ambient temperature
+     - -40
+     - 27
+     - 125
+     - C
+   * - Supply VDD
+     - 1.62
+     - 1.8
+     - 1.98
+     - V
+   * - Clock frequency
+     -
+     - 500
+     -
+     - kHz
+   * - VREF
+     -
+     - VDD/2
+     -
+     - V
+   * - Sensor capacitance Cs
+     - 0
+     -
+     - 255.5 Cu
+     - F
+   * - Sensor parasitic capacitance to ground, sense side
+     -
+     - 2
+     -
+     - pF
+   * - Sensor series resistance
+     -
+     - 1
+     -
+     - kOhm
+
+The sensor is modelled in every testbench as Cs from EXC to the sense plate, 2 pF from the sense plate to ground and 1 kOhm from the sense plate to SNS. The input range is 255.5 Cu, which scales with the MIM capacitance of the part.
+
+Conversion
+----------
+
+Each clock period makes one decision. In ph1 the integrator is reset, EXC is at VDD and every bank plate is at VSS. In ph2 drv rises, EXC falls to VSS and the plates of the selected banks rise to VDD, so the charge (Cs - Cref)·VDD moves onto Cf. At the next CLK rise the latch decides whether vint lies above its sampled reset level, and the SAR takes that decision at the following CLK fall. A decision of 1 means that the sensor outweighs the selected part of the array, and the trial bit is kept.
+
+START, taken at a CLK fall, loads sel = 1000_0000. The next eight CLK falls take bits 7 to 0, and DONE rises with CODE at the eighth. A conversion takes eight periods (16 us) from the CLK fall that takes START. START is taken at the first CLK fall after it rises, so a conversion ends at most nine periods (18 us) after the request, within the 20 us conversion time.
+
+The conversion time is set by the clock alone, so it is the same at every corner. The supply current is the average over a conversion at 130.5 Cu, from the transistor conversions of ``make model`` on 2026-12-23 (extracted core, the runs of the Model of errors and noise).
+
+.. list-table:: Conversion time and supply current
+   :header-rows: 1
+
+   * - Corner
+     - Conversion time
+     - Supply current
+     - Code error, five values
+   * - tt, 27 C, 1.8 V
+     - 16 us (8 periods)
+     - 235.2 uA
+     - 0.40 LSB
+   * - ss, -40 C, 1.62 V, res and cap high
+     - 16 us (8 periods)
+     - 151.1 uA
+     - 0.40 LSB
+   * - ff, 125 C, 1.98 V, res and cap low
+     - 16 us (8 periods)
+     - 386.5 uA
+     - 0.40 LSB
+
+The specification sets the supply current at typical, at most 280 uA.
+
+Input range
+-----------
+
+A step is one array unit Cu, and the input range is 255.5 Cu, up to the top of code 255. The MIM capacitance of a part sets Cu, which the array's own simulation gives at each cap corner. The step is 25 fF at typical, so the 3.2 pF trim point and the 6.375 pF full scale hold at typical alone. At cap low the range ends at 5.40 pF, and a larger sensor reads 255. The transmitter's system calibration takes out the gain, and the sensor must be chosen for the cap-low range.
+
+.. list-table:: Input range from the simulated array, make model on 2026-12-23
+   :header-rows: 1
+
+   * - Cap corner
+     - Cu
+     - Array (255 Cu)
+     - Input range (255.5 Cu)
+   * - typical (tt)
+     - 25.06 fF
+     - 6.39 pF
+     - 6.40 pF
+   * - high (ss)
+     - 29.47 fF
+     - 7.51 pF
+     - 7.53 pF
+   * - low (ff)
+     - 21.12 fF
+     - 5.39 pF
+     - 5.40 pF
+
+Timing
+------
+
+The phase generator derives every internal phase from CLK. The times below are the design values at typical from the Dricap architecture (Timing), for a period T of 2 us with times from a CLK rise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Time
+     - Event
+   * - 0
+     - ph2 falls and strobe rises. The latch decides on the held integrator output, and cmp is valid within 50 ns.
+   * - 0 to 250 ns
+     - Non-overlap. The plates are held, so vint does not move.
+   * - 250 to 1000 ns
+     - ph1. The reset switch and the sample switch are closed and drv is low.
+   * - 1000 ns
+     - CLK falls and ph1 falls. The SAR takes cmp and sets sel. No plate moves, because drv is low.
+   * - about 1150 ns
+     - sample falls, and the comparator's reference input holds vint's reset level with the reset switch's injection in it.
+   * - 1250 to 2000 ns
+     - ph2. drv is high, EXC is at VSS and the selected plates are at VDD. The integrator settles and the latch precharges.
+
+drv is set when ph2 rises and cleared about 25 ns after ph1 rises, so the plates move only while the reset switch is closed or at the start of a transfer. The non-overlap is an RC product of res_high_po and MIM that trips at a fixed fraction of VDD, and its design range is 200 to 310 ns over corners.
+
+.. list-table:: Measured phase timing
+   :header-rows: 1
+
+   * - Parameter
+     - Limit
+     - Least
+     - Greatest
+     - Unit
+     - Source
+   * - Length of ph2
+     - at least 600
+     - 715.11 (slow)
+     - 776.5
+     - ns
+     - schematic
+   * - Sample switch open before drv rises
+     - at least 70
+     - 95.854 (fast)
+     - 120.79
+     - ns
+     - schematic
+   * - Comparator decision time for 1 mV at its input
+     - at most 50
+     - 0.41474
+     - 1.0208 (slow)
+     - ns
+     - extracted core
+
+The figures in this table are from the whole sign-off run on a clean clone on 2026-12-22 at commit 1ab6e21, at the typical, slow and fast corners. A signoff sim of the phases testbench on the schematic placed the sample edge 143 ns after ph1 falls and 107 ns before drv rises at typical, as recorded in the design notes (Comparator with a sampled reference).
+
+The SAR changes state on the falling CLK edge only. START must be high at exactly one CLK fall, and the testbenches change it 500 ns away from a fall. A START that is still high at the fall after DONE rises begins a new conversion there. RST_N is asynchronous, and the testbenches release it 505 ns after the supply is applied. HOLD and TRIM[4:0] are static levels, held constant through each testbench run.
+
+Trim
+----
+
+The trim sets the comparator's threshold on a decision at zero charge, so it does not depend on the sensor or on Cu, which a tester does not know. The procedure is:
+
+1. Bring the part to 27 C and 1.8 V and connect the 3.2 pF kit capacitor between EXC and SNS.
+2. Assert HOLD. drv stays low, so EXC and every bank plate stay still and each decision sees only the comparator's offset.
+3. Find TRIM[4:0] by successive approximation from the MSB. Each trial sets the next bit and makes one decision, and the bit is kept when the decision is 1 (input above the threshold).
+4. The trim code is the highest code kept plus one, which is the lowest code that decides 0.
+5. Release HOLD and hold the code over temperature and supply.
+
+The trim testbenches read the decision at the comparator output after the first transfer. On a tester the decision is read at CODE: with HOLD asserted every decision of a conversion is made on the same zero charge, so a noiseless conversion reads 255 for a decision of 1 and 0 for a decision of 0. This follows from the SAR's logic and was not simulated.
+
+Without HOLD the search would end at the lowest code that decides 0, which leaves a residual of up to one whole step, always of one sign. With HOLD asserted the fixed DAC unit that balances code 16 on one trim string is dumped into VDD, which raises the threshold by half a step, and the search then rounds to the nearest code. The residual offset at 27 C and 1.8 V lies within half a step of either sign. If the search keeps every bit, or code 0 still decides 0, the offset lies outside the trim range.
+
+.. list-table:: Trim figures
+   :header-rows: 1
+
+   * - Parameter
+     - Limit
+     - Value
+     - Unit
+     - Run and source
+   * - Range from code 0 to 31 at the comparator input
+     - at least 8.4
+     - 9.2344 (slow) to 12.118
+     - mV
+     - whole sign-off run at commit 1ab6e21, extracted core
+   * - Threshold shift with HOLD asserted
+     - 0.4 to 0.6
+     - 0.51463 to 0.51473
+     - trim steps
+     - whole sign-off run at commit 1ab6e21, extracted core
+   * - Trim step at the comparator input, 27 C and 1.8 V
+     -
+     - 0.345 (tt), 0.299 (ss), 0.394 (ff)
+     - mV
+     - make trimstep at commit 87427e4, extracted core
+   * - Largest change of the trim step over temperature and supply
+     - within +-10%
+     - +6.3% (tt), +6.5% (ss), +8.8% (ff)
+     -
+     - make trimstep at commit 87427e4, extracted core
+   * - Trim codes over eight mismatch samples at typical
+     -
+     - 10 to 22
+     -
+     - whole sign-off run at commit 1ab6e21, extracted core
+
+The range limit of 8.4 mV is +-35 fF at 1.8 V. It covers the offset before trim (code 16), whose worst of the five offset conditions ran from -19.62 to 18.38 fF over the corners and the eight samples (whole sign-off run at commit 1ab6e21, extracted core).
+
+Offset after trim against temperature
+-------------------------------------
+
+The offset is the sensor capacitance at the 127/128 transition less 128 Cu, with Cu taken at 27 C and 1.8 V. The Dricap specification holds it within +-12.5 fF at every corner after the trim at 27 C and 1.8 V, with the trim code held over temperature and supply.
+
+.. figure:: offset_vs_temperature.png
+
+   Offset after trim against temperature at 1.62 and 1.98 V, from make offset-curve at tt on the extracted core, commit ddd8e3d.
+
+.. list-table:: Offset after trim (fF), make offset-curve at tt, extracted core, commit ddd8e3d
+   :header-rows: 1
+
+   * - Temperature
+     - 1.62 V
+     - 1.98 V
+   * - -40 C
+     - -0.37
+     - -0.37
+   * - 0 C
+     - -0.50
+     - -0.25
+   * - 27 C
+     - -0.37
+     - -0.37
+   * - 85 C
+     - -0.25
+     - -0.25
+   * - 125 C
+     - -1.00
+     - -1.00
+   * - Trim code
+     - 16
+     - 16
+
+The figures are from ``make offset-curve`` on 2026-12-23 at commit ddd8e3d, with spice/ and rtl/ unchanged against it. The run is the typical corner (tt with typical passives) without mismatch, simulated from the extracted layout of comparator_core and the schematics of the other blocks. Each supply ran in its own ngspice process, which trimmed at 27 C and 1.8 V for itself and then held the code. Both trims ended at code 16, and Cu was 25.06 fF. Each transition was bisected on the MSB decision to 0.5 fF, so a figure lies within 0.25 fF of its transition. The largest offset is -1.00 fF, at 125 C at both supplies. The curve was not run at the slow or fast corner or with mismatch. At -40 and 125 C those cases are covered by the offset testbench in sign-off and by the record Offset over mismatch.
+
+Transfer and linearity
+----------------------
+
+The full linearity comes from the model of errors and noise, whose parameters are measured by block simulations at each corner and whose codes agree with the five transistor conversions at every corner. The figures below are from ``make model CORNER=tt`` on 2026-12-23 (extracted core). The linearity band is that of 32 fixed-seed mismatch samples of the array's MIM units.
+
+.. figure:: transfer.png
+
+   Transfer curve from the model at tt, 27 C, 1.8 V, trim code 16.
+
+.. figure:: linearity.png
+
+   DNL and INL from the model at tt, 27 C, 1.8 V, nominal array and 32 mismatch samples of it.
+
+.. list-table:: Linearity from the model, make model on 2026-12-23
+   :header-rows: 1
+
+   * - Corner
+     - DNL, nominal
+     - INL, nominal
+     - DNL, 32 samples
+     - INL, 32 samples
+   * - tt, 27 C, 1.8 V
+     - +0.005 LSB
+     - +0.004 LSB
+     - -0.041 to +0.071 LSB
+     - -0.035 to +0.037 LSB
+   * - ss, -40 C, 1.62 V
+     - -0.007 LSB
+     - -0.007 LSB
+     - -0.047 to +0.067 LSB
+     - -0.033 to +0.034 LSB
+   * - ff, 125 C, 1.98 V
+     - -0.022 LSB
+     - +0.014 LSB
+     - -0.079 to +0.039 LSB
+     - -0.042 to +0.043 LSB
+
+The noise estimate is 2.10 fF rms at typical (0.084 LSB), 2.33 fF at slow and 1.97 fF at fast. A sensor that lies one noise sigma from a transition reads the neighbouring code in about 16% of conversions, and both codes lie within one step of it.
+

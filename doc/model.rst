@@ -1,0 +1,177 @@
+Model of errors and noise
+=========================
+
+The model (``dricap/model.py``) computes a conversion as the SAR makes it, eight decisions from the MSB down. Each decision keeps its trial bit when the charge at the comparator is positive:
+
+.. math::
+
+   \left[\Big(C_s - \sum_k w_k b_k C_u\Big)(1 - r) - q_{os}(T, V) + n\right] V_{DD} > 0
+
+Here w_k is the charge that bank k moves in units of Cu, b_k the trial code's bits, r the fraction of a transfer that the integrator has not settled when the strobe fires, q_os the offset after trim at the temperature and supply of the conversion, and n the noise. VDD multiplies every term alike, so the model works in charge expressed as capacitance (fF). A trim code other than the trimmed one moves q_os by whole trim steps.
+
+Every decision rises with the input, so the code never falls as the input rises, whatever the weights. The model finds each of the 255 transitions by bisection and gives DNL and INL against the endpoint line through the first and last transitions.
+
+Parameters
+----------
+
+No parameter is typed in or fitted to the transistor codes. Each comes from a block simulation that the conversion bench runs at its own corner, with the models and cells that signoff supplies, after its five transistor conversions.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 18 66
+
+   * - Parameter
+     - Printed as
+     - Block simulation
+   * - Cu
+     - cu_ff
+     - The array with every bank selected and sns held at VDD/2. The charge that flows into sns when drv rises, over VDD and 255.
+   * - w_k
+     - w0 to w7
+     - The array again, with one select line high in each of eight drv pulses. Each bank's charge over VDD·Cu.
+   * - q_os
+     - offset_trim_ff, offset_ff
+     - The front end's first decision (sel = 1000_0000) at the trimmed code, bisected on the sensor to 0.25 fF at 27 C 1.8 V and at the corner's own conditions. The transition less w_7·Cu is the comparator's threshold against its sampled reset level as charge, with the sampled injection in it.
+   * - trim step
+     - trim_step_ff
+     - The same transition at the neighbouring trim code, at 27 C 1.8 V.
+   * - noise
+     - noise_ff
+     - The noise bench's estimate: the .noise densities of the integrator and preamp in transfer, with the held reset level and the reset switch's noise on Cf added as powers. ngspice has no periodic noise analysis, so this is an estimate.
+   * - r
+     - settling_residual
+     - The settling bench (255 units against the 128-unit bit) gives vint after drv rises, and the phase generator's bench gives the time from drv rising to the strobe. r is the part of the step still missing at that time.
+
+ngspice devices are silent in transient, so the transistor conversions carry no noise. The model is compared with them at n = 0, and model_error_lsb is the worst difference in code error over the five sensor values. The noise gives the probability that a decision of the noiseless conversion flips, which ``make model`` prints for the five values.
+
+Transistors against the model
+-----------------------------
+
+``make model CORNER=... TEMP=... VDD=...`` runs the conversion bench's trim, conversions and block simulations from the command line, then the linearity. The linearity is given for the nominal array and for 32 fixed-seed mismatch samples of it (MIM mismatch of every unit, seeds 1 to 32), each sample with its own bank weights and Cu and with the nominal offset, noise and settling.
+
+The three runs below were made on 2026-12-23 from the working tree that became the commit adding the model (the circuits equal those of commit ddd8e3d), with the comparator core extracted from its layout and the other blocks from their schematics. Each took about 13 minutes on one thread.
+
+.. list-table:: make model at the three corners, extracted core
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - tt, 27 C, 1.8 V
+     - ss, -40 C, 1.62 V, res and cap high
+     - ff, 125 C, 1.98 V, res and cap low
+   * - Cu (fF)
+     - 25.064
+     - 29.466
+     - 21.122
+   * - w0, w1, w2, w3
+     - 0.9993, 2.0002, 3.9998, 7.9996
+     - 1.0016, 2.0014, 4.0006, 8.0006
+     - 0.9999, 1.9993, 4.0000, 8.0036
+   * - w4, w5, w6, w7
+     - 15.9993, 31.9990, 64.0023, 128.0032
+     - 15.9999, 31.9969, 63.9940, 127.9971
+     - 16.0060, 32.0017, 64.0114, 127.9995
+   * - Trim code
+     - 16
+     - 16
+     - 16
+   * - q_os at 27 C 1.8 V (fF)
+     - -0.44
+     - -0.19
+     - 0.19
+   * - q_os at the corner's conditions (fF)
+     - -0.44
+     - -0.25
+     - -0.44
+   * - Trim step (fF)
+     - 2.59
+     - 2.53
+     - 2.52
+   * - Noise, estimate (fF rms)
+     - 2.10
+     - 2.33
+     - 1.97
+   * - Settling residual r
+     - 3.5e-6
+     - 2.0e-6
+     - 7.5e-5
+   * - Transistor codes at 20.1, 75.3, 130.5, 185.7, 239.9 Cu
+     - 20 75 130 185 239
+     - 20 75 130 185 239
+     - 20 75 130 185 239
+   * - Model codes
+     - 20 75 130 185 239
+     - 20 75 130 185 239
+     - 20 75 130 185 239
+   * - Code error, transistors (LSB)
+     - 0.40
+     - 0.40
+     - 0.40
+   * - model_error_lsb (limit 0.5)
+     - 0.000
+     - 0.000
+     - 0.000
+   * - Supply current during a conversion (uA)
+     - 235.2
+     - 151.1
+     - 386.5
+   * - DNL, nominal array (LSB)
+     - +0.005
+     - -0.007
+     - -0.022
+   * - INL, nominal array (LSB)
+     - +0.004
+     - -0.007
+     - +0.014
+   * - DNL over 32 array samples (LSB)
+     - -0.041 to +0.071
+     - -0.047 to +0.067
+     - -0.079 to +0.039
+   * - INL over 32 array samples (LSB)
+     - -0.035 to +0.037
+     - -0.033 to +0.034
+     - -0.042 to +0.043
+   * - Likeliest noise flip at 20.1 and 239.9 Cu
+     - 7.9%, 15.2%
+     - 8.6%, 15.8%
+     - 11.0%, 14.8%
+
+The model meets model_agreement with no difference at any of the five values at every corner. The agreement is not sensitive, because the sensor values lie 0.1 to 0.5 Cu from a transition and the offset after trim is under 0.5 fF. Noise is the largest error that the transistor runs do not show: at 20.1 and 239.9 Cu the input lies 2.5 fF from a transition, about one noise sigma, so a real part reads the neighbouring code in up to 16% of conversions there. Both neighbouring codes lie within one step of the input.
+
+The MSB transition (code 127) is the worst code in most mismatch samples, as expected for a binary array. At ff the seven lower banks together move 127.02 Cu against bank 7's 128.00, which shows as the -0.022 LSB DNL of the nominal array at code 127. The cause of that 0.02 Cu was not investigated, because it is a twentieth of the DNL that MIM mismatch gives.
+
+These runs use the parameters of each corner's nominal transistors. The offset after trim in mismatch samples, which the model does not draw, is recorded in the mismatch record and checked by the offset bench's eight samples in sign-off.
+
+Planted fault
+-------------
+
+The fault array_select_swap (tests/faults/array_select_swap.patch) swaps sel3 and sel4 in the array's port list. ``signoff sim`` of the conversion bench at typical on a patched copy (2026-12-23, extracted core) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Without the fault
+     - With the fault
+   * - Transistor codes
+     - 20 75 130 185 239
+     - 23 83 130 185 247
+   * - code_error_lsb (limit 1)
+     - 0.4
+     - 8.2
+   * - w3, w4
+     - 7.9996, 15.999
+     - 15.999, 7.9996
+   * - Model codes
+     - 20 75 130 185 239
+     - 23 83 130 185 247
+   * - model_error_lsb
+     - 0
+     - 0
+
+The fault fails code_error, and the bank weights, measured at the array's ports, trade places, so the model predicts the faulty codes. In sign-off the fault entry requires code_error to fail, and tests/test_blocks.py checks that w3 and w4 trade places on a patched copy of the array.
+
+Logic bench
+-----------
+
+The SAR's Icarus testbench (``make sar``) drives cmp from the model at typical. ``benches/model_typical.json`` is the parameters file written by ``make model CORNER=tt`` in the run above, as its source field says. ``dricap/sarbench.py`` reads it and writes the bank charges, the offset at 27 C 1.8 V, the settling residual and a list of stimuli with the model's code for each into build/sar/. The stimuli are the centre of every code and 200 fixed-seed values within 1 fF of a transition, each kept at least 0.01 fF of charge from every decision threshold so that Verilog's and Python's arithmetic cannot break a tie differently. The testbench decides each trial from the sel lines as the model does and checks every conversion against the model's code. With the model at typical it checked 457 conversions with no failure and no unknown output. The planted fault sar_keeps_rejected_bit must make this bench fail in sign-off.

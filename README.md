@@ -17,6 +17,8 @@ The comparator compares vint with its own reset level, which a sample switch hol
 
 The comparator core (preamp, sample switch and latch) is drawn by `layout/comparator_core.py`, and its extracted netlist replaces the schematic in every bench.
 
+The datasheet is [doc/datasheet.rst](doc/datasheet.rst): pins, operating conditions, timing, the trim procedure and the measured figures. The model of errors and noise, which takes its parameters from block simulations at each corner, is described in [doc/model.rst](doc/model.rst).
+
 ![Comparator core layout](doc/comparator_core.png)
 
 ## Getting started
@@ -28,7 +30,7 @@ make run        # one conversion at tt, 27 C, 1.8 V with a 3.2 pF sensor; prints
 make test       # builds the SAR, runs the unit tests and the whole sign-off
 ```
 
-`make run` takes `CORNER` (tt, ss, ff, or the skewed sf and fs with typical passives), `TEMP`, `VDD`, `CS` and `TRIM`. Without `TRIM` it first trims at 27 C and 1.8 V for that process, as production does. It simulates the extracted comparator core once `make core` has made it, and the schematic before. `make trim` prints the trim code and the residual offset at the 127/128 transition. `make sar` runs the logic bench and `make flow` the SAR through the stock OpenROAD flow.
+`make run` takes `CORNER` (tt, ss, ff, or the skewed sf and fs with typical passives), `TEMP`, `VDD`, `CS` and `TRIM`. Without `TRIM` it first trims at 27 C and 1.8 V for that process, as production does. It simulates the extracted comparator core once `make core` has made it, and the schematic before. `make trim` prints the trim code and the residual offset at the 127/128 transition. `make model` (with `CORNER`, `TEMP` and `VDD`) runs the block simulations that give the model its parameters, the trim and the five transistor conversions, and prints the model's code error against the transistors and its linearity over every code. `make sar` runs the logic bench, whose front end is the model at typical, and `make flow` the SAR through the stock OpenROAD flow.
 
 Runs too long for CI are make targets whose results are recorded in doc/:
 
@@ -38,6 +40,9 @@ Runs too long for CI are make targets whose results are recorded in doc/:
 | `make crossings` | each block's shortest bench at the three crossings of process, passives, temperature and supply (benches/crossings.toml) | doc/crossings.rst |
 | `make mismatch` | the offset bench on 32 fixed-seed mismatch samples at typical | doc/mismatch.rst |
 | `make trimstep` | the comparator bench at 27 C 1.8 V and the four extremes, at tt, ss and ff (benches/trimstep.toml) | doc/design_notes.rst |
+| `make model` | the block simulations, trim and conversions of the conversion bench at one corner, then the model's linearity over 256 codes, nominal and in 32 mismatch samples of the array (about 13 minutes) | doc/model.rst; `benches/model_typical.json` is the typical run's parameters file |
+| `make plots` | the datasheet's plots from the model's typical run and the offset curve | doc/transfer.png, doc/linearity.png, doc/offset_vs_temperature.png |
+| `make offset-curve` | trim at 27 C 1.8 V at tt, then the offset at the 127/128 transition at -40, 0, 27, 85 and 125 C, at 1.62 and 1.98 V in two processes | doc/datasheet.rst, doc/offset_vs_temperature.png |
 
 `make crossings`, `make mismatch` and `make trimstep` take `CORES` to limit how many runs go at once.
 
@@ -90,13 +95,13 @@ Runs kept outside CI are recorded in doc/: the crossings (every row met at the t
 | spice/ | one block a file: integrator, array, comparator (the wrapper) and comparator_core (the drawn leaf), bias, phases, and the top `afe` that wires them |
 | rtl/ | the SAR (`sar.sv`) and its wrapper for ngspice's d_cosim |
 | benches/ | plain ngspice decks, one per bench, the SAR's Icarus testbench, and the crossing and trim-step configurations |
-| dricap/ | the trim, conversion and offset benches, post-processing of bench data, `make run`, and the crossing, trim-step and mismatch records |
+| dricap/ | the model of errors and noise, the block simulations that give its parameters, the trim, conversion and offset benches, the logic bench around the model, post-processing of bench data, `make run` and `make model`, and the crossing, trim-step, mismatch and offset-curve records |
 | flow/ | the OpenROAD flow settings and constraints for the SAR |
 | layout/ | the comparator core's klayout.db script and its plot |
 | signoff/ | sign-off configurations (the macro, and the drawn core), locked limits and the pending list |
 | tests/ | unit tests of the measurements, and the planted faults |
-| doc/ | design review, design notes, crossings and mismatch records |
+| doc/ | datasheet, design review, design notes, crossings and mismatch records, and the plot scripts under doc/plots/ |
 
 ## Packages
 
-The Python code uses numpy and pytest, installed from `requirements.txt` by `.ci/run`. The layout script uses the klayout module of the PDK tools' Python (`$PYTHON_EXE`); `.ci/run` installs klayout from PyPI into python3 where that module is missing. SciPy, which the specification names for the model, is not used yet because the model is not built.
+The Python code uses numpy, scipy and pytest, and the plot scripts use matplotlib, all installed from `requirements.txt` by `.ci/run` (matplotlib is there because the unit tests run the plot scripts). The layout script uses klayout, the klayout.db module of the PDK tools' Python (`$PYTHON_EXE`); `.ci/run` installs klayout from PyPI into python3 where that module is missing.
