@@ -222,29 +222,34 @@ class Macro:
                 pass
         raise SimulationError(f"no current of {source}")
 
-    def unit_capacitance(self, temperature, supply):
-        """Total of the array's 255 units over 255, from the charge that moves when all plates rise."""
-        text = f"""* dricap array unit
+    def _array_current(self, temperature, supply, key, drive, selects, stop):
+        """Time and the current into sns, held at VDD/2, of the array alone."""
+        text = f"""* dricap array {key}
 {self.setup.header}.temp {temperature:g}
 .param vdd={supply:g}
 {self.setup.netlist}
 vdd vdd 0 {{vdd}}
 vsense sns 0 {{vdd/2}}
-vdrive drv 0 pulse(0 {{vdd}} 100n 2n 2n 500n 1u)
-xarray vdd 0 sns exc drv vdd vdd vdd vdd vdd vdd vdd vdd array
+{drive}
+xarray vdd 0 sns exc drv {selects} array
 .save i(vsense)
-.tran 1n 400n
+.tran 1n {stop:g}
 .end
 """
-        self._load(text, "unit")
+        self._load(text, key)
         self._run()
         self.loaded = None
         time = self.spice.vector("time")
         current = self._branch("vsense")
-        window = (time >= 90e-9) & (time <= 300e-9)
-        charge = abs(np.trapezoid(current[window], time[window]))
         self.spice.command("remcirc")
-        unit = charge / supply / 255
+        return time, current
+
+    def unit_capacitance(self, temperature, supply):
+        """Total of the array's 255 units over 255, from the charge that moves when all plates rise."""
+        drive = "vdrive drv 0 pulse(0 {vdd} 100n 2n 2n 500n 1u)"
+        time, current = self._array_current(temperature, supply, "unit", drive, " ".join(["vdd"] * SEL_BITS), 400e-9)
+        window = (time >= 90e-9) & (time <= 300e-9)
+        unit = abs(np.trapezoid(current[window], time[window])) / supply / 255
         if not 15e-15 < unit < 40e-15:
             raise SimulationError(f"array unit {unit:g} F is not a MIM unit")
         return unit
@@ -253,31 +258,15 @@ xarray vdd 0 sns exc drv vdd vdd vdd vdd vdd vdd vdd vdd array
         """Capacitance that each bank moves onto sns, banks 0 to 7: one bank selected in each
         of eight drv pulses, its charge integrated over the rising edge."""
         window = 600e-9
-        sources = []
+        drive = [f"vdrive drv 0 pulse(0 {{vdd}} 200n 2n 2n 250n {window:g})"]
         for bit in range(SEL_BITS):
             begin = bit * window
-            sources.append(f"vsel{bit} sel{bit}_source 0 pwl(0 0 {begin + 50e-9:g} 0 {begin + 52e-9:g} {{vdd}} "
-                           f"{begin + 550e-9:g} {{vdd}} {begin + 552e-9:g} 0)")
-            sources.append(f"rsel{bit} sel{bit}_source sel{bit} 2k")
-        text = f"""* dricap array banks
-{self.setup.header}.temp {temperature:g}
-.param vdd={supply:g}
-{self.setup.netlist}
-vdd vdd 0 {{vdd}}
-vsense sns 0 {{vdd/2}}
-vdrive drv 0 pulse(0 {{vdd}} 200n 2n 2n 250n {window:g})
-{chr(10).join(sources)}
-xarray vdd 0 sns exc drv sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0 array
-.save i(vsense)
-.tran 1n {SEL_BITS * window:g}
-.end
-"""
-        self._load(text, "banks")
-        self._run()
-        self.loaded = None
-        time = self.spice.vector("time")
-        current = self._branch("vsense")
-        self.spice.command("remcirc")
+            drive.append(f"vsel{bit} sel{bit}_source 0 pwl(0 0 {begin + 50e-9:g} 0 {begin + 52e-9:g} {{vdd}} "
+                         f"{begin + 550e-9:g} {{vdd}} {begin + 552e-9:g} 0)")
+            drive.append(f"rsel{bit} sel{bit}_source sel{bit} 2k")
+        selects = " ".join(f"sel{bit}" for bit in reversed(range(SEL_BITS)))
+        time, current = self._array_current(temperature, supply, "banks", "\n".join(drive), selects,
+                                            SEL_BITS * window)
         return bank_charges(time, current, window, 150e-9, 400e-9) / supply
 
 

@@ -16,6 +16,8 @@ from dataclasses import asdict, dataclass, field
 import numpy as np
 from scipy.stats import norm
 
+from dricap import search
+
 BITS = 8
 CODES = 1 << BITS
 
@@ -88,11 +90,6 @@ def convert(parameters, sensor_ff, temperature, supply, rng=None):
     return code
 
 
-def code_error(code, sensor_ff, unit_ff):
-    """Centre of the code's step less the input, in steps."""
-    return np.asarray(code) + 0.5 - np.asarray(sensor_ff) / unit_ff
-
-
 def agreement(parameters, sensor_ff, transistor_codes, temperature, supply):
     """Worst |model code error - transistor code error| over the sensor values.
 
@@ -100,9 +97,9 @@ def agreement(parameters, sensor_ff, transistor_codes, temperature, supply):
     noise and the model is compared with n = 0.
     """
     model_codes = convert(parameters, sensor_ff, temperature, supply)
-    model_errors = code_error(model_codes, sensor_ff, parameters.unit_ff)
-    transistor_errors = code_error(transistor_codes, sensor_ff, parameters.unit_ff)
-    return float(np.max(np.abs(model_errors - transistor_errors))), model_codes
+    differences = [search.code_error(int(mine), value, parameters.unit_ff) - search.code_error(int(theirs), value, parameters.unit_ff)
+                   for mine, theirs, value in zip(model_codes, transistor_codes, sensor_ff)]
+    return float(np.max(np.abs(differences))), model_codes
 
 
 def transitions(parameters, temperature, supply, iterations=60):
@@ -140,15 +137,21 @@ def linearity(parameters, temperature, supply):
     }
 
 
-def code_spread(parameters, sensor_ff, temperature, supply):
-    """Probability that the noise flips each decision of the noiseless conversion."""
+def margins(parameters, sensor_ff, temperature, supply):
+    """Charge at each decision of the noiseless conversions, MSB first, and their codes."""
     sensor_ff = np.asarray(sensor_ff, dtype=float)
     code = np.zeros(sensor_ff.shape, dtype=int)
-    flips = []
+    found = []
     for bit in reversed(range(BITS)):
         trial = code | (1 << bit)
-        margin = charge(parameters, sensor_ff, trial, temperature, supply)
-        flips.append(norm.sf(np.abs(margin) / parameters.noise_ff) if parameters.noise_ff > 0
-                     else np.zeros(sensor_ff.shape))
-        code = np.where(margin > 0, trial, code)
-    return np.array(flips)
+        found.append(charge(parameters, sensor_ff, trial, temperature, supply))
+        code = np.where(found[-1] > 0, trial, code)
+    return np.array(found), code
+
+
+def code_spread(parameters, sensor_ff, temperature, supply):
+    """Probability that the noise flips each decision of the noiseless conversion."""
+    found, _ = margins(parameters, sensor_ff, temperature, supply)
+    if parameters.noise_ff == 0:
+        return np.zeros(found.shape)
+    return norm.sf(np.abs(found) / parameters.noise_ff)

@@ -50,15 +50,8 @@ def load(path=PARAMETERS):
 
 def margins(parameters, sensor_ff):
     """Smallest |charge| over the decisions of each noiseless conversion, in fF."""
-    sensor_ff = np.asarray(sensor_ff, dtype=float)
-    code = np.zeros(sensor_ff.shape, dtype=int)
-    smallest = np.full(sensor_ff.shape, np.inf)
-    for bit in reversed(range(model.BITS)):
-        trial = code | (1 << bit)
-        charge = model.charge(parameters, sensor_ff, trial, TEMPERATURE, SUPPLY)
-        smallest = np.minimum(smallest, np.abs(charge))
-        code = np.where(charge > 0, trial, code)
-    return smallest
+    found, _ = model.margins(parameters, sensor_ff, TEMPERATURE, SUPPLY)
+    return np.abs(found).min(axis=0)
 
 
 def clear(parameters, sensor_ff):

@@ -3,7 +3,7 @@ import json
 import numpy as np
 import pytest
 
-from dricap import model
+from dricap import model, search
 
 UNIT = 25.0
 BINARY = [float(1 << bit) for bit in range(8)]
@@ -43,7 +43,7 @@ def test_swapped_banks_move_the_codes():
     ideal = model.convert(parameters(), sensor, 27, 1.8)
     faulty = model.convert(parameters(swapped), sensor, 27, 1.8)
     assert list(ideal) == [20, 75, 130, 185, 239]
-    assert np.max(np.abs(model.code_error(faulty, sensor, UNIT))) > 3
+    assert max(abs(search.code_error(int(code), value, UNIT)) for code, value in zip(faulty, sensor)) > 3
 
 
 def test_agreement_is_the_worst_difference_in_either_order():
