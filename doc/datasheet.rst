@@ -159,7 +159,7 @@ Each clock period makes one decision. In ph1 the integrator is reset, EXC is at 
 
 START, taken at a CLK fall, loads sel = 1000_0000. The next eight CLK falls take bits 7 to 0, and DONE rises with CODE at the eighth. A conversion takes eight periods (16 us) from the CLK fall that takes START. START is taken at the first CLK fall after it rises, so a conversion ends at most nine periods (18 us) after the request, within the 20 us conversion time.
 
-The conversion time is set by the clock alone, so it is the same at every corner. The supply current is the average over a conversion at 130.5 Cu, from the transistor conversions of ``make model`` on 2026-12-23 (extracted core, the runs of the Model of errors and noise).
+The conversion time is set by the clock alone, so it is the same at every corner. The supply current is the average over a conversion at 130.5 Cu, from the transistor conversions of ``make model`` on 2026-12-23 at commit 902b226 (extracted core, the runs of the Model of errors and noise).
 
 .. list-table:: Conversion time and supply current
    :header-rows: 1
@@ -188,7 +188,7 @@ Input range
 
 A step is one array unit Cu, and the input range is 255.5 Cu, up to the top of code 255. The MIM capacitance of a part sets Cu, which the array's own simulation gives at each cap corner. The step is 25 fF at typical, so the 3.2 pF trim point and the 6.375 pF full scale hold at typical alone. At cap low the range ends at 5.40 pF, and a larger sensor reads 255. The transmitter's system calibration takes out the gain, and the sensor must be chosen for the cap-low range.
 
-.. list-table:: Input range from the simulated array, make model on 2026-12-23
+.. list-table:: Input range from the simulated array, make model on 2026-12-23 at commit 902b226
    :header-rows: 1
 
    * - Cap corner
@@ -356,7 +356,7 @@ The figures are from ``make offset-curve`` on 2026-12-23 at commit ddd8e3d, with
 Transfer and linearity
 ----------------------
 
-The full linearity comes from the model of errors and noise, whose parameters are measured by block simulations at each corner and whose codes agree with the five transistor conversions at every corner. The figures below are from ``make model CORNER=tt`` on 2026-12-23 (extracted core). The linearity band is that of 32 fixed-seed mismatch samples of the array's MIM units.
+The full linearity comes from the model of errors and noise, whose parameters are measured by block simulations at each corner and whose codes agree with the five transistor conversions at every corner. The figures below are from ``make model CORNER=tt`` on 2026-12-23 at commit 902b226 (extracted core). The linearity band is that of 32 fixed-seed mismatch samples of the array's MIM units.
 
 .. figure:: transfer.png
 
@@ -366,7 +366,7 @@ The full linearity comes from the model of errors and noise, whose parameters ar
 
    DNL and INL from the model at tt, 27 C, 1.8 V, nominal array and 32 mismatch samples of it.
 
-.. list-table:: Linearity from the model, make model on 2026-12-23
+.. list-table:: Linearity from the model, make model on 2026-12-23 at commit 902b226
    :header-rows: 1
 
    * - Corner
@@ -392,3 +392,228 @@ The full linearity comes from the model of errors and noise, whose parameters ar
 
 The noise estimate is 2.10 fF rms at typical (0.084 LSB), 2.33 fF at slow and 1.97 fF at fast. A sensor that lies one noise sigma from a transition reads the neighbouring code in about 16% of conversions, and both codes lie within one step of it.
 
+Every row
+---------
+
+The table holds every row of the specification and every row that the design adds, from the whole ``.ci/run`` on a clean clone on 2026-12-23 at commit 9bba332, which ended in SIGNOFF PASS. Typical is tt, 27 C, 1.8 V, slow is ss, -40 C, 1.62 V with res and cap high, and fast is ff, 125 C, 1.98 V with res and cap low. A blank cell is a corner at which the row is not run. The mismatch column gives the worst of the eight fixed-seed samples at typical. Every bench that holds the comparator simulates its core from the extracted layout, and the other blocks from their schematics. ``doc/plots/rows.py`` generated the table from that run's spec/values.csv.
+
+.. list-table:: Every row, whole sign-off run at commit 9bba332
+   :header-rows: 1
+   :widths: 34 12 9 9 9 11 6 10
+
+   * - Row
+     - Limit
+     - Typical
+     - Slow
+     - Fast
+     - Mismatch, worst (samples)
+     - Unit
+     - Source
+   * - Whole macro converts at typical (worst \|code error\| of five values)
+     - at most 1
+     - 0.4
+     -
+     -
+     -
+     - LSB
+     - extracted core
+   * - Code error after trim, five values from 0.5 to 6 pF
+     - at most 1
+     - 0.4
+     - 0.4
+     - 0.4
+     -
+     - LSB
+     - extracted core
+   * - Code error after trim, stretch goal (stretch)
+     - at most 0.5
+     - 0.4
+     - 0.4
+     - 0.4
+     -
+     - LSB
+     - extracted core
+   * - Model against transistors, worst difference in code error
+     - at most 0.5
+     - 0
+     - 0
+     - 0
+     -
+     - LSB
+     - model against the extracted core
+   * - Average supply current during a conversion
+     - at most 280
+     - 235.2
+     -
+     -
+     -
+     - uA
+     - extracted core
+   * - Offset after trim at 27 C and 1.8 V, worst of 27 C 1.8 V and the four extremes of -40/125 C and 1.62/1.98 V
+     - -12.5 to 12.5
+     - -1.12
+     - -1.25
+     - -1.5
+     -
+     - fF
+     - extracted core
+   * - Offset after trim in each mismatch sample, worst of the same five conditions
+     - -12.5 to 12.5
+     -
+     -
+     -
+     - -4.37 (8)
+     - fF
+     - extracted core
+   * - Offset before trim (trim code 16), worst of the same five conditions, reported only (stretch)
+     - reported
+     -
+     -
+     -
+     - -19.62 (8)
+     - fF
+     - extracted core
+   * - Integrator settling to 2.5 fF of charge, 255 units against the 128-unit bit
+     - at most 600
+     -
+     - 350.1
+     -
+     -
+     - ns
+     - extracted core
+   * - Integrator loop phase margin at the settling feedback factor
+     - at least 55
+     - 101.6
+     - 99.2
+     - 104.1
+     -
+     - deg
+     - extracted core
+   * - Comparator decision time for 1 mV at its input
+     - at most 50
+     - 0.633376
+     - 1.0208
+     - 0.414737
+     -
+     - ns
+     - extracted core
+   * - Bias start-up from the start of a 10 us supply ramp
+     - at most 20
+     - 8.46
+     - 9.14
+     - 8
+     -
+     - us
+     - schematic
+   * - Input-referred noise of integrator and preamp, rms
+     - at most 2.5
+     - 2.10341
+     -
+     -
+     -
+     - fF
+     - extracted core
+   * - Self-checking logic bench, failed checks
+     - at most 0
+     - 0
+     -
+     -
+     -
+     -
+     - Icarus, model front end
+   * - Self-checking logic bench, conversions checked
+     - at least 256
+     - 457
+     -
+     -
+     -
+     -
+     - Icarus, model front end
+   * - Reset test, outputs unknown after reset
+     - at most 0
+     - 0
+     -
+     -
+     -
+     -
+     - Icarus, model front end
+   * - Worst setup slack of the routed logic, slow and fast corners
+     - at least 0
+     - 196.954
+     -
+     -
+     -
+     - ns
+     - routed logic
+   * - Worst hold slack of the routed logic, slow and fast corners
+     - at least 0
+     - 0.096
+     -
+     -
+     -
+     - ns
+     - routed logic
+   * - Routing and antenna violations of the routed logic
+     - at most 0
+     - 0
+     -
+     -
+     -
+     -
+     - routed logic
+   * - Length of ph2, which must exceed the settling time
+     - at least 600
+     - 749.616
+     - 715.113
+     - 776.497
+     -
+     - ns
+     - schematic
+   * - Sample switch open before drv rises
+     - at least 70
+     - 107.327
+     - 120.789
+     - 95.854
+     -
+     - ns
+     - schematic
+   * - Trim range from code 0 to 31 at the comparator input, +-35 fF at 1.8 V
+     - at least 8.4
+     - 10.7041
+     - 9.23438
+     - 12.1182
+     -
+     - mV
+     - extracted core
+   * - Threshold shift in hold, in trim steps
+     - 0.4 to 0.6
+     - 0.514734
+     - 0.5147
+     - 0.514626
+     -
+     -
+     - extracted core
+   * - Integrator loop phase margin at Cs = 0, in transfer
+     - at least 55
+     - 90.9
+     - 91.1
+     - 91.1
+     -
+     - deg
+     - extracted core
+   * - Integrator loop phase margin in reset, through the reset switch
+     - at least 55
+     - 88.6
+     - 93.3
+     - 88.6
+     -
+     - deg
+     - extracted core
+   * - Integrator output back at its reset value by the end of ph1 after a Cs = 0 transfer
+     - at most 2.5
+     - 0
+     - 0.33
+     - 0
+     -
+     - fF
+     - extracted core

@@ -49,7 +49,7 @@ Transistors against the model
 
 ``make model CORNER=... TEMP=... VDD=...`` runs the conversion bench's trim, conversions and block simulations from the command line, then the linearity. The linearity is given for the nominal array and for 32 fixed-seed mismatch samples of it (MIM mismatch of every unit, seeds 1 to 32), each sample with its own bank weights and Cu and with the nominal offset, noise and settling.
 
-The three runs below were made on 2026-12-23 from the working tree that became the commit adding the model (the circuits equal those of commit ddd8e3d), with the comparator core extracted from its layout and the other blocks from their schematics. Each took about 13 minutes on one thread.
+The three runs below were made on 2026-12-23 with the code of commit 902b226, with the comparator core extracted from its layout and the other blocks from their schematics. Each took about 13 minutes on one thread.
 
 .. list-table:: make model at the three corners, extracted core
    :header-rows: 1
@@ -145,7 +145,7 @@ These runs use the parameters of each corner's nominal transistors. The offset a
 Planted fault
 -------------
 
-The fault array_select_swap (tests/faults/array_select_swap.patch) swaps sel3 and sel4 in the array's port list. ``signoff sim`` of the conversion bench at typical on a patched copy (2026-12-23, extracted core) gave:
+The fault array_select_swap (tests/faults/array_select_swap.patch) swaps sel3 and sel4 in the array's port list. In the whole ``.ci/run`` on a clean clone on 2026-12-23 at commit 9bba332 the fault gave these figures at every corner (extracted core):
 
 .. list-table::
    :header-rows: 1
@@ -159,9 +159,15 @@ The fault array_select_swap (tests/faults/array_select_swap.patch) swaps sel3 an
    * - code_error_lsb (limit 1)
      - 0.4
      - 8.2
-   * - w3, w4
-     - 7.9996, 15.999
-     - 15.999, 7.9996
+   * - w3, w4 at typical
+     - 7.9996, 15.9993
+     - 15.9993, 7.9996
+   * - w3, w4 at slow
+     - 8.0006, 15.9999
+     - 15.9999, 8.0006
+   * - w3, w4 at fast
+     - 8.0036, 16.0060
+     - 16.0060, 8.0036
    * - Model codes
      - 20 75 130 185 239
      - 23 83 130 185 247
@@ -169,9 +175,9 @@ The fault array_select_swap (tests/faults/array_select_swap.patch) swaps sel3 an
      - 0
      - 0
 
-The fault fails code_error, and the bank weights, measured at the array's ports, trade places, so the model predicts the faulty codes. In sign-off the fault entry requires code_error to fail, and tests/test_blocks.py checks that w3 and w4 trade places on a patched copy of the array.
+The fault fails code_error at the three corners, and the bank weights, measured at the array's ports, trade places, so the model predicts the faulty codes. Sign-off requires the fault to fail code_error, and tests/test_blocks.py checks that w3 and w4 trade places on a patched copy of the array.
 
 Logic bench
 -----------
 
-The SAR's Icarus testbench (``make sar``) drives cmp from the model at typical. ``benches/model_typical.json`` is the parameters file written by ``make model CORNER=tt`` in the run above, as its source field says. ``dricap/sarbench.py`` reads it and writes the bank charges, the offset at 27 C 1.8 V, the settling residual and a list of stimuli with the model's code for each into build/sar/. The stimuli are the centre of every code and 200 fixed-seed values within 1 fF of a transition, each kept at least 0.01 fF of charge from every decision threshold so that Verilog's and Python's arithmetic cannot break a tie differently. The testbench decides each trial from the sel lines as the model does and checks every conversion against the model's code. With the model at typical it checked 457 conversions with no failure and no unknown output. The planted fault sar_keeps_rejected_bit must make this bench fail in sign-off.
+The SAR's Icarus testbench (``make sar``) drives cmp from the model at typical. ``benches/model_typical.json`` is the parameters file written by ``make model CORNER=tt`` in the run above, as its source field says. ``dricap/sarbench.py`` reads it and writes the bank charges, the offset at 27 C 1.8 V, the settling residual and a list of stimuli with the model's code for each into build/sar/. The stimuli are the centre of every code and 200 fixed-seed values within 1 fF of a transition, each kept at least 0.01 fF of charge from every decision threshold so that Verilog's and Python's arithmetic cannot break a tie differently. The testbench decides each trial from the sel lines as the model does and checks every conversion against the model's code. With the model at typical it checked 457 conversions with no failure and no unknown output. In the same whole run the planted fault sar_keeps_rejected_bit made the bench report 912 failed checks, so logic_bench failed as it must.

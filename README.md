@@ -52,16 +52,16 @@ Runs too long for CI are make targets whose results are recorded in doc/:
 
 ## Results
 
-From the whole `.ci/run` on a clean clone with an empty HOME on 2026-12-22 (28 min 10 s in all, at commit 1ab6e21): `signoff run signoff/comparator.toml` ended in SIGNOFF PASS and `signoff run signoff/dricap.toml` in SIGNOFF OPEN, with model_agreement the one open row. Every analog figure is from ngspice at the typical (tt, 27 C, 1.8 V), slow (ss, -40 C, 1.62 V, res and cap high) and fast (ff, 125 C, 1.98 V, res and cap low) corners and, for the sampled offset rows, in eight fixed-seed mismatch samples at typical. The comparator core is simulated from its layout, extracted with capacitance only, in every bench that holds the comparator (marked "extracted core" below); the integrator, array, bias and phase generator are simulated from their schematics. The logic rows are from Icarus and the routed SAR. The comparator configuration found no DRC error in Magic or KLayout, matched its layout to its schematic in netgen, and caught the planted layout fault.
+From the whole `.ci/run` on a clean clone with an empty HOME on 2026-12-23 (67 min 1 s in all, at commit 9bba332): `signoff run signoff/comparator.toml` and `signoff run signoff/dricap.toml` both ended in SIGNOFF PASS. Every analog figure is from ngspice at the typical (tt, 27 C, 1.8 V), slow (ss, -40 C, 1.62 V, res and cap high) and fast (ff, 125 C, 1.98 V, res and cap low) corners and, for the sampled offset rows, in eight fixed-seed mismatch samples at typical. The comparator core is simulated from its layout, extracted with capacitance only, in every bench that holds the comparator (marked "extracted core" below); the integrator, array, bias and phase generator are simulated from their schematics. The logic rows are from Icarus, with the model at typical as the SAR's front end, and from the routed SAR. The comparator configuration found no DRC error in Magic or KLayout, matched its layout to its schematic in netgen, and caught the planted layout fault. The three circuit and logic faults of the macro were caught; the array-select fault gave a code error of 8.2 steps at every corner while the model's w3 and w4 traded places.
 
-At the three corners the array unit was 25.06, 29.47 and 21.12 fF, so the input range (255.5 units) was 6.40, 7.53 and 5.40 pF, and the macro drew 235, 151 and 387 uA on average during a conversion. The trim codes over the eight samples ran from 10 to 22. The longest single run, one offset sample, took about 15 minutes.
+At the three corners the array unit was 25.06, 29.47 and 21.12 fF, so the input range (255.5 units) was 6.40, 7.53 and 5.40 pF, and the macro drew 235, 151 and 387 uA on average during a conversion. The model's parameters, from the conversion bench's block simulations, gave the same five codes as the transistors at every corner; its offset after trim was -0.44, -0.25 and -0.44 fF at the corners' own conditions and its noise estimate 2.10, 2.33 and 1.97 fF (doc/model.rst). The trim codes over the eight samples ran from 10 to 22. The spec check took 1864 s and the faults 1893 s; the longest single run, an offset sample, took up to 17 minutes, and a conversion at a corner 11 to 16 minutes.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Whole macro converts at typical (worst \|code error\| of five values) | at most 1 | 0.4 | LSB | typical | 0.4 | 0.4 | met, extracted core |
 | Code error after trim, five values from 0.5 to 6 pF | at most 1 | 0.4 | LSB | typical | 0.4 | 0.4 | met, extracted core |
 | Code error after trim, stretch goal | at most 0.5 | 0.4 | LSB | typical | 0.4 | 0.4 | met, extracted core (stretch) |
-| Model against transistors, worst difference in code error | at most 0.5 |  | LSB |  |  |  | not measured |
+| Model against transistors, worst difference in code error | at most 0.5 | 0 | LSB | typical | 0 | 0 | met, model against extracted core |
 | Average supply current during a conversion | at most 280 | 235.2 | uA | typical | 235.2 | 235.2 | met, extracted core |
 | Offset after trim at 27 C and 1.8 V, worst of 27 C 1.8 V and the four extremes of -40/125 C and 1.62/1.98 V | at least -12.5, at most 12.5 | -1.5 | fF | fast | -1.5 | -1.12 | met, extracted core |
 | Offset after trim in each mismatch sample, worst of the same five conditions | at least -12.5, at most 12.5 | -4.37 | fF | typical sample 4 | -4.37 | 4 | met, extracted core |
@@ -72,7 +72,7 @@ At the three corners the array unit was 25.06, 29.47 and 21.12 fF, so the input 
 | Bias start-up from the start of a 10 us supply ramp | at most 20 | 9.14 | us | slow | 8 | 9.14 | met on the schematic |
 | Input-referred noise of integrator and preamp, rms | at most 2.5 | 2.1034 | fF | typical | 2.1034 | 2.1034 | met, extracted core |
 | Self-checking logic bench, failed checks | at most 0 | 0 |  | typical | 0 | 0 | met |
-| Self-checking logic bench, conversions checked | at least 256 | 257 |  | typical | 257 | 257 | met |
+| Self-checking logic bench, conversions checked | at least 256 | 457 |  | typical | 457 | 457 | met |
 | Reset test, outputs unknown after reset | at most 0 | 0 |  | typical | 0 | 0 | met |
 | Worst setup slack of the routed logic, slow and fast corners | at least 0 | 196.95 | ns | typical | 196.95 | 196.95 | met |
 | Worst hold slack of the routed logic, slow and fast corners | at least 0 | 0.096 | ns | typical | 0.096 | 0.096 | met |
