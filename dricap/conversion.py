@@ -31,14 +31,9 @@ def offsets(macro, setup, unit, code, msb):
     conditions = [(trim.TRIM_TEMPERATURE, trim.TRIM_SUPPLY)]
     if (setup.temperature, setup.supply) != conditions[0]:
         conditions.append((setup.temperature, setup.supply))
-    found, edges, guess, half_width = {}, {}, msb, 8e-15
-    for temperature, supply in conditions:
-        edge = trim.transition(macro, code, unit, temperature, supply, guess, half_width,
-                               resolution=RESOLUTION)
-        found[model.condition(temperature, supply)] = (edge - msb) * 1e15
-        edges[(temperature, supply)] = edge
-        guess, half_width = edge, 4e-15
-    return found, edges[conditions[0]]
+    edges = trim.transitions(macro, code, unit, conditions, msb, 8e-15, RESOLUTION)
+    found = {model.condition(*condition): (edge - msb) * 1e15 for condition, edge in zip(conditions, edges)}
+    return found, edges[0]
 
 
 def trim_step(macro, unit, code, edge, nominal=2.9e-15):

@@ -10,14 +10,8 @@ CONDITIONS = ((27.0, 1.8), (-40.0, 1.62), (-40.0, 1.98), (125.0, 1.62), (125.0, 
 
 
 def offsets(macro, code, unit):
-    """Offsets in fF at the five conditions; each search starts from the last transition,
-    since temperature and supply move it by a few fF."""
-    found, guess, half_width = [], None, 16e-15
-    for temperature, supply in CONDITIONS:
-        capacitance = trim.transition(macro, code, unit, temperature, supply, guess, half_width)
-        found.append((capacitance - 128 * unit) * 1e15)
-        guess, half_width = capacitance, 4e-15
-    return found
+    """Offsets in fF at the five conditions."""
+    return [(edge - 128 * unit) * 1e15 for edge in trim.transitions(macro, code, unit, CONDITIONS)]
 
 
 def condition_name(temperature, supply):

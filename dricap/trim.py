@@ -27,3 +27,13 @@ def transition(macro, code, unit, temperature, supply, guess=None, half_width=16
         return macro.decide(capacitance, code, temperature, supply)
     start = 128 * unit if guess is None else guess
     return search.bracket_transition(decide, start, half_width, limit, resolution)
+
+
+def transitions(macro, code, unit, conditions, guess=None, half_width=16e-15, resolution=0.5e-15):
+    """Transitions at several conditions in turn; each search after the first starts from
+    the last transition with a 4 fF window, since temperature and supply move it by a few fF."""
+    found = []
+    for temperature, supply in conditions:
+        found.append(transition(macro, code, unit, temperature, supply, guess, half_width, resolution=resolution))
+        guess, half_width = found[-1], 4e-15
+    return found
