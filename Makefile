@@ -18,10 +18,15 @@ build/sar_cosim.vvp: rtl/sar.sv rtl/sar_cosim.sv
 	@mkdir -p build
 	iverilog -g2012 -o $@ $^
 
-run: build core
+# arguments are checked before anything is built, drawn or extracted
+run:
+	@$(PYTHON) -m dricap.cli check run '--corner=$(CORNER)' '--temp=$(TEMP)' '--vdd=$(VDD)' '--cs=$(CS)' '--trim=$(TRIM)'
+	@$(MAKE) --no-print-directory build core
 	@$(PYTHON) -m dricap.cli run '--corner=$(CORNER)' '--temp=$(TEMP)' '--vdd=$(VDD)' '--cs=$(CS)' '--trim=$(TRIM)'
 
-trim: build core
+trim:
+	@$(PYTHON) -m dricap.cli check trim '--corner=$(CORNER)'
+	@$(MAKE) --no-print-directory build core
 	@$(PYTHON) -m dricap.cli trim '--corner=$(CORNER)'
 
 model: build core

@@ -54,6 +54,7 @@ save v(vdd) v(vint) v(source) v(strobe) v(cmp) i(vmeter) v(xdut.outp) v(xdut.out
 let supply = 0
 let half = 0
 let threshold = vector(4)
+let measured = 0*vector(4)
 let index = 0
 let bits = 0
 let level = 0
@@ -61,6 +62,9 @@ let low = 0
 let high = 0
 let middle = 0
 let decision = 0
+let bracketed = 0
+let expected = 0
+let upper = 0
 
 * decisions of +1, -1 and +1 mv, each flipping the last
 tran 0.2n 5.3u
@@ -93,11 +97,15 @@ meas tran held_after find v(xdut.held) at=3.2u > /dev/null
 let kickback_mv = 1000*max(kick_peak, abs(held_after - held_before))
 echo "kickback_mv = $&kickback_mv"
 meas tran current avg i(vmeter) from=1u to=3u > /dev/null
-let idd_ua = 1e6*current
-echo "idd_ua = $&idd_ua"
+if current gt 0
+  let idd_ua = 1e6*current
+  echo "idd_ua = $&idd_ua"
+end
 
 * thresholds at codes 0, 16 and 31 and at code 16 in hold, bisecting the step over +-16 mv;
 * each trial is the first decision after the operating point
+* a threshold counts only when -16 mv decides low and +16 mv high, because the
+* bisection alone would read a threshold outside the window as its nearer end
 foreach code 0 16 31 16
   let bits = $code
   let level = supply*floor(bits/16)
@@ -112,34 +120,81 @@ foreach code 0 16 31 16
   alter vtrim0 dc = $&level
   let level = supply*floor(index/3)
   alter vhold dc = $&level
-  let low = -16m
-  let high = 16m
-  repeat 15
-    let middle = (low + high)/2
-    alter vamplitude dc = $&middle
+
+  * window ends
+  let bracketed = 1
+  let expected = 0
+  foreach edge -16m 16m
+    alter vamplitude dc = $edge
     tran 0.5n 1.1u
+    let decision = -1
     meas tran cmp_final find v(cmp) at=1.09u > /dev/null
     let decision = cmp_final
     destroy all
-    if decision gt half
-      let high = middle
-    else
-      let low = middle
+    if decision lt 0
+      let bracketed = 0
+    end
+    let upper = decision gt half
+    if upper ne expected
+      let bracketed = 0
+    end
+    let expected = 1
+  end
+
+  * bisection
+  if bracketed
+    let low = -16m
+    let high = 16m
+    repeat 15
+      let middle = (low + high)/2
+      alter vamplitude dc = $&middle
+      tran 0.5n 1.1u
+      let decision = -1
+      meas tran cmp_final find v(cmp) at=1.09u > /dev/null
+      let decision = cmp_final
+      destroy all
+      if decision lt 0
+        let bracketed = 0
+      end
+      if decision gt half
+        let high = middle
+      else
+        let low = middle
+      end
     end
   end
-  let threshold[index] = (low + high)/2
+  if bracketed
+    let threshold[index] = (low + high)/2
+    let measured[index] = 1
+  end
   let index = index + 1
 end
-let offset_mv = 1000*threshold[1]
-let trim_range_mv = 1000*(threshold[2] - threshold[0])
-let trim_step_mv = trim_range_mv/31
-let hold_shift_mv = 1000*(threshold[3] - threshold[1])
-let hold_step_ratio = hold_shift_mv/trim_step_mv
-echo "offset_mv = $&offset_mv"
-echo "trim_step_mv = $&trim_step_mv"
-echo "trim_range_mv = $&trim_range_mv"
-echo "hold_shift_mv = $&hold_shift_mv"
-echo "hold_step_ratio = $&hold_step_ratio"
+
+* figures from measured thresholds only
+if measured[1]
+  let offset_mv = 1000*threshold[1]
+  echo "offset_mv = $&offset_mv"
+end
+let ends = measured[0]*measured[2]
+if ends
+  let trim_range_mv = 1000*(threshold[2] - threshold[0])
+  let trim_step_mv = trim_range_mv/31
+  echo "trim_step_mv = $&trim_step_mv"
+  echo "trim_range_mv = $&trim_range_mv"
+end
+let shift = measured[1]*measured[3]
+if shift
+  let hold_shift_mv = 1000*(threshold[3] - threshold[1])
+  echo "hold_shift_mv = $&hold_shift_mv"
+end
+let every = ends*shift
+if every
+  * ngspice divides by zero without an error
+  if trim_step_mv ne 0
+    let hold_step_ratio = hold_shift_mv/trim_step_mv
+    echo "hold_step_ratio = $&hold_step_ratio"
+  end
+end
 .endc
 
 .end

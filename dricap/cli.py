@@ -1,4 +1,4 @@
-"""make run and make trim."""
+"""make run and make trim, and the check of their arguments."""
 
 import argparse
 import re
@@ -54,6 +54,23 @@ def joined(argv):
     return words
 
 
+def conditions(arguments):
+    """Temperature, supply, sensor and fixed trim code, each checked as a run would check it."""
+    temperature = number(arguments.temp, "temperature")
+    supply = number(arguments.vdd, "supply")
+    sensor = capacitance(arguments.cs)
+    fixed = trim_code(arguments.trim) if arguments.trim else None
+    if arguments.corner not in setups.CORNERS:
+        raise ValueError(f"corner {arguments.corner!r} is not one of {', '.join(setups.CORNERS)}")
+    low, high = setups.TEMPERATURE_RANGE
+    if not low <= temperature <= high:
+        raise ValueError(f"temperature {temperature:g} C lies outside {low:g} to {high:g} C")
+    low, high = setups.SUPPLY_RANGE
+    if not low <= supply <= high:
+        raise ValueError(f"supply {supply:g} V lies outside {low:g} to {high:g} V")
+    return temperature, supply, sensor, fixed
+
+
 class Parser(argparse.ArgumentParser):
     def error(self, message):
         raise ValueError(message)
@@ -65,16 +82,20 @@ def main(argv=None):
     for option, default in OPTIONS.items():
         parser.add_argument(f"--{option}", default=default)
     argv = sys.argv[1:] if argv is None else list(argv)
+
+    # 'check run ...' reads the arguments of run and stops before any model, netlist or folder
+    checking = bool(argv) and argv[0] == "check"
+    if checking:
+        argv = argv[1:]
     try:
         arguments = parser.parse_args(joined(argv))
     except ValueError as error:
         print(f"dricap: {error}", file=sys.stderr)
         return 2
     try:
-        temperature = number(arguments.temp, "temperature")
-        supply = number(arguments.vdd, "supply")
-        sensor = capacitance(arguments.cs)
-        fixed = trim_code(arguments.trim) if arguments.trim else None
+        temperature, supply, sensor, fixed = conditions(arguments)
+        if checking:
+            return 0
         setup = setups.from_arguments(arguments.corner, temperature, supply, arguments.folder)
         macro = Macro(setup)
         code = fixed if fixed is not None else trim.trim(macro)

@@ -56,7 +56,7 @@ def settling_time(time, signal, start, band):
     outside = np.abs(signal - final) > band
     outside &= time >= start
     if not outside.any():
-        return 0.0
+        raise ValueError("the signal takes no step: it never leaves the band after start")
     last = np.nonzero(outside)[0][-1]
     if time[last] > start + 0.9 * (time[-1] - start):
         raise ValueError("signal does not stay settled for the last tenth of the record")
@@ -87,7 +87,34 @@ def phase_margin(frequency, gain_db, phase_deg):
     fraction = gain_db[index - 1] / (gain_db[index - 1] - gain_db[index])
     crossing = 10 ** (np.log10(frequency[index - 1]) + fraction * span)
     phase = phase_deg[index - 1] + fraction * (phase_deg[index] - phase_deg[index - 1])
-    return 180.0 + phase, crossing
+    margin = 180.0 + phase
+    # a loop read with its inversion left in shows 180 degrees too much
+    if not 0.0 <= margin <= 180.0:
+        raise ValueError(f"phase margin {margin:.1f} degrees lies outside 0 to 180")
+    return margin, crossing
+
+
+def average_current(time, current, start, end):
+    """Time average of a supply current over [start, end], by the trapezoid rule."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if len(time) != len(current):
+        raise ValueError("time and current differ in length")
+    if len(time) < 3:
+        raise ValueError("the current record holds too few points")
+    if np.any(np.diff(time) < 0):
+        raise ValueError("time must not fall")
+    if not time[0] <= start < end <= time[-1]:
+        raise ValueError(f"the window {start:g} to {end:g} s lies outside the record")
+    if np.count_nonzero((time >= start) & (time <= end)) < 3:
+        raise ValueError("the current record holds too few points inside the window")
+    inside = (time > start) & (time < end)
+    span = np.concatenate(([start], time[inside], [end]))
+    values = np.concatenate(([np.interp(start, time, current)], current[inside], [np.interp(end, time, current)]))
+    average = float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(span)) / (end - start))
+    if not average > 0:
+        raise ValueError(f"the supply current averages {average:g} A, not a positive current")
+    return average
 
 
 def start_time(time, currents, tolerance=0.05, least=1e-6):

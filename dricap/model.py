@@ -11,7 +11,7 @@ in charge as capacitance (fF).
 """
 
 import json
-from dataclasses import asdict, dataclass, field
+from dataclasses import asdict, dataclass, fields
 
 import numpy as np
 from scipy.stats import norm
@@ -26,13 +26,13 @@ CODES = 1 << BITS
 class Parameters:
     corner: str
     unit_ff: float
-    weights: list                                  # w_0 .. w_7 in units of Cu
-    offset_ff: dict = field(default_factory=dict)  # "T,V" -> q_os after trim
-    trim_code: int = 16
-    trim_step_ff: float = 0.0
-    noise_ff: float = 0.0
-    settling: float = 0.0
-    source: str = ""                               # the run that measured them
+    weights: list       # w_0 .. w_7 in units of Cu
+    offset_ff: dict     # "T,V" -> q_os after trim
+    trim_code: int
+    trim_step_ff: float
+    noise_ff: float
+    settling: float
+    source: str         # the run that measured them
 
     def __post_init__(self):
         if len(self.weights) != BITS:
@@ -61,8 +61,20 @@ class Parameters:
         try:
             with open(path) as stream:
                 data = json.load(stream)
+        except (OSError, json.JSONDecodeError) as error:
+            raise ValueError(f"cannot read model parameters from {path}: {error}") from None
+        if not isinstance(data, dict):
+            raise ValueError(f"{path} holds no table of model parameters")
+        names = [item.name for item in fields(cls)]
+        missing = [name for name in names if name not in data]
+        if missing:
+            raise ValueError(f"{path} lacks the model parameter {', '.join(missing)}")
+        unknown = sorted(set(data) - set(names))
+        if unknown:
+            raise ValueError(f"{path} holds unknown model parameters {', '.join(unknown)}")
+        try:
             return cls(**data)
-        except (OSError, json.JSONDecodeError, TypeError) as error:
+        except TypeError as error:
             raise ValueError(f"cannot read model parameters from {path}: {error}") from None
 
 

@@ -56,8 +56,8 @@ def startup(folder):
     time, _, *currents = measure.read_columns(os.path.join(folder, "startup.dat"), 4)
     started = measure.start_time(time, currents)
     if started is None:
-        print("the bias had not started at the end of the record, so start_us is the record length")
-        started = time[-1]
+        print(f"the bias had not started at {time[-1] * 1e6:.1f} us, the end of the record")
+        return
     print(f"start_us = {started * 1e6:.2f}")
 
 

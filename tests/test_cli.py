@@ -1,4 +1,5 @@
 import shlex
+import shutil
 import subprocess
 import sys
 
@@ -123,3 +124,73 @@ def test_skewed_corner_trims_at_27c_and_1p8v_of_its_process(corner, monkeypatch,
     assert macro.decisions and set(macro.decisions) == {(27.0, 1.8, True)}
     assert macro.conversions == [(pytest.approx(3.2e-12), 19, -40.0, 1.62)]
     assert capsys.readouterr().out.splitlines() == ["trim code 19", "128"]
+
+
+BAD_MAKE_ARGUMENTS = [("CORNER=nokit", "corner"), ("TEMP=150", "temperature"), ("VDD=3.3", "supply"),
+                      ("CS=20p", "capacitance"), ("TRIM=32", "trim")]
+
+
+def repository_copy(tmp_path):
+    copy = tmp_path / "copy"
+    copy.mkdir()
+    shutil.copy(setup.ROOT / "Makefile", copy / "Makefile")
+    for folder in ("dricap", "rtl"):
+        shutil.copytree(setup.ROOT / folder, copy / folder, ignore=shutil.ignore_patterns("__pycache__"))
+    return copy
+
+
+def make(copy, *arguments):
+    return subprocess.run(["make", "--no-print-directory", f"PYTHON={sys.executable}", *arguments], cwd=copy,
+                          capture_output=True, text=True, timeout=120)
+
+
+@pytest.mark.parametrize("assignment, message", BAD_MAKE_ARGUMENTS)
+def test_check_gives_one_line_for_a_bad_argument(assignment, message):
+    name, value = assignment.split("=")
+    result = subprocess.run([sys.executable, "-m", "dricap.cli", "check", "run", f"--{name.lower()}={value}"],
+                            cwd=setup.ROOT, capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0
+    lines = result.stderr.strip().splitlines()
+    assert len(lines) == 1 and lines[0].startswith("dricap run: ") and message in lines[0]
+    assert result.stdout == ""
+
+
+@pytest.mark.parametrize("assignment, message", BAD_MAKE_ARGUMENTS)
+def test_make_run_refuses_a_bad_argument_before_building(assignment, message, tmp_path):
+    copy = repository_copy(tmp_path)
+    result = make(copy, "run", assignment)
+    assert result.returncode != 0
+    # make adds its own line naming the target that failed
+    lines = [line for line in result.stderr.strip().splitlines() if not line.startswith("make: *** ")]
+    assert len(lines) == 1 and lines[0].startswith("dricap run: ") and message in lines[0]
+    assert result.stdout == ""
+    assert not (copy / "build").exists()
+
+
+def test_make_trim_refuses_a_bad_corner_before_building(tmp_path):
+    copy = repository_copy(tmp_path)
+    result = make(copy, "trim", "CORNER=nokit")
+    assert result.returncode != 0
+    lines = [line for line in result.stderr.strip().splitlines() if not line.startswith("make: *** ")]
+    assert lines == ["dricap trim: corner 'nokit' is not one of tt, ss, ff, sf, fs"]
+    assert not (copy / "build").exists()
+
+
+def test_check_of_good_arguments_makes_nothing(capsys, tmp_path, monkeypatch):
+    def refused(*arguments):
+        raise AssertionError("check must not set up a run")
+
+    monkeypatch.setattr(setup, "from_arguments", refused)
+    monkeypatch.setattr(cli, "Macro", refused)
+    folder = tmp_path / "run"
+    assert cli.main(["check", "run", "--corner", "ss", "--temp", "-40", "--vdd", "1.62", "--cs", "6.375p",
+                     "--trim", "31", "--folder", str(folder)]) == 0
+    assert cli.main(["check", "trim", "--corner", "ff", "--folder", str(folder)]) == 0
+    captured = capsys.readouterr()
+    assert captured.out == "" and captured.err == ""
+    assert not folder.exists()
+
+
+def test_check_needs_a_command(capsys):
+    assert cli.main(["check"]) == 2
+    assert len(capsys.readouterr().err.strip().splitlines()) == 1

@@ -41,6 +41,16 @@ def test_settling_time_refuses_bad_input():
         measure.settling_time(time, ramp, 100e-9, 1e-3)
 
 
+def test_settling_time_of_a_flat_signal_fails():
+    time = np.linspace(0, 5e-6, 5001)
+    with pytest.raises(ValueError, match="no step"):
+        measure.settling_time(time, np.full_like(time, 0.9), 100e-9, 0.27e-3)
+    # a step smaller than the band is no step either
+    time, signal = exponential(step=0.2e-3)
+    with pytest.raises(ValueError, match="no step"):
+        measure.settling_time(time, signal, 100e-9, 0.27e-3)
+
+
 def test_crossings_pick_the_edge_asked_for():
     time = np.linspace(0, 4e-6, 4001)
     clock = np.where((time % 2e-6) < 1e-6, 1.8, 0.0)
@@ -72,6 +82,26 @@ def test_phase_margin_falls_with_a_second_pole_near_crossing():
     assert measure.phase_margin(*single_pole_loop(second=1e9))[0] > 85
 
 
+def test_phase_margin_of_two_poles_crossing_at_the_second():
+    # 100*sqrt(2)/((1 + jf/10 kHz)(1 + jf/1 MHz)) has |L| = 1 at 1 MHz very nearly,
+    # where the phase is -atan(100) - 45 degrees
+    margin, crossing = measure.phase_margin(*single_pole_loop(gain=100 * np.sqrt(2), second=1e6))
+    expected = 135.0 - np.degrees(np.arctan(100.0))
+    assert margin == pytest.approx(expected, abs=0.2)
+    assert crossing == pytest.approx(1e6, rel=0.01)
+
+
+def test_phase_margin_outside_0_to_180_fails():
+    frequency, gain, phase = single_pole_loop()
+    with pytest.raises(ValueError, match="outside 0 to 180"):
+        measure.phase_margin(frequency, gain, phase + 180.0)
+    # three poles at 10 kHz cross 0 dB at 99.5 kHz with 253 degrees of lag
+    response = 1000 / (1 + 1j * frequency / 1e4) ** 3
+    unstable = (20 * np.log10(np.abs(response)), 3 * np.degrees(-np.arctan(frequency / 1e4)))
+    with pytest.raises(ValueError, match="outside 0 to 180"):
+        measure.phase_margin(frequency, *unstable)
+
+
 def test_phase_margin_refuses_bad_input():
     frequency, gain, phase = single_pole_loop()
     with pytest.raises(ValueError):
@@ -80,6 +110,43 @@ def test_phase_margin_refuses_bad_input():
         measure.phase_margin(frequency, gain - 200, phase)
     with pytest.raises(ValueError):
         measure.phase_margin(frequency, gain + 200, phase)
+
+
+def pulse_record():
+    """100 uA with a 300 uA pulse from 2 to 3 us, on a grid that is coarse before the pulse
+    and fine after it."""
+    time = np.unique(np.concatenate([np.linspace(0, 2e-6, 21), np.linspace(2e-6, 3e-6, 7),
+                                     np.linspace(3e-6, 6e-6, 301), [2.001e-6, 2.999e-6]]))
+    current = np.where((time > 2.0005e-6) & (time < 2.9995e-6), 400e-6, 100e-6)
+    current[time == 2.001e-6] = 400e-6
+    current[time == 2.999e-6] = 400e-6
+    return time, current
+
+
+def test_average_current_of_a_pulse():
+    time, current = pulse_record()
+    assert measure.average_current(time, current, 1e-6, 5e-6) == pytest.approx(175e-6, rel=0.002)
+    assert measure.average_current(time, current, 3.5e-6, 5.5e-6) == pytest.approx(100e-6, rel=1e-9)
+    # a window that starts and ends between samples
+    assert measure.average_current(time, current, 0.55e-6, 4.55e-6) == pytest.approx(175e-6, rel=0.002)
+
+
+def test_average_current_refuses_a_negative_or_missing_record():
+    time, current = pulse_record()
+    with pytest.raises(ValueError, match="positive"):
+        measure.average_current(time, -current, 1e-6, 5e-6)
+    with pytest.raises(ValueError, match="positive"):
+        measure.average_current(time, 0 * current, 1e-6, 5e-6)
+    with pytest.raises(ValueError, match="outside the record"):
+        measure.average_current(time, current, 1e-6, 7e-6)
+    with pytest.raises(ValueError, match="outside the record"):
+        measure.average_current(time, current, 3e-6, 2e-6)
+    with pytest.raises(ValueError, match="too few"):
+        measure.average_current(time[:2], current[:2], 0, 0.1e-6)
+    with pytest.raises(ValueError, match="too few"):
+        measure.average_current(time, current, 0.51e-6, 0.59e-6)
+    with pytest.raises(ValueError):
+        measure.average_current(time[::-1], current, 1e-6, 5e-6)
 
 
 def test_start_time_takes_the_later_output():

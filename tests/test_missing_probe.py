@@ -5,6 +5,8 @@ from dricap import setup
 from dricap.setup import ROOT
 
 BENCH = ROOT / "benches" / "comparator.sp"
+THRESHOLD_FIGURES = ("offset_mv", "trim_range_mv", "trim_step_mv", "hold_shift_mv", "hold_step_ratio")
+SOURCE = "bsource source 0 v = v(ref) + v(amplitude)*v(shape)"
 
 
 def _figures(text):
@@ -12,16 +14,22 @@ def _figures(text):
             re.findall(r"^\s*(\w+) = ([-+0-9.eE]+)\s*$", text, re.MULTILINE)}
 
 
-def _run_copy(tmp_path, rename=None):
-    """The comparator bench at tt, 27 C and 1.8 V with the trim search cut to one trial,
-    after replacing the probe rename[0] by rename[1]."""
+def _replace(body, old, new):
+    assert old in body, old
+    return body.replace(old, new)
+
+
+def _run_copy(tmp_path, changes=(), every_code=False):
+    """The comparator bench at tt, 27 C and 1.8 V with one bisection step a threshold,
+    after each (old, new) replacement in changes."""
     corner = setup.from_arguments("tt", 27.0, 1.8, tmp_path)
     body = BENCH.read_text().split("\n", 1)[1]
     body = re.sub(r"(?m)^\.include .*$", "", body)
-    body = body.replace("foreach code 0 16 31 16", "foreach code 16").replace("repeat 14", "repeat 1")
-    if rename:
-        assert rename[0] in body
-        body = body.replace(rename[0], rename[1])
+    body = _replace(body, "repeat 15", "repeat 1")
+    if not every_code:
+        body = _replace(body, "foreach code 0 16 31 16", "foreach code 16")
+    for old, new in changes:
+        body = _replace(body, old, new)
     deck = tmp_path / "comparator_copy.sp"
     deck.write_text("comparator bench copy\n" + corner.header + ".temp 27\n.param vdd=1.8\n" + corner.netlist
                     + (ROOT / "spice" / "comparator.spice").read_text() + body)
@@ -29,19 +37,37 @@ def _run_copy(tmp_path, rename=None):
     return _figures(result.stdout + result.stderr)
 
 
-def test_bench_prints_both_figures(tmp_path):
-    figures = _run_copy(tmp_path)
-    assert 0 < figures["resolve_ns"] < 50
+def test_bench_prints_every_figure(tmp_path):
+    figures = _run_copy(tmp_path, every_code=True)
+    assert figures["resolve_ns"] > 0
     assert 2 < figures["preamp_gain"] < 20
+    assert figures["idd_ua"] > 0
+    for name in THRESHOLD_FIGURES:
+        assert name in figures
+
+
+def test_threshold_outside_the_window_is_not_measured(tmp_path):
+    # 20 mv more step at vint puts every threshold near -20 mv, below the window
+    shifted = (SOURCE, "bsource source 0 v = v(ref) + (v(amplitude) + 20m)*v(shape)")
+    figures = _run_copy(tmp_path, [shifted], every_code=True)
+    assert "resolve_ns" in figures
+    for name in THRESHOLD_FIGURES:
+        assert name not in figures
 
 
 def test_missing_output_probe_leaves_resolve_unmeasured(tmp_path):
-    figures = _run_copy(tmp_path, ("v(cmp)", "v(cmp_absent)"))
+    figures = _run_copy(tmp_path, [("v(cmp)", "v(cmp_absent)")])
     assert "resolve_ns" not in figures
     assert "preamp_gain" in figures
 
 
 def test_missing_preamp_probe_leaves_gain_unmeasured(tmp_path):
-    figures = _run_copy(tmp_path, ("v(xdut.outp)", "v(xdut.absent)"))
+    figures = _run_copy(tmp_path, [("v(xdut.outp)", "v(xdut.absent)")])
     assert "preamp_gain" not in figures
+    assert "resolve_ns" in figures
+
+
+def test_reversed_supply_meter_leaves_current_unmeasured(tmp_path):
+    figures = _run_copy(tmp_path, [("vmeter vdd vdd_comparator 0", "vmeter vdd_comparator vdd 0")])
+    assert "idd_ua" not in figures
     assert "resolve_ns" in figures

@@ -4,13 +4,16 @@ import numpy as np
 import pytest
 
 from dricap import model, search
+from dricap.setup import ROOT
 
 UNIT = 25.0
 BINARY = [float(1 << bit) for bit in range(8)]
 
 
 def parameters(weights=BINARY, offset=0.0, **extra):
-    return model.Parameters("tt", UNIT, list(weights), {"27,1.8": offset, "125,1.98": offset + 2.0}, **extra)
+    values = dict(trim_code=16, trim_step_ff=2.5, noise_ff=0.0, settling=0.0, source="test")
+    values.update(extra)
+    return model.Parameters("tt", UNIT, list(weights), {"27,1.8": offset, "125,1.98": offset + 2.0}, **values)
 
 
 def test_ideal_array_reads_every_code_at_its_centre():
@@ -100,6 +103,28 @@ def test_parameters_round_trip_and_reject_garbled_files(tmp_path):
     (tmp_path / "garbled.json").write_text("{corner: tt")
     with pytest.raises(ValueError):
         model.Parameters.load(tmp_path / "garbled.json")
+
+
+@pytest.mark.parametrize("name", ["offset_ff", "trim_code", "trim_step_ff", "noise_ff", "settling", "source",
+                                  "corner", "unit_ff", "weights"])
+def test_a_file_without_a_parameter_is_refused(tmp_path, name):
+    path = tmp_path / "model.json"
+    parameters().dump(path)
+    data = json.loads(path.read_text())
+    del data[name]
+    path.write_text(json.dumps(data))
+    with pytest.raises(ValueError, match=name):
+        model.Parameters.load(path)
+
+
+def test_every_parameter_is_required():
+    with pytest.raises(TypeError):
+        model.Parameters("tt", UNIT, list(BINARY), {"27,1.8": 0.0})
+
+
+def test_the_recorded_typical_model_loads():
+    recorded = model.Parameters.load(ROOT / "benches" / "model_typical.json")
+    assert recorded.corner == "tt" and len(recorded.weights) == 8 and recorded.source
 
 
 def test_run_names_and_linearity_table():

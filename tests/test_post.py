@@ -2,6 +2,9 @@ import numpy as np
 import pytest
 
 from dricap import post
+from dricap.setup import ROOT
+
+CASES = ROOT / "tests" / "cases" / "measure"
 
 
 def write(path, columns):
@@ -57,12 +60,32 @@ def test_loop_needs_every_case(tmp_path):
         post.loop(tmp_path)
 
 
-def test_startup_figure_and_dead_bias(tmp_path, capsys):
+def test_startup_figure(tmp_path, capsys):
     time = np.linspace(0, 60e-6, 6001)
     current = 5e-6 * (1 - np.exp(-np.clip(time - 9e-6, 0, None) / 0.5e-6))
     write(tmp_path / "startup.dat", [time, np.clip(time / 10e-6, 0, 1) * 1.8, current, current * 0.99])
     post.startup(tmp_path)
     assert capsys.readouterr().out.strip() == f"start_us = {9 + 0.5 * np.log(20):.2f}"
-    write(tmp_path / "startup.dat", [time, time, 1e-10 + 0 * time, 1e-10 + 0 * time])
+
+
+@pytest.mark.parametrize("case", ["dead_bias.dat", "half_dead_bias.dat"])
+def test_startup_of_a_dead_bias_prints_no_figure(tmp_path, capsys, case):
+    (tmp_path / "startup.dat").write_text((CASES / case).read_text())
     post.startup(tmp_path)
-    assert capsys.readouterr().out.splitlines()[-1] == "start_us = 60.00"
+    out = capsys.readouterr().out
+    assert "start_us" not in out
+    assert "had not started" in out
+
+
+def test_startup_main_leaves_the_figure_unprinted(tmp_path, capsys, monkeypatch):
+    (tmp_path / "startup.dat").write_text((CASES / "dead_bias.dat").read_text())
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    post.main(["post", "startup"])
+    assert "start_us" not in capsys.readouterr().out
+
+
+def test_startup_needs_its_record(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit) as stop:
+        post.main(["post", "startup"])
+    assert stop.value.code not in (None, 0)

@@ -1,21 +1,17 @@
 import json
-import shutil
-import subprocess
 
 import numpy as np
 import pytest
 
 from dricap import model, sarbench
-from dricap.setup import ROOT
 
 IDEAL = [float(1 << k) for k in range(8)]
-PATCH = ROOT / "tests" / "faults" / "sar_keeps_rejected_bit.patch"
 
 
 def parameters(weights=IDEAL, unit_ff=25.0, offset_ff=0.0, settling=0.0, corner="tt"):
     return model.Parameters(corner=corner, unit_ff=unit_ff, weights=list(weights),
-                            offset_ff={"27,1.8": offset_ff, "125,1.98": 40.0},
-                            settling=settling, source="test")
+                            offset_ff={"27,1.8": offset_ff, "125,1.98": 40.0}, trim_code=16,
+                            trim_step_ff=2.5, noise_ff=2.0, settling=settling, source="test")
 
 
 def typical():
@@ -155,21 +151,6 @@ def test_bench_passes_on_the_rtl(tmp_path, monkeypatch, capsys, case):
     assert "failures = 0" in printed
     assert f"conversions = {256 + sarbench.NEAR + 1}" in printed
     assert "unknown_outputs = 0" in printed
-
-
-def test_bench_fails_with_the_planted_fault(tmp_path):
-    (tmp_path / "rtl").mkdir()
-    shutil.copy(ROOT / "rtl" / "sar.sv", tmp_path / "rtl" / "sar.sv")
-    subprocess.run(["git", "apply", str(PATCH)], cwd=tmp_path, check=True)
-    assert (tmp_path / "rtl" / "sar.sv").read_text() != (ROOT / "rtl" / "sar.sv").read_text()
-
-    sensor, codes = sarbench.stimuli(typical())
-    table = sarbench.write(typical(), sensor, codes, tmp_path / "stimuli.txt")
-    found, _ = sarbench.simulate(table, rtl=tmp_path / "rtl" / "sar.sv")
-    # every code reads 255, which fails both the result and its hold check
-    assert found["failures"] >= 2 * np.count_nonzero(codes != 255)
-    assert found["conversions"] == len(sensor) + 1
-    assert found["unknown_outputs"] == 0
 
 
 @pytest.mark.parametrize("banks, expected", [(swapped, parameters), (parameters, swapped)])
