@@ -110,15 +110,23 @@ def read_values(path):
 
 
 def read_report(path):
-    """Verdict, version and the spec check's items from signoff's report.json."""
+    """Verdict, version and the spec check's items, {row: (status, text)}, from signoff's report.json."""
     try:
         report = json.loads(Path(path).read_text())
-        items = {item["name"]: (item["status"], item["text"]) for item in report["checks"]["spec"]["items"]}
-        return report["verdict"], report["version"], items
+        items = {}
+        for item in report["checks"]["spec"]["items"]:
+            name, status, text = item["name"], item["status"], item["text"]
+            if not all(isinstance(field, str) for field in (name, status, text)) or name in items:
+                raise ValueError
+            items[name] = (status, text)
+        verdict, version = report["verdict"], report["version"]
     except OSError:
         raise ValueError(f"signoff left no {path}") from None
     except (ValueError, KeyError, TypeError):
         raise ValueError(f"{path} is not a signoff report with a spec check") from None
+    if not isinstance(verdict, str) or not verdict:
+        raise ValueError(f"{path} gives no verdict")
+    return verdict, version, items
 
 
 def commit():
@@ -140,10 +148,6 @@ def limit_text(row):
     if "max" in row:
         return f"at most {row['max']:g}"
     return "none"
-
-
-def meets(row, found):
-    return row.get("min", -math.inf) <= found.value <= row.get("max", math.inf)
 
 
 def results(config, values):
@@ -175,10 +179,14 @@ def list_table(header, body, indent=""):
     return lines
 
 
-def cell_text(row, found):
-    if found is None:
-        return "not measured"
-    return f"{found.value:g}, {'met' if meets(row, found) else 'missed'}"
+def verdicts(config, items):
+    """{row: (status, text)} from signoff's items; a row that the report leaves out is missing."""
+    return {row["name"]: items.get(row["name"], ("missing", "not in signoff's report"))
+            for row in config["spec"]}
+
+
+def cell_text(found):
+    return "not measured" if found is None else f"{found.value:g}"
 
 
 def page(config, table, verdict, version, items, run):
@@ -195,37 +203,31 @@ def page(config, table, verdict, version, items, run):
                           passives(corner)] for corner in corners])
     lines += ["", "Results", "-------", "",
               paragraph(f"The figures are from ``make crossings`` on {run['date']} at commit {run['commit']}, "
-                        f"judged by signoff {version} with the verdict {verdict}. Every figure is simulated from "
-                        f"{run['source']}."
+                        f"and every figure is simulated from {run['source']}. Each figure is given as measured. "
+                        f"The verdict and result of each row are those of signoff {version}, whose verdict on "
+                        f"the whole run was {verdict}."
                         + (" The noise figure is an estimate from .noise, which sees no sampling and no clock."
                            if any(row["figure"].startswith("noise.") for row in rows.values()) else "")), ""]
+    judged = verdicts(config, items)
     body = []
     for name, found in table.items():
         netlists = sorted({value.netlist for value in found.values() if value is not None})
+        status, text = judged[name]
         body.append([f"``{name}``", limit_text(rows[name]), rows[name].get("unit", "")]
-                    + [cell_text(rows[name], found[corner["name"]]) for corner in corners]
-                    + [", ".join(netlists) or "none"])
-    lines += list_table(["Row", "Limit", "Unit", *[corner["name"] for corner in corners], "Netlist"], body)
-    failed = [(name, text) for name, (status, text) in items.items() if status != "pass"]
-    if failed:
-        lines += ["", "Failures", "--------", "", "Signoff gives these reasons for the rows that did not pass:", ""]
-        lines += [f"* ``{name}``: {text}" for name, text in failed]
+                    + [cell_text(found[corner["name"]]) for corner in corners]
+                    + [", ".join(netlists) or "none", status, text])
+    lines += list_table(["Row", "Limit", "Unit", *[corner["name"] for corner in corners], "Netlist", "Verdict",
+                         "Signoff's result"], body)
     return "\n".join(lines) + "\n"
 
 
 def problems(config, table, items):
-    """Every figure not measured and every row missed, as lines for the terminal."""
-    rows = {row["name"]: row for row in config["spec"]}
-    found = []
-    for name, values in table.items():
-        for crossing, value in values.items():
-            if value is None:
-                found.append(f"{name} not measured at {crossing}")
-            elif not meets(rows[name], value):
-                found.append(f"{name} missed at {crossing}: {value.value:g} against {limit_text(rows[name])}")
-        status, text = items.get(name, ("missing", "signoff's report does not hold this row"))
-        if status != "pass" and all(value is not None and meets(rows[name], value) for value in values.values()):
-            found.append(f"{name} did not pass in signoff: {text}")
+    """Every figure not measured and every row or item that signoff did not pass, as terminal lines."""
+    found = [f"{name} not measured at {crossing}"
+             for name, values in table.items() for crossing, value in values.items() if value is None]
+    judged = verdicts(config, items)
+    judged.update({name: item for name, item in items.items() if name not in judged})
+    found += [f"{name} {status} in signoff: {text}" for name, (status, text) in judged.items() if status != "pass"]
     return found
 
 
@@ -245,8 +247,8 @@ def main():
     for line in found:
         print(f"crossings: {line}", file=sys.stderr)
     if found or verdict != "PASS":
-        sys.exit(f"crossings: {len(found)} figures not measured or missed, verdict {verdict}")
-    print("crossings: every row met at every crossing")
+        sys.exit(f"crossings: {len(found)} problems, signoff's verdict {verdict}")
+    print("crossings: every row passed signoff at every crossing")
 
 
 if __name__ == "__main__":

@@ -1,4 +1,5 @@
 import copy
+import json
 import shutil
 from pathlib import Path
 
@@ -8,10 +9,8 @@ import signoff_stub
 from dricap import crossings
 
 CASES = Path(__file__).parent / "cases" / "crossings"
-ROWS = {"settling": {"max": 600}, "recovery": {"max": 2.5}, "phase_margin": {"min": 55},
-        "margin_cs0": {"min": 55}, "margin_reset": {"min": 55}, "comparator_resolve": {"max": 50},
-        "startup": {"max": 20}, "noise": {"max": 2.5}, "ph2_length": {"min": 600},
-        "sample_lead": {"min": 70}, "trim_range": {"min": 8.4}, "hold_half_step": {"min": 0.4, "max": 0.6}}
+NAMES = {"settling", "recovery", "phase_margin", "margin_cs0", "margin_reset", "comparator_resolve", "startup",
+         "noise", "ph2_length", "sample_lead", "trim_range", "hold_half_step"}
 RUN = {"date": "2026-12-23", "commit": "abc1234", "source": "the schematic netlists of every block"}
 
 
@@ -26,10 +25,9 @@ def test_configuration_holds_every_row_at_three_crossings(config):
             for corner in corners.values()] == [("ss", -40, 1.62, "low", "low"), ("ff", 125, 1.62, "low", "low"),
                                                 ("ff", 125, 1.98, "high", "high")]
     rows = {row["name"]: row for row in config["spec"]}
-    assert set(rows) == set(ROWS)
-    for name, bounds in ROWS.items():
-        assert {side: rows[name][side] for side in ("min", "max") if side in rows[name]} == bounds
-        assert "corners" not in rows[name] and "samples" not in rows[name] and not rows[name].get("stretch")
+    assert set(rows) == NAMES
+    for row in rows.values():
+        assert "corners" not in row and "samples" not in row and not row.get("stretch")
     assert {bench["name"] for bench in config["bench"]} == {"settling", "loop", "comparator", "startup",
                                                              "noise", "phases"}
     assert "include" not in config
@@ -112,42 +110,102 @@ def test_report(tmp_path):
         crossings.read_report(tmp_path / "none.json")
 
 
-def test_limits_judge_both_sides():
-    assert crossings.meets({"max": 600}, crossings.Value(599.9, "ns", "schematic"))
-    assert not crossings.meets({"max": 600}, crossings.Value(600.1, "ns", "schematic"))
-    assert crossings.meets({"min": 55}, crossings.Value(55.0, "deg", "schematic"))
-    assert not crossings.meets({"min": 55}, crossings.Value(-99.7, "deg", "schematic"))
-    assert not crossings.meets({"min": -12.5, "max": 12.5}, crossings.Value(-12.6, "fF", "schematic"))
-    assert crossings.limit_text({"min": -12.5, "max": 12.5}) == "-12.5 to 12.5"
-    assert crossings.limit_text({"min": 55}) == "at least 55"
-    assert crossings.limit_text({"max": 2.5}) == "at most 2.5"
+def test_limit_text():
+    assert crossings.limit_text({"min": -3, "max": 7.25}) == "-3 to 7.25"
+    assert crossings.limit_text({"min": 40}) == "at least 40"
+    assert crossings.limit_text({"max": 0.5}) == "at most 0.5"
+    assert crossings.limit_text({}) == "none"
 
 
-def test_missing_figure_is_not_measured_never_zero(config):
+def table_row(text, name):
+    """The cells of a row of the results table, after its name."""
+    lines = text.splitlines()
+    start = lines.index(f"   * - ``{name}``") + 1
+    cells = []
+    for line in lines[start:]:
+        if not line.startswith("     - "):
+            break
+        cells.append(line[len("     - "):])
+    return cells
+
+
+def reordered(path, tmp_path):
+    """The same report with its spec items in the opposite order."""
+    report = json.loads(path.read_text())
+    report["checks"]["spec"]["items"].reverse()
+    (tmp_path / "reversed.json").write_text(json.dumps(report))
+    return tmp_path / "reversed.json"
+
+
+@pytest.fixture(params=["as written", "reversed"])
+def failing_report(request, tmp_path):
+    path = CASES / "report_fail.json"
+    return path if request.param == "as written" else reordered(path, tmp_path)
+
+
+def test_missing_figure_is_not_measured_never_zero(config, failing_report):
     table = crossings.results(config, crossings.read_values(CASES / "values_missing.csv"))
     assert table["comparator_resolve"]["cold_slow"] is None
     assert table["comparator_resolve"]["hot_fast_low_supply"].value == 0.52
-    _, _, items = crossings.read_report(CASES / "report_fail.json")
+    _, _, items = crossings.read_report(failing_report)
     text = crossings.page(config, table, "FAIL", "1.6c", items, RUN)
-    line = [index for index, text_line in enumerate(text.splitlines()) if "``comparator_resolve``" in text_line][0]
-    cells = text.splitlines()[line + 3:line + 6]
-    assert cells == ["     - not measured", "     - 0.52, met", "     - 0.34, met"]
+    cells = table_row(text, "comparator_resolve")
+    assert cells[2:5] == ["not measured", "0.52", "0.34"]
+    assert cells[-2:] == ["fail", "1 of 3 runs gave no value: at cold_slow, ngspice stopped"]
     problems = crossings.problems(config, table, items)
     assert "comparator_resolve not measured at cold_slow" in problems
-    assert any(problem.startswith("settling missed at hot_fast_slow_passives: 612") for problem in problems)
+    assert "comparator_resolve fail in signoff: 1 of 3 runs gave no value: at cold_slow, ngspice stopped" in problems
 
 
-def test_page_names_the_run_and_each_result(config):
+def test_page_gives_each_row_signoffs_verdict(config, failing_report):
     table = crossings.results(config, crossings.read_values(CASES / "values.csv"))
-    _, _, items = crossings.read_report(CASES / "report_fail.json")
+    _, _, items = crossings.read_report(failing_report)
     text = crossings.page(config, table, "FAIL", "1.6c", items, RUN)
-    assert "on 2026-12-23 at commit abc1234" in text and "verdict FAIL" in text
-    assert "from the schematic netlists of every block" in text
+    assert "on 2026-12-23 at commit abc1234" in text and "signoff 1.6c" in text
+    assert "the whole run was FAIL" in " ".join(text.split())
+    assert "from the schematic netlists of every block" in " ".join(text.split())
     assert "estimate from .noise" in " ".join(text.split())
-    assert "     - 612, missed" in text and "     - 418.3, met" in text and "     - 96.4, met" in text
-    assert "     - at most 600" in text and "     - at least 55" in text
-    assert "Failures" in text and "3 values from 418.3 to 612, 1 outside" in text
+    rows = {row["name"]: row for row in config["spec"]}
+    settling = table_row(text, "settling")
+    assert settling[0] == crossings.limit_text(rows["settling"])
+    assert settling[2:5] == ["418.3", "455.1", "612"]
+    assert settling[-2:] == ["fail", "612 ns (at most 600) at hot_fast_slow_passives; 3 values from 418.3 to 612, "
+                                     "1 outside"]
+    assert table_row(text, "phase_margin")[-2:] == ["pass", "met"]
     assert text.count("* - ``") == 12
+    assert "met," not in text and "missed" not in text
+
+
+def test_a_row_that_signoff_failed_is_failed_whatever_its_figures(config, failing_report):
+    table = crossings.results(config, crossings.read_values(CASES / "values_met.csv"))
+    _, _, items = crossings.read_report(failing_report)
+    assert table_row(crossings.page(config, table, "FAIL", "1.6c", items, RUN), "settling")[-2] == "fail"
+    problems = crossings.problems(config, table, items)
+    assert [problem.split(" in signoff")[0] for problem in problems] == ["settling fail", "comparator_resolve fail"]
+
+
+def test_every_row_passed(config):
+    table = crossings.results(config, crossings.read_values(CASES / "values_met.csv"))
+    _, _, items = crossings.read_report(CASES / "report_pass.json")
+    assert crossings.problems(config, table, items) == []
+    text = crossings.page(config, table, "PASS", "1.6c", items, RUN)
+    assert all(table_row(text, name)[-2] == "pass" for name in NAMES)
+
+
+def test_a_row_missing_from_the_report_fails(config):
+    table = crossings.results(config, crossings.read_values(CASES / "values_met.csv"))
+    _, _, items = crossings.read_report(CASES / "report_pass.json")
+    del items["trim_range"]
+    assert crossings.problems(config, table, items) == ["trim_range missing in signoff: not in signoff's report"]
+    text = crossings.page(config, table, "PASS", "1.6c", items, RUN)
+    assert table_row(text, "trim_range")[-2:] == ["missing", "not in signoff's report"]
+
+
+def test_a_failed_item_that_is_no_row_fails(config):
+    table = crossings.results(config, crossings.read_values(CASES / "values_met.csv"))
+    _, _, items = crossings.read_report(CASES / "report_pass.json")
+    items["corners"] = ("fail", "the corners lack one")
+    assert crossings.problems(config, table, items) == ["corners fail in signoff: the corners lack one"]
 
 
 def test_values_of_another_configuration_fail(config):
@@ -172,7 +230,7 @@ def test_main_fails_loudly_on_a_missing_figure_and_still_writes_the_page(folders
     monkeypatch.setattr(crossings, "run_signoff", fake_run("values_missing.csv", "report_fail.json"))
     with pytest.raises(SystemExit) as stop:
         crossings.main()
-    assert stop.value.code and "not measured or missed" in str(stop.value.code)
+    assert stop.value.code and "verdict FAIL" in str(stop.value.code)
     assert "comparator_resolve not measured at cold_slow" in capsys.readouterr().err
     assert "not measured" in (folders / "crossings.rst").read_text()
 
@@ -180,9 +238,37 @@ def test_main_fails_loudly_on_a_missing_figure_and_still_writes_the_page(folders
 def test_main_passes_when_every_row_is_met(folders, monkeypatch, capsys):
     monkeypatch.setattr(crossings, "run_signoff", fake_run("values_met.csv", "report_pass.json"))
     crossings.main()
-    assert "every row met" in capsys.readouterr().out
+    assert "every row passed" in capsys.readouterr().out
     text = (folders / "crossings.rst").read_text()
-    assert "missed" not in text and "not measured" not in text and "Failures" not in text
+    assert "fail" not in text and "not measured" not in text and "missing" not in text
+
+
+def edited_report(tmp_path, change):
+    report = json.loads((CASES / "report_pass.json").read_text())
+    change(report)
+    (tmp_path / "edited.json").write_text(json.dumps(report))
+    return tmp_path / "edited.json"
+
+
+@pytest.mark.parametrize("change", [lambda report: report.update(verdict="FAIL"),
+                                    lambda report: report["checks"]["spec"]["items"].pop(3)])
+def test_main_fails_on_signoffs_word_alone(folders, monkeypatch, change):
+    path = edited_report(folders, change)
+    monkeypatch.setattr(crossings, "run_signoff",
+                        signoff_stub.fake_run(crossings.CONFIG, CASES, "values_met.csv", path, 0))
+    with pytest.raises(SystemExit) as stop:
+        crossings.main()
+    assert stop.value.code and "crossings:" in str(stop.value.code)
+
+
+def test_main_fails_on_a_report_without_a_spec_check(folders, monkeypatch):
+    path = edited_report(folders, lambda report: report["checks"].pop("spec"))
+    monkeypatch.setattr(crossings, "run_signoff",
+                        signoff_stub.fake_run(crossings.CONFIG, CASES, "values_met.csv", path, 0))
+    with pytest.raises(SystemExit) as stop:
+        crossings.main()
+    assert "not a signoff report with a spec check" in str(stop.value.code)
+    assert not (folders / "crossings.rst").exists()
 
 
 def test_main_fails_without_a_report(folders, monkeypatch):

@@ -1,8 +1,12 @@
+import importlib.util
+import itertools
 import json
 import os
 import struct
 import subprocess
 import sys
+
+import pytest
 
 from dricap import model, offset_curve
 from dricap.setup import ROOT
@@ -148,7 +152,46 @@ def test_rows_table_places_corners_and_the_worst_sample(tmp_path):
         assert "\\|code error\\|" in text
 
 
-def test_rows_table_fails_on_garbled_values(tmp_path):
-    assert rows_table(tmp_path, ["code_error,typical,zero,LSB,schematic"]).returncode != 0
-    assert rows_table(tmp_path, []).returncode != 0
+def rows_module():
+    spec = importlib.util.spec_from_file_location("rows", ROOT / "doc" / "plots" / "rows.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_rows_table_gives_the_largest_magnitude_of_a_reported_row(tmp_path):
+    for order in itertools.permutations((-4, -19.62, 18.38)):
+        done = rows_table(tmp_path, [f"offset_before_trim,typical sample {number},{value},fF,extracted core"
+                                     for number, value in enumerate(order, 1)])
+        assert done.returncode == 0, done.stderr
+        block = done.stdout[done.stdout.index("Offset before trim"):].split("* -")[0].split("\n")
+        assert block[5] == "     - -19.62 (3)"
+
+
+@pytest.mark.parametrize("row, numbers, expected", [
+    ({"max": 2}, (-5, 1.5), 1.5),
+    ({"min": 3}, (10, -1), -1),
+    ({"min": -1, "max": 5}, (4.5, -0.8), -0.8),
+    ({"min": -1, "max": 5}, (6, -3), -3),
+    ({}, (3.5, -0.5), 3.5),
+    ({}, (2, -7), -7)])
+def test_worst_in_both_orders(row, numbers, expected):
+    rows = rows_module()
+    assert rows.worst(list(numbers), row) == expected
+    assert rows.worst(list(reversed(numbers)), row) == expected
+
+
+@pytest.mark.parametrize("lines", [["code_error,typical,zero,LSB,schematic"], [],
+                                   ["code_error,typical,nan,LSB,schematic"],
+                                   ["code_error,typical,0.4,LSB"],
+                                   ["code_error,typical,0.4,LSB,schematic,extra"],
+                                   ["code_error,typical,0.4,LSB,schematic", "code_error,typical,0.6,LSB,schematic"],
+                                   ["no_such_row,typical,0.4,LSB,schematic"]])
+def test_rows_table_fails_on_garbled_values(tmp_path, lines):
+    done = rows_table(tmp_path, lines)
+    assert done.returncode != 0 and done.stdout == ""
+    assert done.stderr.startswith("rows: ")
+
+
+def test_rows_table_fails_without_values(tmp_path):
     assert run("rows.py", str(tmp_path / "none.csv"), "x").returncode != 0

@@ -2,6 +2,7 @@
 
 import argparse
 import csv
+import math
 import sys
 import tomllib
 from collections import defaultdict
@@ -51,9 +52,14 @@ def values(path):
                 raise ValueError(f"{path} has no row, where, value and netlist columns")
             for line in reader:
                 try:
-                    table[line["row"]][line["where"]] = (float(line["value"]), line["netlist"])
+                    figure = float(line["value"])
                 except (TypeError, ValueError):
                     raise ValueError(f"{path}: {line} is not a figure") from None
+                if None in line or None in line.values() or not math.isfinite(figure):
+                    raise ValueError(f"{path}: {line} is not a figure")
+                if line["where"] in table[line["row"]]:
+                    raise ValueError(f"{path} gives {line['row']} at {line['where']} twice")
+                table[line["row"]][line["where"]] = (figure, line["netlist"])
     except OSError as error:
         raise ValueError(f"cannot read {path}: {error}") from None
     if not table:
@@ -61,19 +67,25 @@ def values(path):
     return table
 
 
+def worst(numbers, row):
+    # least margin to the row's bounds; a row without bounds gives its largest magnitude
+    if "min" not in row and "max" not in row:
+        return max(numbers, key=abs)
+    return min(numbers, key=lambda value: min(value - row.get("min", -math.inf), row.get("max", math.inf) - value))
+
+
 def worst_sample(found, row):
-    """The sample figure farthest from the middle of the row's bounds, with its sign."""
     samples = [value for where, (value, _) in found.items() if "sample" in where]
-    if not samples:
-        return ""
-    middle = 0.5 * (row.get("min", 0) + row.get("max", 0)) if "min" in row and "max" in row else 0.0
-    return f"{max(samples, key=lambda value: abs(value - middle)):g} ({len(samples)})"
+    return f"{worst(samples, row):g} ({len(samples)})" if samples else ""
 
 
 def render(specs, table, run):
     lines = [".. list-table:: Every row, " + run, "   :header-rows: 1", "   :widths: 34 12 9 9 9 11 6 10", "",
              "   * - Row", "     - Limit", "     - Typical", "     - Slow", "     - Fast",
              "     - Mismatch, worst (samples)", "     - Unit", "     - Source"]
+    unknown = sorted(set(table) - {row["name"] for row in specs})
+    if unknown:
+        raise ValueError(f"the values give {', '.join(unknown)}, which no configuration holds")
     for row in specs:
         found = table.get(row["name"], {})
         cells = [f"{found[corner][0]:g}" if corner in found else "" for corner in CORNERS]
