@@ -47,8 +47,8 @@ def _strip_conditions(header):
     return "\n".join(kept) + "\n"
 
 
-def from_signoff():
-    """The corner and sample that signoff runs this command bench at."""
+def from_signoff(cells=CELLS):
+    """The corner and sample that signoff runs this command bench at, with the cells it needs."""
     try:
         header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
         netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
@@ -59,7 +59,9 @@ def from_signoff():
         raise ValueError(f"signoff did not set {missing}") from None
     except OSError as error:
         raise ValueError(f"cannot read a signoff file: {error}") from None
-    for cell in CELLS:
+    if not cells:
+        raise ValueError("the bench names no cells")
+    for cell in cells:
         if not re.search(rf"^\.subckt\s+{cell}\s", netlist, re.MULTILINE | re.IGNORECASE):
             raise ValueError(f"the netlist has no {cell}")
     name = os.environ.get("SIGNOFF_CORNER", "corner")

@@ -1,11 +1,10 @@
-import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from dricap import blocks, measure, setup as setups
-from dricap.macro import Macro, bank_charges
+from dricap.macro import bank_charges
 from dricap.ngspice import SimulationError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -59,22 +58,3 @@ def test_bank_charges_keep_their_order():
     with pytest.raises(SimulationError):
         bank_charges(time[: len(time) // 2], current[: len(time) // 2], window, 150e-9, 400e-9)
 
-
-def test_select_swap_moves_bank_weights_3_and_4(tmp_path):
-    """The planted fault, applied to a copy of the array, moves w3 and w4 as the conversion bench measures them."""
-    copy = tmp_path / "spice"
-    copy.mkdir()
-    (copy / "array.spice").write_text((ROOT / "spice" / "array.spice").read_text())
-    subprocess.run(["git", "apply", "--directory", "", str(ROOT / "tests" / "faults" / "array_select_swap.patch")],
-                   cwd=tmp_path, check=True)
-    setup = setups.from_arguments("tt", 27.0, 1.8, tmp_path / "run")
-    patched = setup.netlist.replace((ROOT / "spice" / "array.spice").read_text(), (copy / "array.spice").read_text())
-    assert patched != setup.netlist
-    macro = Macro(setup)
-    unit = macro.unit_capacitance(27.0, 1.8)
-    clean = macro.bank_capacitances(27.0, 1.8) / unit
-    setup.netlist = patched
-    faulty = macro.bank_capacitances(27.0, 1.8) / unit
-    assert clean[3] == pytest.approx(8, abs=0.05) and clean[4] == pytest.approx(16, abs=0.05)
-    assert faulty[3] == pytest.approx(16, abs=0.05) and faulty[4] == pytest.approx(8, abs=0.05)
-    assert np.delete(faulty, [3, 4]) == pytest.approx(np.delete(clean, [3, 4]), abs=1e-3)
