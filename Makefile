@@ -8,7 +8,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 
 export TMPDIR := /tmp
 
-.PHONY: all build run trim model sar flow core crossings mismatch trimstep offset-curve plots test pytest signoff clean
+.PHONY: all build run trim model sar flow core crossings mismatch trimstep tolerances offset-curve plots test pytest signoff clean
 
 all: build
 
@@ -50,6 +50,9 @@ mismatch: build
 
 trimstep:
 	$(PYTHON) -m dricap.trimstep
+
+tolerances: build core
+	$(PYTHON) -m dricap.tolerances
 
 offset-curve: build
 	$(PYTHON) -m dricap.offset_curve

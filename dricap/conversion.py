@@ -31,16 +31,16 @@ def offsets(macro, setup, unit, code, msb):
     conditions = [(trim.TRIM_TEMPERATURE, trim.TRIM_SUPPLY)]
     if (setup.temperature, setup.supply) != conditions[0]:
         conditions.append((setup.temperature, setup.supply))
-    edges = trim.transitions(macro, code, unit, conditions, msb, 8e-15, RESOLUTION)
+    edges = trim.transitions(macro, code, unit, conditions, msb, 2e-15, RESOLUTION)
     found = {model.condition(*condition): (edge - msb) * 1e15 for condition, edge in zip(conditions, edges)}
     return found, edges[0]
 
 
-def trim_step(macro, unit, code, edge, nominal=2.9e-15):
+def trim_step(macro, unit, code, edge):
     """Shift of the transition for one trim code at the trim condition, in fF."""
     neighbour = code + 1 if code < 31 else code - 1
     other = trim.transition(macro, neighbour, unit, trim.TRIM_TEMPERATURE, trim.TRIM_SUPPLY,
-                            edge + (neighbour - code) * nominal, 2e-15, resolution=RESOLUTION)
+                            edge + (neighbour - code) * trim.NOMINAL_STEP, 1e-15, RESOLUTION)
     return (other - edge) * 1e15 / (neighbour - code)
 
 

@@ -5,19 +5,21 @@ import os
 
 import numpy as np
 
+from dricap import measure
 from dricap.ngspice import SimulationError, session
 from dricap.setup import ROOT
 
 PERIOD = 2e-6
-DECISION_START = 0.6e-6      # START high across the first CLK fall at 1 us
+START_REQUEST = 0.6e-6       # START high across the first CLK fall at 1 us
 DECISION_TRANSFER = 1.6e-6   # inside the first ph2
-DECISION_READ = 2.9e-6       # after the strobe at the second CLK rise
-CONVERSION_REQUEST = 1.5e-6  # START high across the CLK fall at 3 us
-CONVERSION_START = 3e-6
-CONVERSION_END = 19e-6
-CONVERSION_READ = 19.5e-6
+DECISION_READ = 2.1e-6       # after the strobe at the second CLK rise
+CONVERSION_START = 1e-6
+CONVERSION_END = 17e-6
+CONVERSION_READ = 17.5e-6
 SEL_BITS = 8
 CODE_NODES = [f"code{bit}" for bit in reversed(range(SEL_BITS))]
+TOLERANCES = "method=gear reltol=1e-4 chgtol=1e-15"
+MAX_STEP = 2e-9
 
 
 def _trim_levels(code, supply):
@@ -69,10 +71,11 @@ xafe vdd 0 clk vref exc sns hold trim4 trim3 trim2 trim1 trim0
 {stimulus}
 * trapezoidal steps through the hold period made the strobe edge ring
 * 1 fF of sensor is 0.12 mV at vint; the default reltol (0.9 mV there) and chgtol (10 fC)
-* made the decision flip back and forth over 8 fF
-.options method=gear reltol=1e-4 chgtol=1e-16
+* made the decision flip back and forth over 8 fF, and 1e-15 moves no transition by 0.1 fF
+* against 1e-16 (make tolerances)
+.options {TOLERANCES}
 .save {save}
-.tran 2n {stop:g}
+.tran 2n {stop:g} 0 {MAX_STEP:g}
 .end
 """
 
@@ -116,10 +119,9 @@ class Macro:
         if any("timestep too small" in line.lower() for line in output):
             raise SimulationError("timestep too small")
 
-    def _set(self, **values):
-        for name, value in values.items():
-            self.spice.command(f"alterparam {name} = {value:.6g}")
-        self.spice.command("reset")
+    def _set(self, values):
+        for device, value in values.items():
+            self.spice.command(f"alter {device} = {value:.6g}")
 
     def _forked(self, values, read):
         """Set values, run, and return read(time) in a forked copy of this session.
@@ -127,14 +129,15 @@ class Macro:
         Icarus keeps its state in the library that d_cosim loads, and a VVP
         simulation cannot run twice in one process.  The parent loads each
         d_cosim deck but never runs one; every run happens in a child that
-        alters the parameters, resets and runs on a fresh copy.
+        alters the sensor and pin sources in place and runs on a fresh copy.
+        alter needs no re-parse, where alterparam and reset cost about 1 s.
         """
         reader, writer = os.pipe()
         child = os.fork()
         if child == 0:
             os.close(reader)
             try:
-                self._set(**values)
+                self._set(values)
                 self._run()
                 result = {"value": read(self.spice.vector("time"))}
             except (SimulationError, ValueError) as error:
@@ -160,10 +163,12 @@ class Macro:
         """Logic level of a node at one time."""
         return int(float(np.interp(at, time, self._node(name))) > supply / 2)
 
-    def _parameters(self, capacitance, trim, supply, hold):
+    def _sources(self, capacitance, trim, supply, hold):
+        """Values of the sensor capacitor and of the trim and hold sources, by device."""
         levels = _trim_levels(trim, supply)
-        return dict(cs=capacitance, hold=supply if hold else 0.0,
-                    **{f"trim{bit}": level for bit, level in zip((4, 3, 2, 1, 0), levels)})
+        values = {"csensor": capacitance, "vhold dc": supply if hold else 0.0}
+        values.update({f"vtrim{bit} dc": level for bit, level in zip((4, 3, 2, 1, 0), levels)})
+        return values
 
     def decide(self, capacitance, trim, temperature, supply, hold=False):
         """Decision on the MSB trial (or on zero charge when hold) after the first transfer.
@@ -173,10 +178,10 @@ class Macro:
         """
         key = f"decide_{temperature:g}_{supply:g}"
         if self.loaded != key:
-            stimulus = _sar_stimulus(supply, DECISION_START)
+            stimulus = _sar_stimulus(supply, START_REQUEST)
             self._load(_bench(self.setup, temperature, supply, stimulus, "v(cmp) v(sel7)",
                               DECISION_READ + 50e-9), key)
-        values = self._parameters(capacitance, trim, supply, hold)
+        values = self._sources(capacitance, trim, supply, hold)
 
         def read(time):
             if not self._level(time, "sel7", DECISION_TRANSFER, supply):
@@ -192,17 +197,15 @@ class Macro:
         key = f"convert_{temperature:g}_{supply:g}"
         if self.loaded != key:
             save = "v(done) i(vdd) " + " ".join(f"v({name})" for name in CODE_NODES)
-            stimulus = _sar_stimulus(supply, CONVERSION_REQUEST)
+            stimulus = _sar_stimulus(supply, START_REQUEST)
             self._load(_bench(self.setup, temperature, supply, stimulus, save, CONVERSION_READ + 50e-9), key)
-        values = self._parameters(capacitance, trim, supply, False)
+        values = self._sources(capacitance, trim, supply, False)
 
         def read(time):
             if not self._level(time, "done", CONVERSION_READ, supply):
                 raise SimulationError("DONE did not rise")
             code = sum(self._level(time, f"code{bit}", CONVERSION_READ, supply) << bit for bit in range(SEL_BITS))
-            current = -self._branch("vdd")
-            window = (time >= CONVERSION_START) & (time <= CONVERSION_END)
-            average = np.trapezoid(current[window], time[window]) / (CONVERSION_END - CONVERSION_START)
+            average = measure.average_current(time, -self._branch("vdd"), CONVERSION_START, CONVERSION_END)
             return code, float(average)
         return tuple(self._forked(values, read))
 

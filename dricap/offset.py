@@ -10,8 +10,29 @@ CONDITIONS = ((27.0, 1.8), (-40.0, 1.62), (-40.0, 1.98), (125.0, 1.62), (125.0, 
 
 
 def offsets(macro, code, unit):
-    """Offsets in fF at the five conditions."""
-    return [(edge - 128 * unit) * 1e15 for edge in trim.transitions(macro, code, unit, CONDITIONS)]
+    """Offsets in fF at the five conditions, at the trimmed code and at code 16.
+
+    Each condition's trimmed search starts from the trimmed transition at 27 C
+    and 1.8 V.  The search at code 16 starts from the trimmed transition at the
+    same condition plus the correction last measured, scaled by the supply,
+    since a correction constant in mV at vint is worth Cf/VDD in fF; before any
+    was measured it starts (16 - code) nominal steps away.
+    """
+    trimmed, untrimmed = [], []
+    correction, measured_at = (search.TRIM_NEUTRAL - code) * trim.NOMINAL_STEP, trim.TRIM_SUPPLY
+    for temperature, supply in CONDITIONS:
+        guess = trimmed[0] if trimmed else None
+        edge = trim.transition(macro, code, unit, temperature, supply, guess, step=2e-15)
+        trimmed.append(edge)
+        if code == search.TRIM_NEUTRAL:
+            continue
+        step = 2e-15 if len(untrimmed) == 0 else 1e-15
+        predicted = edge + correction * measured_at / supply
+        untrimmed.append(trim.transition(macro, search.TRIM_NEUTRAL, unit, temperature, supply, predicted, step=step))
+        correction, measured_at = untrimmed[-1] - edge, supply
+    if code == search.TRIM_NEUTRAL:
+        untrimmed = trimmed
+    return [(edge - 128 * unit) * 1e15 for edge in trimmed], [(edge - 128 * unit) * 1e15 for edge in untrimmed]
 
 
 def condition_name(temperature, supply):
@@ -40,9 +61,7 @@ def main():
         macro = Macro(setup)
         unit = macro.unit_capacitance(trim.TRIM_TEMPERATURE, trim.TRIM_SUPPLY)
         code = trim.trim(macro)
-        trimmed = offsets(macro, code, unit)
-        # at the neutral code the trimmed searches have already measured it
-        untrimmed = trimmed if code == search.TRIM_NEUTRAL else offsets(macro, search.TRIM_NEUTRAL, unit)
+        trimmed, untrimmed = offsets(macro, code, unit)
         lines = figures(code, trimmed, untrimmed)
     except (SimulationError, ValueError) as error:
         sys.exit(f"offset: {error}")

@@ -24,8 +24,6 @@ FOLDER = Path("build/offset_curve")
 RESULT = FOLDER / "offsets.json"
 PART = "part.json"
 LIMIT_FF = 12.5
-FIRST_HALF_WIDTH = 16e-15
-NEXT_HALF_WIDTH = 4e-15
 
 
 def supply_folder(supply):
@@ -51,9 +49,8 @@ def measure_curve(macro, code, unit, supply, temperatures=TEMPERATURES):
     transitions, result = {}, {}
     for temperature in search_order(temperatures):
         guess = nearest_transition(transitions, temperature)
-        half_width = FIRST_HALF_WIDTH if guess is None else NEXT_HALF_WIDTH
         try:
-            capacitance = trim.transition(macro, code, unit, temperature, supply, guess, half_width)
+            capacitance = trim.transition(macro, code, unit, temperature, supply, guess)
         except (SimulationError, ValueError) as error:
             transitions[temperature] = None
             result[temperature] = (None, str(error))

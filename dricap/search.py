@@ -27,56 +27,55 @@ def trim_search(decide):
     return code + 1
 
 
-def bisect_transition(decide, low, high, resolution):
-    """Input at which decide() turns from 0 (below) to 1 (above), to within resolution."""
-    if not high > low or resolution <= 0:
-        raise ValueError("need low < high and a positive resolution")
-    if decide(low):
-        raise ValueError(f"transition lies below the search window at {low!r}")
-    if not decide(high):
-        raise ValueError(f"transition lies above the search window at {high!r}")
-    while high - low > resolution:
-        middle = 0.5 * (low + high)
-        if decide(middle):
+def find_transition(decide, guess, step, resolution, limit):
+    """Input at which decide() turns from 0 (below) to 1 (above), as (low, high).
+
+    Inputs lie on a grid of resolution about guess.  The search decides at
+    guess, then steps away from it in the direction the decision points, the
+    step doubling each time, until the decision turns; bisection of that
+    bracket then takes a count of decisions set by its width in grid steps.
+    low decided 0 and high decided 1, and high - low is one resolution.  A
+    transition beyond limit from guess raises ValueError.
+    """
+    if not resolution > 0 or not step >= resolution or not limit >= step:
+        raise ValueError("need 0 < resolution <= step <= limit")
+    stride = int(round(step / resolution))
+    reach = int(round(limit / resolution))
+    known = {}
+
+    def decided(index):
+        if index not in known:
+            known[index] = int(decide(guess + index * resolution))
+        return known[index]
+
+    # widen from the guess until the decision turns
+    direction = -1 if decided(0) else 1
+    inner, outer = 0, direction * stride
+    while decided(outer) == decided(0):
+        if abs(outer) >= reach:
+            side = "below" if direction < 0 else "above"
+            raise ValueError(f"transition lies {side} {guess + outer * resolution!r}, "
+                             f"beyond the search limit of {limit!r} about {guess!r}")
+        inner, outer = outer, direction * min(2 * abs(outer), reach)
+    low, high = sorted((inner, outer))
+
+    # bisection on grid indices: exactly ceil(log2(high - low)) decisions
+    while high - low > 1:
+        middle = (low + high) // 2
+        if decided(middle):
             high = middle
         else:
             low = middle
+    if known[low] != 0 or known[high] != 1:
+        raise ValueError(f"the ends {guess + low * resolution!r} and {guess + high * resolution!r} "
+                         "were not decided one each way")
+    return guess + low * resolution, guess + high * resolution
+
+
+def transition_at(decide, guess, step, resolution, limit):
+    """Centre of the final interval of find_transition."""
+    low, high = find_transition(decide, guess, step, resolution, limit)
     return 0.5 * (low + high)
-
-
-def bracket_transition(decide, guess, half_width, limit, resolution):
-    """Transition near guess: a window of +-half_width that doubles outward until
-    it holds the transition (at most limit from guess), then bisection.
-
-    Each condition's transition lies near the last one, so a narrow first
-    window saves decisions; the expansion keeps a far transition measurable.
-    """
-    if not half_width > 0 or not limit >= half_width or resolution <= 0:
-        raise ValueError("need 0 < half_width <= limit and a positive resolution")
-    known = {}
-
-    def cached(value):
-        if value not in known:
-            known[value] = decide(value)
-        return known[value]
-    low, high = guess - half_width, guess + half_width
-    width = half_width
-    while True:
-        low_decides, high_decides = cached(low), cached(high)
-        if not low_decides and high_decides:
-            # the ends are cached, so bisection checks them at no cost
-            return bisect_transition(cached, low, high, resolution)
-        if low_decides and not high_decides:
-            raise ValueError(f"decision falls with input between {low!r} and {high!r}")
-        width *= 2
-        if width > limit:
-            side = "below" if low_decides else "above"
-            raise ValueError(f"transition lies {side} the search window of +-{limit!r} about {guess!r}")
-        if low_decides:
-            # the transition lies below low; the new window ends where the old one began
-            low, high = guess - width, low
-        else:
-            low, high = high, guess + width
 
 
 def code_error(code, capacitance, unit):

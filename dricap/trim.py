@@ -10,6 +10,8 @@ from dricap import search
 TRIM_TEMPERATURE = 27.0
 TRIM_SUPPLY = 1.8
 KIT_CAPACITOR = 3.2e-12
+NOMINAL_STEP = 2.9e-15
+SEARCH_LIMIT = 800e-15
 
 
 def trim(macro):
@@ -18,22 +20,24 @@ def trim(macro):
     return search.trim_search(decide)
 
 
-def transition(macro, code, unit, temperature, supply, guess=None, half_width=16e-15,
-               limit=800e-15, resolution=0.5e-15):
-    """Sensor capacitance of the 127/128 transition at one condition: a window about
-    guess (128 units when none) that widens until it holds the transition, then
-    bisection on the MSB decision to resolution."""
+def transition(macro, code, unit, temperature, supply, guess=None, step=2e-15, resolution=0.5e-15):
+    """Sensor capacitance of the 127/128 transition at one condition, on the MSB decision.
+
+    The search starts at guess (128 units when none), widens by steps that
+    double until the decision turns, and ends on an interval of resolution
+    whose ends were decided one each way; it returns that interval's centre.
+    """
     def decide(capacitance):
         return macro.decide(capacitance, code, temperature, supply)
     start = 128 * unit if guess is None else guess
-    return search.bracket_transition(decide, start, half_width, limit, resolution)
+    return search.transition_at(decide, start, step, resolution, SEARCH_LIMIT)
 
 
-def transitions(macro, code, unit, conditions, guess=None, half_width=16e-15, resolution=0.5e-15):
-    """Transitions at several conditions in turn; each search after the first starts from
-    the last transition with a 4 fF window, since temperature and supply move it by a few fF."""
+def transitions(macro, code, unit, conditions, guess=None, step=2e-15, resolution=0.5e-15):
+    """Transitions at several conditions in turn, each search starting from the last one found,
+    since temperature and supply move the transition by a few fF."""
     found = []
     for temperature, supply in conditions:
-        found.append(transition(macro, code, unit, temperature, supply, guess, half_width, resolution=resolution))
-        guess, half_width = found[-1], 4e-15
+        found.append(transition(macro, code, unit, temperature, supply, guess, step, resolution))
+        guess = found[-1]
     return found

@@ -26,21 +26,6 @@ def test_trim_search_sign_matters():
         search.trim_search(lambda code: int(code >= 12))
 
 
-def test_bisection_finds_the_transition():
-    edge = 3.2077e-12 + 6.3e-15
-    found = search.bisect_transition(lambda c: int(c > edge), 3.0e-12, 3.4e-12, 0.5e-15)
-    assert abs(found - edge) <= 0.5e-15
-
-
-def test_bisection_fails_outside_window():
-    with pytest.raises(ValueError):
-        search.bisect_transition(lambda c: int(c > 5.0), 0.0, 4.0, 0.1)
-    with pytest.raises(ValueError):
-        search.bisect_transition(lambda c: int(c > -1.0), 0.0, 4.0, 0.1)
-    with pytest.raises(ValueError):
-        search.bisect_transition(lambda c: 1, 4.0, 0.0, 0.1)
-
-
 def test_code_error_is_step_centre_less_input():
     unit = 25e-15
     assert search.code_error(20, 20.1 * unit, unit) == pytest.approx(0.4)
@@ -80,24 +65,57 @@ def counting(edge):
 
 
 @pytest.mark.parametrize("edge", [3.2e-12 + 1.3e-15, 3.2e-12 - 1.3e-15, 3.2e-12 + 37e-15, 3.2e-12 - 150e-15])
-def test_bracket_finds_near_and_far_transitions_on_either_side(edge):
+def test_transition_near_and_far_on_either_side(edge):
     decide, calls = counting(edge)
-    found = search.bracket_transition(decide, 3.2e-12, 4e-15, 400e-15, 0.5e-15)
-    assert abs(found - edge) <= 0.5e-15
+    low, high = search.find_transition(decide, 3.2e-12, 2e-15, 0.5e-15, 800e-15)
+    assert low <= edge <= high
+    assert high - low == pytest.approx(0.5e-15, rel=1e-6)
+    assert abs(search.transition_at(decide, 3.2e-12, 2e-15, 0.5e-15, 800e-15) - edge) <= 0.2501e-15
 
 
-def test_bracket_costs_few_decisions_near_the_guess():
+def test_both_ends_of_the_final_interval_were_decided_one_each_way():
+    decide, calls = counting(3.2e-12 - 13e-15)
+    low, high = search.find_transition(decide, 3.2e-12, 2e-15, 0.5e-15, 800e-15)
+    assert low in calls and high in calls
+    assert decide(low) == 0 and decide(high) == 1
+
+
+def test_a_transition_outside_the_predicted_bracket_is_found():
+    # a sample at -13 fF searched about its +1 fF residual with a 4 fF first step
+    decide, calls = counting(-13.0)
+    low, high = search.find_transition(decide, 1.0, 4.0, 0.5, 800.0)
+    assert (low, high) == (-13.0, -12.5)
+
+
+def test_decision_count_is_fixed_by_the_bracket_and_the_resolution():
+    # within the first step: the guess, one step and log2(4) halvings
     decide, calls = counting(3.2e-12 + 1.1e-15)
-    search.bracket_transition(decide, 3.2e-12, 4e-15, 400e-15, 0.5e-15)
-    assert len(calls) <= 6
+    search.find_transition(decide, 3.2e-12, 2e-15, 0.5e-15, 800e-15)
+    assert len(calls) == 4
+    # a bracket of 1024 grid steps takes exactly ten halvings, whatever the rounding of the inputs
+    decide, calls = counting(0.1 + 517 * 1e-3 + 1e-4)
+    search.find_transition(decide, 0.1, 1.024, 1e-3, 10.0)
+    assert len(calls) == 2 + 10
 
 
-def test_bracket_refuses_a_transition_beyond_the_limit_and_a_falling_decision():
+def test_transition_beyond_the_limit_prints_nothing():
     with pytest.raises(ValueError, match="above"):
-        search.bracket_transition(lambda c: int(c > 10.0), 0.0, 1.0, 4.0, 0.1)
+        search.find_transition(lambda c: int(c > 10.0), 0.0, 1.0, 0.1, 4.0)
     with pytest.raises(ValueError, match="below"):
-        search.bracket_transition(lambda c: int(c > -10.0), 0.0, 1.0, 4.0, 0.1)
-    with pytest.raises(ValueError, match="falls"):
-        search.bracket_transition(lambda c: int(c < 0.2), 0.0, 1.0, 4.0, 0.1)
+        search.find_transition(lambda c: int(c > -10.0), 0.0, 1.0, 0.1, 4.0)
+
+
+def test_a_decision_that_never_turns_is_refused():
     with pytest.raises(ValueError):
-        search.bracket_transition(lambda c: int(c > 0.2), 0.0, 0.0, 4.0, 0.1)
+        search.find_transition(lambda c: 1, 0.0, 1.0, 0.1, 4.0)
+    with pytest.raises(ValueError):
+        search.find_transition(lambda c: 0, 0.0, 1.0, 0.1, 4.0)
+
+
+def test_bad_search_settings_are_refused():
+    with pytest.raises(ValueError):
+        search.find_transition(lambda c: int(c > 0.2), 0.0, 0.0, 0.1, 4.0)
+    with pytest.raises(ValueError):
+        search.find_transition(lambda c: int(c > 0.2), 0.0, 1.0, 0.0, 4.0)
+    with pytest.raises(ValueError):
+        search.find_transition(lambda c: int(c > 0.2), 0.0, 1.0, 0.1, 0.5)
