@@ -121,17 +121,17 @@ foreach code 0 16 31 16
   let level = supply*floor(index/3)
   alter vhold dc = $&level
 
-  * window ends
+  * window ends; a low decision can read a few nV below 0, and a failed meas leaves -1
   let bracketed = 1
   let expected = 0
   foreach edge -16m 16m
     alter vamplitude dc = $edge
+    let cmp_final = -1
     tran 0.5n 1.1u
-    let decision = -1
     meas tran cmp_final find v(cmp) at=1.09u > /dev/null
     let decision = cmp_final
     destroy all
-    if decision lt 0
+    if decision lt -0.5
       let bracketed = 0
     end
     let upper = decision gt half
@@ -148,12 +148,12 @@ foreach code 0 16 31 16
     repeat 15
       let middle = (low + high)/2
       alter vamplitude dc = $&middle
+      let cmp_final = -1
       tran 0.5n 1.1u
-      let decision = -1
       meas tran cmp_final find v(cmp) at=1.09u > /dev/null
       let decision = cmp_final
       destroy all
-      if decision lt 0
+      if decision lt -0.5
         let bracketed = 0
       end
       if decision gt half

@@ -34,10 +34,11 @@ configuration, under the same names.
 Results
 -------
 
-The figures are from ``make crossings`` on 2026-12-22 at commit 6e74fd2, judged by signoff 1.6c with
-the verdict PASS. Every figure is simulated from the extracted layout of comparator_core and the
-schematics of the other blocks. The noise figure is an estimate from .noise, which sees no sampling
-and no clock.
+The figures are from ``make crossings`` on 2026-12-23 at commit 662f07b with uncommitted changes,
+and every figure is simulated from the extracted layout of comparator_core and the schematics of the
+other blocks. Each figure is given as measured. The verdict and result of each row are those of
+signoff 1.6c, whose verdict on the whole run was PASS. The noise figure is an estimate from .noise,
+which sees no sampling and no clock.
 
 .. list-table::
    :header-rows: 1
@@ -49,92 +50,122 @@ and no clock.
      - hot_fast_low_supply
      - hot_fast_slow_passives
      - Netlist
+     - Verdict
+     - Signoff's result
    * - ``settling``
      - at most 600
      - ns
-     - 180.9, met
-     - 170.4, met
-     - 320.5, met
+     - 180.9
+     - 170.4
+     - 320.5
      - schematic
+     - pass
+     - 320.5 ns (at most 600) at hot_fast_slow_passives; 3 values from 170.4 to 320.5
    * - ``recovery``
      - at most 2.5
      - fF
-     - 0, met
-     - 0, met
-     - 0, met
+     - 0
+     - 0
+     - 0
      - schematic
+     - pass
+     - 0 fF (at most 2.5) at cold_slow; 3 values from 0 to 0
    * - ``phase_margin``
      - at least 55
      - deg
-     - 103.2, met
-     - 103.2, met
-     - 99.7, met
+     - 103.2
+     - 103.2
+     - 99.7
      - schematic
+     - pass
+     - 99.7 deg (at least 55) at hot_fast_slow_passives; 3 values from 99.7 to 103.2
    * - ``margin_cs0``
      - at least 55
      - deg
-     - 92, met
-     - 91.2, met
-     - 90.3, met
+     - 92
+     - 91.2
+     - 90.3
      - schematic
+     - pass
+     - 90.3 deg (at least 55) at hot_fast_slow_passives; 3 values from 90.3 to 92
    * - ``margin_reset``
      - at least 55
      - deg
-     - 94.2, met
-     - 89.2, met
-     - 88.4, met
+     - 94.2
+     - 89.2
+     - 88.4
      - schematic
+     - pass
+     - 88.4 deg (at least 55) at hot_fast_slow_passives; 3 values from 88.4 to 94.2
    * - ``comparator_resolve``
      - at most 50
      - ns
-     - 1.01755, met
-     - 0.719379, met
-     - 0.417175, met
+     - 1.01755
+     - 0.719379
+     - 0.417175
      - schematic
+     - pass
+     - 1.01755 ns (at most 50) at cold_slow; 3 values from 0.41718 to 1.0175
    * - ``startup``
      - at most 20
      - us
-     - 9.38, met
-     - 8.98, met
-     - 7.84, met
+     - 9.38
+     - 8.98
+     - 7.84
      - schematic
+     - pass
+     - 9.38 us (at most 20) at cold_slow; 3 values from 7.84 to 9.38
    * - ``noise``
      - at most 2.5
      - fF
-     - 1.86238, met
-     - 2.471, met
-     - 2.4724, met
+     - 1.86238
+     - 2.471
+     - 2.4724
      - schematic
+     - pass
+     - 2.4724 fF (at most 2.5) at hot_fast_slow_passives; 3 values from 1.8624 to 2.4724
    * - ``ph2_length``
      - at least 600
      - ns
-     - 828.906, met
-     - 794.691, met
-     - 622.137, met
+     - 828.906
+     - 794.691
+     - 622.137
      - schematic
+     - pass
+     - 622.137 ns (at least 600) at hot_fast_slow_passives; 3 values from 622.14 to 828.91
    * - ``sample_lead``
      - at least 70
      - ns
-     - 72.231, met
-     - 88.195, met
-     - 161.957, met
+     - 72.231
+     - 88.195
+     - 161.957
      - schematic
+     - pass
+     - 72.231 ns (at least 70) at cold_slow; 3 values from 72.231 to 161.96
    * - ``trim_range``
      - at least 8.4
      - mV
-     - 10.5859, met
-     - 13.2734, met
-     - 10.7734, met
+     - 10.5859
+     - 13.2734
+     - 10.7734
      - schematic
+     - pass
+     - 10.5859 mV (at least 8.4) at cold_slow; 3 values from 10.586 to 13.273
    * - ``hold_half_step``
      - 0.4 to 0.6
      - 
-     - 0.51476, met
-     - 0.510889, met
-     - 0.517041, met
+     - 0.51476
+     - 0.510889
+     - 0.517041
      - schematic
-
-Earlier run
------------
-
-The first ``make crossings`` on this design, at commit 87427e4, met every row but one. At cold_slow the sample switch opened 64.33 ns before drv, against at least 70 ns. The sample delay's capacitor was then cut from 0.6 to 0.55 of the ph2 delay's (see the design notes), and the run above is after that change.
+     - pass
+     - 0.517041 (at least 0.4, at most 0.6) at hot_fast_slow_passives; 3 values from 0.51089 to 0.51704
+   * - ``array_weights``
+     - at most 0.5
+     - units
+     - 0.0082
+     - 0.0062
+     - 0.0075
+     - schematic
+     - pass
+     - 0.0082 units (at most 0.5) at cold_slow; 3 values from 0.0062 to 0.0082

@@ -41,7 +41,7 @@ With the trim switches on the preamp outputs, the uneven switch network turned t
 
 The precharge kicked the preamp outputs by 0.5 to 1.1 mV at fast. Weak precharge devices and 35 fF of MIM on each preamp output bring it to 0.23 mV.
 
-The raw offset sigma was 2.1 mV at the input. The preamp pair is now 60/1.5 and the latch input pair 8/0.3, which gives 0.88 mV (20 seeds at typical).
+The raw offset sigma was 2.1 mV at the input. The preamp pair was made 60/1.5 and the latch input pair 8/0.3, which gave 0.88 mV in the comparator bench alone (20 seeds at typical, 27 C). In the whole macro the comparator's raw offset later measured 1.84 mV at its input, worst of the five offset conditions, and the part of it that no device explains is still open.
 
 With 0.42/7.5 trim current sources the trim step rose 14% at 125 C. Sources of 0.84/15, at the same W/L, track the pair's gm within -3% and +10% over the process corners.
 
@@ -162,14 +162,43 @@ The first offset runs with mismatch stopped with the MSB decision falling as the
 Offset before trim larger than the comparator's share
 -----------------------------------------------------
 
-The comparator alone has 0.88 mV of raw offset sigma at its input, about 7 fF at 1.8 V. The whole macro's offset before trim spread from -31 to 29 fF over the eight fixed-seed samples at typical (sigma 23.5 fF), because the integrator's own input offset reaches vint unchanged: in reset the OTA follows vref plus its offset, and the comparator compares vint with vref. The trim, which decides on zero charge, removes both at once, and its +-70 fF range holds three sigma of this spread; after trim the eight samples lie within -4.5 to 8.5 fF at the five conditions. Offset before trim is reported only, so nothing is changed; a larger OTA pair and mirror would narrow it if the trim range ever runs short.
+In the first whole-macro design the comparator compared vint with VREF. The comparator alone had 0.88 mV of raw offset sigma at its input, about 7 fF at 1.8 V, but the whole macro's offset before trim spread from -31 to 29 fF over the eight fixed-seed samples at typical (sigma 23.5 fF), because the integrator's own input offset reached vint unchanged: in reset the OTA followed vref plus its offset. The trim removed both at once, and after trim the eight samples lay within -4.5 to 8.5 fF at the five conditions. The drift of that larger correction later held back the offset margin over mismatch, and the comparator now compares vint with its own sampled reset level (see Comparator with a sampled reference), so the trim corrects only the comparator's offset.
 
 The SAR runs once per process
 -----------------------------
 
-The conversion bench stopped at its second conversion with "DONE did not rise": Icarus printed "This VVP simulation has already run and can not be reused". Icarus keeps its state in the library that d_cosim loads, so one process can run one VVP simulation, and a search by alterparam and reset cannot rerun it. Every deck that holds the SAR (each decision of the trim and offset searches, and each conversion) is now loaded once in the bench's ngspice session and run in a forked copy of that session, whose parent never starts the SAR. The searches keep one loaded circuit, one set of models and the sample's mismatch, and each run starts the SAR afresh.
+The conversion bench stopped at its second conversion with "DONE did not rise": Icarus printed "This VVP simulation has already run and can not be reused". Icarus keeps its state in the library that d_cosim loads, so one process can run one VVP simulation, and a search by alterparam and reset cannot rerun it. Every deck that holds the SAR (each decision of the trim and offset searches, and each conversion) is now loaded once in the bench's ngspice session and run in a forked copy of that session, whose parent never starts the SAR. The searches keep one loaded circuit, one set of models and the sample's mismatch, and each run starts the SAR afresh. The child at first set its values with alterparam and reset, which re-parses the circuit for about 1 s; it now alters the sensor capacitor and the trim and hold sources in place (see CI time).
 
 Model linearity from a sweep
 ----------------------------
 
 The first linearity of the model swept the input in steps of 0.001 Cu and took each code's width from the number of points that read it. With the nominal array every DNL then read 0 or +-0.001 LSB in a regular pattern, which was the sweep's own quantisation and not the array's. The transitions are now found by bisection of the noiseless model, which is valid because every decision rises with the input, so the code never falls as the input rises. The DNL of the nominal array at typical is now +0.005 LSB at most, at the major transitions.
+
+CI time
+-------
+
+The whole CI run took 56 to 67 minutes. The array-select fault reran three conversions on the two cores that signoff gives a fault, and every transition search opened a window of +-16 fF (+-4 fF after the first condition), decided both of its ends, and bisected until a floating-point width test passed, which cost one decision more in 40 to 65% of searches. A decision also re-parsed the circuit after alterparam and reset, and simulated to 2.95 us although cmp is valid about 20 ns after the strobe at 2 us.
+
+The fault now fails a row of the array bench (array_weights, the worst bank weight against its binary value), which runs in seconds. A transition search starts at a predicted point and steps away from it in the direction the decision points, doubling the step until the decision turns, and then bisects on a grid of the resolution for exactly ceil(log2(n)) decisions, where n is the bracket's width in grid steps. Both ends of the final interval were decided, one each way, and a transition beyond the search limit prints nothing. The offset bench predicts the trimmed transition at 27 C and 1.8 V at 128 units (the trim leaves it within half a step), each other condition's at that one, and each condition's transition at code 16 from the trimmed one plus the last correction measured, scaled by the supply because a correction constant in mV at vint is worth Cf/VDD in fF. A decision alters the sensor capacitor and the trim and hold sources in place, with no re-parse, reads cmp at 2.1 us, and stops at 2.15 us. A conversion takes START at the first CLK fall, so it ends 2 us earlier, and its current is averaged over the same 16 us.
+
+On mismatch sample 4 at typical (trim code 10, the largest correction of the eight) the offset bench's searches gave the same ten offsets with alter as with alterparam and reset: -0.25, +1.00, +2.00, -4.00 and -2.00 fF trimmed and +15.40, +18.40, +15.65, +14.90 and +13.15 fF at code 16, in 55 decisions, and alter took 11% less CPU (429 s against 482 s). The search then still predicted code 16 from the last correction without scaling it by the supply; with the scaling the same transitions take 46 decisions.
+
+Simulator settings were tried outside CI with ``make tolerances`` on 2026-12-23 (schematic blocks, extracted core, no mismatch). At tt, ss and ff with the sign-off passives, each setting trimmed, found the 127/128 transition at the offset bench's five conditions to 2/128 fF, and converted the five sensor values at the corner's own temperature and supply. A setting was accepted only where every transition moved by less than 0.1 fF against chgtol 1e-16 and every code stayed the same.
+
+The largest move of a transition at each process is in fF.
+
+========================  =========  =========  =========  =====  ===============  =========
+Setting                   tt         ss         ff         Codes  CPU a decision   Result
+========================  =========  =========  =========  =====  ===============  =========
+chgtol 1e-16, step 2 ns   reference  reference  reference  same   7.8 to 8.0 s     reference
+chgtol 1e-16, step 10 ns  0.109      0.031      0.031      same   7.3 to 7.4 s     rejected
+chgtol 1e-15, step 2 ns   0.063      0.078      0.031      same   5.8 to 5.9 s     accepted
+chgtol 1e-15, step 10 ns  0.234      0.094      0.063      same   5.1 to 5.2 s     rejected
+========================  =========  =========  =========  =====  ===============  =========
+
+The whole-macro decks now run at chgtol 1e-15 with the 2 ns maximum step. A conversion costs 44 s of CPU against 58 s. The CPU figures were taken with six runs sharing the machine.
+
+Comparator bench: a low decision below 0 V
+-------------------------------------------
+
+When the comparator bench was made to decide both ends of its threshold window before bisecting, it marked a failed measure by a negative decision. At the cold crossing of slow transistors and fast passives (make crossings) a low cmp read -6.3e-11 V, so every end counted as undecided and no trim figure was printed. A failed measure now leaves -1 in place of the last value, and only a decision below -0.5 V counts as one.

@@ -114,3 +114,80 @@ Cases 11 to 15 come from a review of the planned trim on the latch and of the dr
      - an estimate that reads low
      - The noise bench freezes the held node with a DC-only path in transfer, and adds the noise of the held reset level and of the reset switch on Cf as powers. Its figure is an estimate and says so.
      - noise bench at typical (locked row), and at the crossings
+
+Cases 19 to 26 come from a reading of the signed-off design, with a sensitivity deck for each comparator device, the benches' measurements and documents, and the logs of a whole CI run. Cases 27 to 31 come from a reading of the planned offset, CI and differential changes. Cases 19 to 22, 27 and 30 belong to the comparator's next change and case 31 to the differential mode, and each stays on the pending list under its own key until it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 19
+     - The comparator's raw offset has a sigma of 1.84 mV at its input, worst of five conditions, twice the planned 0.9 mV, so the 5-bit trim reaches only 2.4 to 3.3 sigma. About 1.3 mV of it is not explained by the comparator's devices.
+     - fails offset after trim beyond about 3 sigma
+     - Open. An offset contribution table by simulation, then a smaller raw offset, belong to the comparator's next change.
+     - pending (review-case-19)
+   * - 20
+     - The production trim takes one decision a bit while the decision noise is 2.1 to 2.7 fF against a 2.9 fF step, so the residual spreads about 2.5 fF where a silent transient shows 0.96 fF.
+     - fails offset after trim for about 1% of parts
+     - Open. A trim decided by a count over several HOLD conversions, and the latch noise in the estimate and the model, belong to the comparator's next change.
+     - pending (review-case-20)
+   * - 21
+     - The trim correction grows 9.8% at 125 C and 1.62 V, and no bench runs a large correction at slow or fast.
+     - margin
+     - Open. A recorded run with forced far codes at tt, ss and ff belongs to the comparator's next change.
+     - pending (review-case-21)
+   * - 22
+     - The preamp pair sits in one diffusion, so its two devices see different diffusion lengths, about 8 to 9 fF of systematic offset that no bench can see because the extraction writes no sa/sb.
+     - spends about 3 trim codes
+     - Open. A stress-neutral arrangement with a unit test of each device's mean SA and SB belongs to the comparator's next change.
+     - pending (review-case-22)
+   * - 23
+     - Four measurements passed a broken input: settling read 0 ns for a flat vint, the comparator's threshold read as the window's edge when it lay outside, a phase margin of 270 degrees was accepted, and a negative supply current met its row.
+     - a row can pass a broken circuit
+     - Settling needs a step that leaves the band, the comparator bench decides both ends of its window and prints no threshold figure when they do not decide one each way, a margin outside 0 to 180 degrees is refused, and the supply current must be positive. The start-up figure is not printed when the bias never starts.
+     - tests/test_measure.py (flat signal, margin out of range, known-answer and negative current), tests/test_missing_probe.py (threshold outside the window), tests/test_post.py (bias that never starts)
+   * - 24
+     - The README and datasheet credited their figures to runs at three commits, none of them the landed one, and the README's offset-before-trim row gave a worst of -4 fF beside a least of -19.62 fF.
+     - a reader cannot trust a figure
+     - The README, the datasheet and the model record take their sign-off figures from one whole run and name it once. The worst of a reported-only row is its value of largest magnitude. Past designs in the design notes are written as history.
+     - the README's results line; tests/test_plots.py (worst of a row in either order)
+   * - 25
+     - The crossings record judged rows with limits typed again in its tests, a test restated the locked resolve limit, and a test reran signoff's planted SAR fault.
+     - the project re-implements signoff's checks
+     - The crossings record takes each row's verdict and text from signoff's report, and the tests hold the project's own code only.
+     - tests/test_crossings.py (a report with failing rows, read in either order)
+   * - 26
+     - The whole CI took 56 to 67 min against the 30-minute aim, because the array-select fault reran three conversions on two cores and every transition search spent decisions on wide brackets and a floating-point end test.
+     - every landing costs an hour
+     - The array-select fault fails a row of the array bench, which measures the model's bank weights in seconds. Each transition search starts from a predicted point, widens only when a decision shows that the transition lies outside, and bisects on a grid for a count of decisions set by the bracket and the resolution. A decision alters only the sensor and pin sources, stops once cmp is valid, and runs with the tolerances that the simulator trial accepted.
+     - the whole .ci/run on a clean clone, timed in the results of the README
+   * - 27
+     - Adding the latch noise to the locked noise figure would fail the noise row, and a separate offset bank for the differential mode would load SNS in single mode too.
+     - fails the locked noise row
+     - Open. The total with the latch is to be a figure of its own, and the differential mode drives bank 7 inverted in place of a separate bank.
+     - pending (review-case-27)
+   * - 28
+     - Five HOLD conversions a trial in every bench, and the differential conversions inside the conversion bench, would push the critical path of CI past its aim.
+     - misses the CI aim
+     - The benches trim with one decision a trial, which equals any majority in a silent transient. The differential conversions will be bench points of their own.
+     - the trim search in dricap/search.py; the whole .ci/run timed
+   * - 29
+     - A search with a fixed count of decisions inside a predicted bracket returns a value inside that bracket whatever the truth, so a sample at -13 fF searched in +-4 fF around its residual would read -5.5 fF and pass.
+     - a locked row can pass with a wrong figure
+     - A search returns a transition only when both ends of its final interval were decided, one each way. It widens from the prediction until a decision turns, and a search that cannot bracket within its limit prints nothing, so the row fails as unmeasured.
+     - tests/test_search.py (a transition 14 fF outside the first step, both ends decided, a transition beyond the limit)
+   * - 30
+     - HOLD moves one trim gate only, while the code sets that gate's operating point, so the hold shift runs from 0.28 to 0.66 of a step over codes 2 to 25 at tt.
+     - margin
+     - Open. Two half units, one of which HOLD steers to the other gate, belong to the comparator's next change.
+     - pending (review-case-30)
+   * - 31
+     - Differential rows written in pF fail at cap low, where the range is -2.70 to +2.69 pF.
+     - a project row fails as written
+     - Open. The differential rows will set sensor differences in units of Cu.
+     - pending (differential-mode)

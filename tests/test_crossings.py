@@ -10,7 +10,7 @@ from dricap import crossings
 
 CASES = Path(__file__).parent / "cases" / "crossings"
 NAMES = {"settling", "recovery", "phase_margin", "margin_cs0", "margin_reset", "comparator_resolve", "startup",
-         "noise", "ph2_length", "sample_lead", "trim_range", "hold_half_step"}
+         "noise", "ph2_length", "sample_lead", "trim_range", "hold_half_step", "array_weights"}
 RUN = {"date": "2026-12-23", "commit": "abc1234", "source": "the schematic netlists of every block"}
 
 
@@ -29,7 +29,7 @@ def test_configuration_holds_every_row_at_three_crossings(config):
     for row in rows.values():
         assert "corners" not in row and "samples" not in row and not row.get("stretch")
     assert {bench["name"] for bench in config["bench"]} == {"settling", "loop", "comparator", "startup",
-                                                             "noise", "phases"}
+                                                             "noise", "phases", "array"}
     assert "include" not in config
 
 
@@ -72,7 +72,7 @@ def test_netlist_source():
 
 def test_values_are_read_exactly():
     values = crossings.read_values(CASES / "values.csv")
-    assert len(values) == 36
+    assert len(values) == 39
     assert values["settling", "hot_fast_slow_passives"] == crossings.Value(612.0, "ns", "schematic")
     assert values["comparator_resolve", "cold_slow"].value == 0.901
     assert values["phase_margin", "hot_fast_slow_passives"].value == 96.4
@@ -172,7 +172,7 @@ def test_page_gives_each_row_signoffs_verdict(config, failing_report):
     assert settling[-2:] == ["fail", "612 ns (at most 600) at hot_fast_slow_passives; 3 values from 418.3 to 612, "
                                      "1 outside"]
     assert table_row(text, "phase_margin")[-2:] == ["pass", "met"]
-    assert text.count("* - ``") == 12
+    assert text.count("* - ``") == 13
     assert "met," not in text and "missed" not in text
 
 

@@ -195,3 +195,17 @@ def test_rows_table_fails_on_garbled_values(tmp_path, lines):
 
 def test_rows_table_fails_without_values(tmp_path):
     assert run("rows.py", str(tmp_path / "none.csv"), "x").returncode != 0
+
+
+def test_summary_gives_worst_where_least_and_greatest_in_either_order(tmp_path):
+    for order in itertools.permutations((-4, -19.62, 18.38)):
+        path = tmp_path / "values.csv"
+        path.write_text("row,where,value,unit,netlist\n" + "".join(
+            f"offset_before_trim,typical sample {number},{value},fF,extracted core\n" for number, value in enumerate(order, 1)))
+        done = run("rows.py", str(path), "x", "--markdown")
+        assert done.returncode == 0, done.stderr
+        line = next(text for text in done.stdout.splitlines() if text.startswith("| Offset before trim"))
+        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        assert cells[2] == "-19.62" and cells[5] == "-19.62" and cells[6] == "18.38"
+        assert cells[4] == f"typical sample {order.index(-19.62) + 1}"
+    assert "| not measured |" in done.stdout

@@ -1,4 +1,5 @@
-"""The datasheet's table of every row, as reStructuredText, from a sign-off run's spec/values.csv."""
+"""The table of every row from a sign-off run's spec/values.csv: reStructuredText for the datasheet,
+or Markdown with each row's worst, least and greatest for the README."""
 
 import argparse
 import csv
@@ -16,7 +17,7 @@ CONFIGURATIONS = ("signoff/dricap.limits.toml", "signoff/dricap.toml")
 SOURCES = {"conversion": "extracted core", "offset": "extracted core", "settling": "extracted core",
            "loop": "extracted core", "comparator": "extracted core", "noise": "extracted core",
            "startup": "schematic", "phases": "schematic", "sar": "Icarus, model front end",
-           "flow": "routed logic"}
+           "flow": "routed logic", "array": "schematic"}
 
 
 def rows(paths):
@@ -89,26 +90,53 @@ def render(specs, table, run):
     for row in specs:
         found = table.get(row["name"], {})
         cells = [f"{found[corner][0]:g}" if corner in found else "" for corner in CORNERS]
-        bench = row["figure"].split(".")[0]
-        if not found:
-            source = "not measured"
-        elif row["name"] == "model_agreement":
-            source = "model against the extracted core"
-        else:
-            source = SOURCES.get(bench) or ", ".join(sorted({netlist for _, netlist in found.values()}))
+        source = source_of(row, found)
         about = row.get("about", row["name"]).replace("|", "\\|") + (" (stretch)" if row.get("stretch") else "")
         lines += [f"   * - {about}", f"     - {limit(row)}"] + [f"     - {cell}" for cell in cells] + [
             f"     - {worst_sample(found, row)}", f"     - {row.get('unit', '')}", f"     - {source}"]
     return "\n".join(line.rstrip() for line in lines) + "\n"
 
 
+def source_of(row, found):
+    if not found:
+        return "not measured"
+    if row["name"] == "model_agreement":
+        return "model against the extracted core"
+    return SOURCES.get(row["figure"].split(".")[0]) or ", ".join(sorted({netlist for _, netlist in found.values()}))
+
+
+def summary(specs, table):
+    """Markdown rows: the worst over every corner and sample, where it was, the least and the greatest."""
+    unknown = sorted(set(table) - {row["name"] for row in specs})
+    if unknown:
+        raise ValueError(f"the values give {', '.join(unknown)}, which no configuration holds")
+    lines = ["| Row | Limit | Worst | Unit | Where | Least | Greatest | Source |",
+             "|---|---|---|---|---|---|---|---|"]
+    for row in specs:
+        found = table.get(row["name"], {})
+        about = row.get("about", row["name"]).replace("|", "\\|") + (" (stretch)" if row.get("stretch") else "")
+        if not found:
+            lines.append(f"| {about} | {limit(row)} | not measured | {row.get('unit', '')} | | | | not measured |")
+            continue
+        numbers = [value for value, _ in found.values()]
+        value = worst(numbers, row)
+        where = next(place for place, (number, _) in found.items() if number == value)
+        lines.append(f"| {about} | {limit(row)} | {value:g} | {row.get('unit', '')} | {where} | "
+                     f"{min(numbers):g} | {max(numbers):g} | {source_of(row, found)} |")
+    return "\n".join(lines) + "\n"
+
+
 def main():
     parser = argparse.ArgumentParser(prog="rows")
     parser.add_argument("values", help="spec/values.csv of a whole signoff run")
     parser.add_argument("run", help="the run's name for the table's title")
+    parser.add_argument("--markdown", action="store_true", help="the README's summary in place of the datasheet's table")
     arguments = parser.parse_args()
     try:
-        text = render(rows(CONFIGURATIONS), values(arguments.values), arguments.run)
+        if arguments.markdown:
+            text = summary(rows(CONFIGURATIONS), values(arguments.values))
+        else:
+            text = render(rows(CONFIGURATIONS), values(arguments.values), arguments.run)
     except ValueError as error:
         sys.exit(f"rows: {error}")
     print(text, end="")

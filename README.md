@@ -30,7 +30,7 @@ make run        # one conversion at tt, 27 C, 1.8 V with a 3.2 pF sensor; prints
 make test       # builds the SAR, runs the unit tests and the whole sign-off
 ```
 
-`make run` takes `CORNER` (tt, ss, ff, or the skewed sf and fs with typical passives), `TEMP`, `VDD`, `CS` and `TRIM`. Without `TRIM` it first trims at 27 C and 1.8 V for that process, as production does. It simulates the extracted comparator core once `make core` has made it, and the schematic before. `make trim` prints the trim code and the residual offset at the 127/128 transition. `make model` (with `CORNER`, `TEMP` and `VDD`) runs the block simulations that give the model its parameters, the trim and the five transistor conversions, and prints the model's code error against the transistors and its linearity over every code. `make sar` runs the logic bench, whose front end is the model at typical, and `make flow` the SAR through the stock OpenROAD flow.
+`make run` takes `CORNER` (tt, ss, ff, or the skewed sf and fs with typical passives), `TEMP`, `VDD`, `CS` and `TRIM`, and checks them before it builds anything. Without `TRIM` it first trims at 27 C and 1.8 V for that process, as production does. It simulates the extracted comparator core once `make core` has made it, and the schematic before. `make trim` prints the trim code and the residual offset at the 127/128 transition. `make model` (with `CORNER`, `TEMP` and `VDD`) runs the block simulations that give the model its parameters, the trim and the five transistor conversions, and prints the model's code error against the transistors and its linearity over every code. `make sar` runs the logic bench, whose front end is the model at typical, and `make flow` the SAR through the stock OpenROAD flow.
 
 Runs too long for CI are make targets whose results are recorded in doc/:
 
@@ -40,11 +40,12 @@ Runs too long for CI are make targets whose results are recorded in doc/:
 | `make crossings` | each block's shortest bench at the three crossings of process, passives, temperature and supply (benches/crossings.toml) | doc/crossings.rst |
 | `make mismatch` | the offset bench on 32 fixed-seed mismatch samples at typical | doc/mismatch.rst |
 | `make trimstep` | the comparator bench at 27 C 1.8 V and the four extremes, at tt, ss and ff (benches/trimstep.toml) | doc/design_notes.rst |
+| `make tolerances` | trim, the five offset transitions to 2/128 fF and the five conversions at tt, ss and ff under each simulator setting tried for the whole-macro decks | doc/design_notes.rst (CI time) |
 | `make model` | the block simulations, trim and conversions of the conversion bench at one corner, then the model's linearity over 256 codes, nominal and in 32 mismatch samples of the array (about 13 minutes) | doc/model.rst; `benches/model_typical.json` is the typical run's parameters file |
 | `make plots` | the datasheet's plots from the model's typical run and the offset curve | doc/transfer.png, doc/linearity.png, doc/offset_vs_temperature.png |
 | `make offset-curve` | trim at 27 C 1.8 V at tt, then the offset at the 127/128 transition at -40, 0, 27, 85 and 125 C, at 1.62 and 1.98 V in two processes | doc/datasheet.rst, doc/offset_vs_temperature.png |
 
-`make crossings`, `make mismatch` and `make trimstep` take `CORES` to limit how many runs go at once.
+`make crossings`, `make mismatch`, `make trimstep` and `make tolerances` take `CORES` to limit how many runs go at once.
 
 ## Sign-off
 
