@@ -1,3 +1,4 @@
+import re
 import shlex
 import shutil
 import subprocess
@@ -161,7 +162,7 @@ def test_make_run_refuses_a_bad_argument_before_building(assignment, message, tm
     result = make(copy, "run", assignment)
     assert result.returncode != 0
     # make adds its own line naming the target that failed
-    lines = [line for line in result.stderr.strip().splitlines() if not line.startswith("make: *** ")]
+    lines = [line for line in result.stderr.strip().splitlines() if not re.match(r"make(\[[0-9]+\])?: \*\*\* ", line)]
     assert len(lines) == 1 and lines[0].startswith("dricap run: ") and message in lines[0]
     assert result.stdout == ""
     assert not (copy / "build").exists()
@@ -171,7 +172,7 @@ def test_make_trim_refuses_a_bad_corner_before_building(tmp_path):
     copy = repository_copy(tmp_path)
     result = make(copy, "trim", "CORNER=nokit")
     assert result.returncode != 0
-    lines = [line for line in result.stderr.strip().splitlines() if not line.startswith("make: *** ")]
+    lines = [line for line in result.stderr.strip().splitlines() if not re.match(r"make(\[[0-9]+\])?: \*\*\* ", line)]
     assert lines == ["dricap trim: corner 'nokit' is not one of tt, ss, ff, sf, fs"]
     assert not (copy / "build").exists()
 
