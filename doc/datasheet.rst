@@ -159,7 +159,7 @@ Each clock period makes one decision. In ph1 the integrator is reset, EXC is at 
 
 START, taken at a CLK fall, loads sel = 1000_0000. The next eight CLK falls take bits 7 to 0, and DONE rises with CODE at the eighth. A conversion takes eight periods (16 us) from the CLK fall that takes START. START is taken at the first CLK fall after it rises, so a conversion ends at most nine periods (18 us) after the request, within the 20 us conversion time.
 
-The conversion time is set by the clock alone, so it is the same at every corner. The supply current is the average over a conversion at 130.5 Cu, from the transistor conversions of ``make model`` on 2026-12-23 at commit 902b226 (extracted core, the runs of the Model of errors and noise).
+The conversion time is set by the clock alone, so it is the same at every corner. The supply current is the average over a conversion at 130.5 Cu, from the conversion bench in the whole sign-off run on 2026-12-23 at commit 7b9c99d (extracted core).
 
 .. list-table:: Conversion time and supply current
    :header-rows: 1
@@ -188,7 +188,7 @@ Input range
 
 A step is one array unit Cu, and the input range is 255.5 Cu, up to the top of code 255. The MIM capacitance of a part sets Cu, which the array's own simulation gives at each cap corner. The step is 25 fF at typical, so the 3.2 pF trim point and the 6.375 pF full scale hold at typical alone. At cap low the range ends at 5.40 pF, and a larger sensor reads 255. The transmitter's system calibration takes out the gain, and the sensor must be chosen for the cap-low range.
 
-.. list-table:: Input range from the simulated array, make model on 2026-12-23 at commit 902b226
+.. list-table:: Input range from the simulated array, whole sign-off run at commit 7b9c99d (array bench, schematic)
    :header-rows: 1
 
    * - Cap corner
@@ -262,7 +262,7 @@ drv is set when ph2 rises and cleared about 25 ns after ph1 rises, so the plates
      - ns
      - extracted core
 
-The figures in this table are from the whole sign-off run on a clean clone on 2026-12-22 at commit 1ab6e21, at the typical, slow and fast corners. A signoff sim of the phases testbench on the schematic placed the sample edge 143 ns after ph1 falls and 107 ns before drv rises at typical, as recorded in the design notes (Comparator with a sampled reference).
+The figures in this table are from the whole sign-off run on a clean clone on 2026-12-23 at commit 7b9c99d, at the typical, slow and fast corners. A signoff sim of the phases testbench on the schematic placed the sample edge 143 ns after ph1 falls and 107 ns before drv rises at typical, as recorded in the design notes (Comparator with a sampled reference).
 
 The SAR changes state on the falling CLK edge only. START must be high at exactly one CLK fall, and the testbenches change it 400 ns away from a fall. A START that is still high at the fall after DONE rises begins a new conversion there. RST_N is asynchronous, and the testbenches release it 505 ns after the supply is applied. HOLD and TRIM[4:0] are static levels, held constant through each testbench run.
 
@@ -293,12 +293,12 @@ Without HOLD the search would end at the lowest code that decides 0, which leave
      - at least 8.4
      - 9.2344 (slow) to 12.118
      - mV
-     - whole sign-off run at commit 1ab6e21, extracted core
+     - whole sign-off run at commit 7b9c99d, extracted core
    * - Threshold shift with HOLD asserted
      - 0.4 to 0.6
      - 0.51463 to 0.51473
      - trim steps
-     - whole sign-off run at commit 1ab6e21, extracted core
+     - whole sign-off run at commit 7b9c99d, extracted core
    * - Trim step at the comparator input, 27 C and 1.8 V
      -
      - 0.345 (tt), 0.299 (ss), 0.394 (ff)
@@ -313,9 +313,9 @@ Without HOLD the search would end at the lowest code that decides 0, which leave
      -
      - 10 to 22
      -
-     - whole sign-off run at commit 1ab6e21, extracted core
+     - whole sign-off run at commit 7b9c99d, extracted core
 
-The range limit of 8.4 mV is +-35 fF at 1.8 V. It covers the offset before trim (code 16), whose worst of the five offset conditions ran from -19.62 to 18.38 fF over the corners and the eight samples (whole sign-off run at commit 1ab6e21, extracted core).
+The range limit of 8.4 mV is +-35 fF at 1.8 V. It covers the offset before trim (code 16), whose worst of the five offset conditions ran from -19.97 to 18.64 fF over the corners and the eight samples (whole sign-off run at commit 7b9c99d, extracted core).
 
 Offset after trim against temperature
 -------------------------------------
@@ -395,9 +395,9 @@ The noise estimate is 2.10 fF rms at typical (0.084 LSB), 2.33 fF at slow and 1.
 Every row
 ---------
 
-The table holds every row of the specification and every row that the design adds, from the whole ``.ci/run`` on a clean clone on 2026-12-23 at commit 9bba332, which ended in SIGNOFF PASS. Typical is tt, 27 C, 1.8 V, slow is ss, -40 C, 1.62 V with res and cap high, and fast is ff, 125 C, 1.98 V with res and cap low. A blank cell is a corner at which the row is not run. The mismatch column gives the worst of the eight fixed-seed samples at typical. Every bench that holds the comparator simulates its core from the extracted layout, and the other blocks from their schematics. ``doc/plots/rows.py`` generated the table from that run's spec/values.csv.
+The table holds every row of the specification and every row that the design adds, from the whole ``.ci/run`` on a clean clone on 2026-12-23 at commit 7b9c99d, which ended in SIGNOFF PASS. Typical is tt, 27 C, 1.8 V, slow is ss, -40 C, 1.62 V with res and cap high, and fast is ff, 125 C, 1.98 V with res and cap low. A blank cell is a corner at which the row is not run. The mismatch column gives the worst of the eight fixed-seed samples at typical. Every bench that holds the comparator simulates its core from the extracted layout, and the other blocks from their schematics. ``doc/plots/rows.py`` generated the table from that run's spec/values.csv.
 
-.. list-table:: Every row, whole sign-off run at commit 9bba332
+.. list-table:: Every row, whole sign-off run at commit 7b9c99d
    :header-rows: 1
    :widths: 34 12 9 9 9 11 6 10
 
@@ -451,8 +451,8 @@ The table holds every row of the specification and every row that the design add
      - extracted core
    * - Offset after trim at 27 C and 1.8 V, worst of 27 C 1.8 V and the four extremes of -40/125 C and 1.62/1.98 V
      - -12.5 to 12.5
-     - -1.12
-     - -1.25
+     - -1
+     - -1
      - -1.5
      -
      - fF
@@ -462,7 +462,7 @@ The table holds every row of the specification and every row that the design add
      -
      -
      -
-     - -4.37 (8)
+     - -4.5 (8)
      - fF
      - extracted core
    * - Offset before trim (trim code 16), worst of the same five conditions, reported only (stretch)
@@ -470,7 +470,7 @@ The table holds every row of the specification and every row that the design add
      -
      -
      -
-     - -19.62 (8)
+     - -19.97 (8)
      - fF
      - extracted core
    * - Integrator settling to 2.5 fF of charge, 255 units against the 128-unit bit
@@ -617,3 +617,12 @@ The table holds every row of the specification and every row that the design add
      -
      - fF
      - extracted core
+   * - Bank weights in units of Cu, worst \|w_k - 2^k\| over the eight banks
+     - at most 0.5
+     - 0.0032
+     - 0.006
+     - 0.0114
+     -
+     - units
+     - schematic
+

@@ -145,37 +145,27 @@ These runs use the parameters of each corner's nominal transistors. The offset a
 Planted fault
 -------------
 
-The fault array_select_swap (tests/faults/array_select_swap.patch) swaps sel3 and sel4 in the array's port list. In the whole ``.ci/run`` on a clean clone on 2026-12-23 at commit 9bba332 the fault gave these figures at every corner (extracted core):
+The fault array_select_swap (tests/faults/array_select_swap.patch) swaps sel3 and sel4 in the array's port list. It is aimed at the array bench, which measures the bank weights exactly as the model takes them, and fails its row array_weights (the largest magnitude of w_k - 2^k, at most 0.5 units). In the whole ``.ci/run`` on a clean clone on 2026-12-23 at commit 7b9c99d it gave these figures (array schematic):
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
-     - Without the fault
-     - With the fault
-   * - Transistor codes
-     - 20 75 130 185 239
-     - 23 83 130 185 247
-   * - code_error_lsb (limit 1)
-     - 0.4
-     - 8.2
-   * - w3, w4 at typical
+   * - Corner
+     - w3, w4 without the fault
+     - w3, w4 with the fault
+     - weight_error_units with the fault
+   * - typical
      - 7.9996, 15.9993
      - 15.9993, 7.9996
-   * - w3, w4 at slow
+     - 8.0004
+   * - slow
      - 8.0006, 15.9999
      - 15.9999, 8.0006
-   * - w3, w4 at fast
+     - 7.9999
+   * - fast
      - 8.0036, 16.0060
      - 16.0060, 8.0036
-   * - Model codes
-     - 20 75 130 185 239
-     - 23 83 130 185 247
-   * - model_error_lsb
-     - 0
-     - 0
-
-The fault fails code_error at the three corners, and the bank weights, measured at the array's ports, trade places, so the model predicts the faulty codes. Sign-off requires the fault to fail code_error, and tests/test_blocks.py checks that w3 and w4 trade places on a patched copy of the array.
+     - 8.0060
 
 Logic bench
 -----------

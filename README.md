@@ -53,41 +53,45 @@ Runs too long for CI are make targets whose results are recorded in doc/:
 
 ## Results
 
-From the whole `.ci/run` on a clean clone with an empty HOME on 2026-12-23 (67 min 1 s in all, at commit 9bba332): `signoff run signoff/comparator.toml` and `signoff run signoff/dricap.toml` both ended in SIGNOFF PASS. Every analog figure is from ngspice at the typical (tt, 27 C, 1.8 V), slow (ss, -40 C, 1.62 V, res and cap high) and fast (ff, 125 C, 1.98 V, res and cap low) corners and, for the sampled offset rows, in eight fixed-seed mismatch samples at typical. The comparator core is simulated from its layout, extracted with capacitance only, in every bench that holds the comparator (marked "extracted core" below); the integrator, array, bias and phase generator are simulated from their schematics. The logic rows are from Icarus, with the model at typical as the SAR's front end, and from the routed SAR. The comparator configuration found no DRC error in Magic or KLayout, matched its layout to its schematic in netgen, and caught the planted layout fault. The three circuit and logic faults of the macro were caught; the array-select fault gave a code error of 8.2 steps at every corner while the model's w3 and w4 traded places.
+From the whole `.ci/run` on a clean clone of commit 7b9c99d with an empty HOME on 2026-12-23, on 8 cores: 16 min 13 s in all. `signoff run signoff/comparator.toml` and `signoff run signoff/dricap.toml` both ended in SIGNOFF PASS. The spec check of the macro took 703 s and its three faults 6 s, and the unit tests 2 min 11 s. The longest runs were the conversion bench (6.7 to 7.2 min a corner, the slow one longest) and the offset bench's mismatch samples (4.8 to 5.5 min each); an offset run at a corner took about 3.1 min. The commits after 7b9c99d change only the README, the datasheet and the model record.
 
-At the three corners the array unit was 25.06, 29.47 and 21.12 fF, so the input range (255.5 units) was 6.40, 7.53 and 5.40 pF, and the macro drew 235, 151 and 387 uA on average during a conversion. The model's parameters, from the conversion bench's block simulations, gave the same five codes as the transistors at every corner; its offset after trim was -0.44, -0.25 and -0.44 fF at the corners' own conditions and its noise estimate 2.10, 2.33 and 1.97 fF (doc/model.rst). The trim codes over the eight samples ran from 10 to 22. The spec check took 1864 s and the faults 1893 s; the longest single run, an offset sample, took up to 17 minutes, and a conversion at a corner 11 to 16 minutes.
+Every analog figure is from ngspice at the typical (tt, 27 C, 1.8 V), slow (ss, -40 C, 1.62 V, res and cap high) and fast (ff, 125 C, 1.98 V, res and cap low) corners and, for the sampled offset rows, in eight fixed-seed mismatch samples at typical. The comparator core is simulated from its layout, extracted with capacitance only, in every bench that holds the comparator ("extracted core" below); the integrator, array, bias and phase generator are simulated from their schematics. The logic rows are from Icarus, with the model at typical as the SAR's front end, and from the routed SAR. The comparator configuration found no DRC error in Magic or KLayout, matched its layout to its schematic in netgen, and caught the planted layout fault. The macro's three faults were caught: the dead start-up path (startup), the SAR that keeps a rejected bit (logic bench), and the swapped select lines 3 and 4, which fail the array bench's weight row.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+At the three corners the array unit was 25.064, 29.466 and 21.122 fF, so the input range (255.5 units) was 6.40, 7.53 and 5.40 pF, and the macro drew 235.2, 151.1 and 386.5 uA on average during a conversion. The model's parameters, from the conversion bench's block simulations, gave the same five codes as the transistors at every corner; its offset after trim at the corners' own conditions was -0.37, -0.25 and -0.50 fF and its noise estimate 2.10, 2.33 and 1.97 fF. The trim codes over the eight samples ran from 10 to 22.
+
+Each row below gives its worst value over the corners and samples at which it runs, where that was, and the least and greatest values (doc/plots/rows.py --markdown generated the table from the run's spec/values.csv). The worst of a row with limits is the value nearest a limit; a reported-only row gives its largest magnitude.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Source |
 |---|---|---|---|---|---|---|---|
-| Whole macro converts at typical (worst \|code error\| of five values) | at most 1 | 0.4 | LSB | typical | 0.4 | 0.4 | met, extracted core |
-| Code error after trim, five values from 0.5 to 6 pF | at most 1 | 0.4 | LSB | typical | 0.4 | 0.4 | met, extracted core |
-| Code error after trim, stretch goal | at most 0.5 | 0.4 | LSB | typical | 0.4 | 0.4 | met, extracted core (stretch) |
-| Model against transistors, worst difference in code error | at most 0.5 | 0 | LSB | typical | 0 | 0 | met, model against extracted core |
-| Average supply current during a conversion | at most 280 | 235.2 | uA | typical | 235.2 | 235.2 | met, extracted core |
-| Offset after trim at 27 C and 1.8 V, worst of 27 C 1.8 V and the four extremes of -40/125 C and 1.62/1.98 V | at least -12.5, at most 12.5 | -1.5 | fF | fast | -1.5 | -1.12 | met, extracted core |
-| Offset after trim in each mismatch sample, worst of the same five conditions | at least -12.5, at most 12.5 | -4.37 | fF | typical sample 4 | -4.37 | 4 | met, extracted core |
-| Offset before trim (trim code 16), worst of the same five conditions, reported only | no limit | -4 | fF | typical sample 1 | -19.62 | 18.38 | measured, extracted core (stretch) |
-| Integrator settling to 2.5 fF of charge, 255 units against the 128-unit bit | at most 600 | 350.1 | ns | slow | 350.1 | 350.1 | met, extracted core |
-| Integrator loop phase margin at the settling feedback factor | at least 55 | 99.2 | deg | slow | 99.2 | 104.1 | met, extracted core |
-| Comparator decision time for 1 mV at its input | at most 50 | 1.0208 | ns | slow | 0.41474 | 1.0208 | met, extracted core |
-| Bias start-up from the start of a 10 us supply ramp | at most 20 | 9.14 | us | slow | 8 | 9.14 | met on the schematic |
-| Input-referred noise of integrator and preamp, rms | at most 2.5 | 2.1034 | fF | typical | 2.1034 | 2.1034 | met, extracted core |
-| Self-checking logic bench, failed checks | at most 0 | 0 |  | typical | 0 | 0 | met |
-| Self-checking logic bench, conversions checked | at least 256 | 457 |  | typical | 457 | 457 | met |
-| Reset test, outputs unknown after reset | at most 0 | 0 |  | typical | 0 | 0 | met |
-| Worst setup slack of the routed logic, slow and fast corners | at least 0 | 196.95 | ns | typical | 196.95 | 196.95 | met |
-| Worst hold slack of the routed logic, slow and fast corners | at least 0 | 0.096 | ns | typical | 0.096 | 0.096 | met |
-| Routing and antenna violations of the routed logic | at most 0 | 0 |  | typical | 0 | 0 | met |
-| Length of ph2, which must exceed the settling time | at least 600 | 715.11 | ns | slow | 715.11 | 776.5 | met on the schematic |
-| Sample switch open before drv rises | at least 70 | 95.854 | ns | fast | 95.854 | 120.79 | met on the schematic |
-| Trim range from code 0 to 31 at the comparator input, +-35 fF at 1.8 V | at least 8.4 | 9.2344 | mV | slow | 9.2344 | 12.118 | met, extracted core |
-| Threshold shift in hold, in trim steps | at least 0.4, at most 0.6 | 0.51473 |  | typical | 0.51463 | 0.51473 | met, extracted core |
-| Integrator loop phase margin at Cs = 0, in transfer | at least 55 | 90.9 | deg | typical | 90.9 | 91.1 | met, extracted core |
-| Integrator loop phase margin in reset, through the reset switch | at least 55 | 88.6 | deg | typical | 88.6 | 93.3 | met, extracted core |
-| Integrator output back at its reset value by the end of ph1 after a Cs = 0 transfer | at most 2.5 | 0.33 | fF | slow | 0 | 0.33 | met, extracted core |
-| Comparator decision time for 1 mV at its input, extracted core | at most 50 | 1.0208 | ns | slow | 0.41474 | 1.0208 | met, extracted core (comparator configuration) |
+| Whole macro converts at typical (worst \|code error\| of five values) | at most 1 | 0.4 | LSB | typical | 0.4 | 0.4 | extracted core |
+| Code error after trim, five values from 0.5 to 6 pF | at most 1 | 0.4 | LSB | typical | 0.4 | 0.4 | extracted core |
+| Code error after trim, stretch goal (stretch) | at most 0.5 | 0.4 | LSB | typical | 0.4 | 0.4 | extracted core |
+| Model against transistors, worst difference in code error | at most 0.5 | 0 | LSB | typical | 0 | 0 | model against the extracted core |
+| Average supply current during a conversion | at most 280 | 235.2 | uA | typical | 235.2 | 235.2 | extracted core |
+| Offset after trim at 27 C and 1.8 V, worst of 27 C 1.8 V and the four extremes of -40/125 C and 1.62/1.98 V | -12.5 to 12.5 | -1.5 | fF | fast | -1.5 | -1 | extracted core |
+| Offset after trim in each mismatch sample, worst of the same five conditions | -12.5 to 12.5 | -4.5 | fF | typical sample 4 | -4.5 | 4 | extracted core |
+| Offset before trim (trim code 16), worst of the same five conditions, reported only (stretch) | reported | -19.97 | fF | typical sample 5 | -19.97 | 18.64 | extracted core |
+| Integrator settling to 2.5 fF of charge, 255 units against the 128-unit bit | at most 600 | 350.1 | ns | slow | 350.1 | 350.1 | extracted core |
+| Integrator loop phase margin at the settling feedback factor | at least 55 | 99.2 | deg | slow | 99.2 | 104.1 | extracted core |
+| Comparator decision time for 1 mV at its input | at most 50 | 1.0208 | ns | slow | 0.414737 | 1.0208 | extracted core |
+| Bias start-up from the start of a 10 us supply ramp | at most 20 | 9.14 | us | slow | 8 | 9.14 | schematic |
+| Input-referred noise of integrator and preamp, rms | at most 2.5 | 2.10341 | fF | typical | 2.10341 | 2.10341 | extracted core |
+| Self-checking logic bench, failed checks | at most 0 | 0 |  | typical | 0 | 0 | Icarus, model front end |
+| Self-checking logic bench, conversions checked | at least 256 | 457 |  | typical | 457 | 457 | Icarus, model front end |
+| Reset test, outputs unknown after reset | at most 0 | 0 |  | typical | 0 | 0 | Icarus, model front end |
+| Worst setup slack of the routed logic, slow and fast corners | at least 0 | 196.954 | ns | typical | 196.954 | 196.954 | routed logic |
+| Worst hold slack of the routed logic, slow and fast corners | at least 0 | 0.096 | ns | typical | 0.096 | 0.096 | routed logic |
+| Routing and antenna violations of the routed logic | at most 0 | 0 |  | typical | 0 | 0 | routed logic |
+| Length of ph2, which must exceed the settling time | at least 600 | 715.113 | ns | slow | 715.113 | 776.497 | schematic |
+| Sample switch open before drv rises | at least 70 | 95.854 | ns | fast | 95.854 | 120.789 | schematic |
+| Trim range from code 0 to 31 at the comparator input, +-35 fF at 1.8 V | at least 8.4 | 9.23438 | mV | slow | 9.23438 | 12.1182 | extracted core |
+| Threshold shift in hold, in trim steps | 0.4 to 0.6 | 0.514734 |  | typical | 0.514626 | 0.514734 | extracted core |
+| Integrator loop phase margin at Cs = 0, in transfer | at least 55 | 90.9 | deg | typical | 90.9 | 91.1 | extracted core |
+| Integrator loop phase margin in reset, through the reset switch | at least 55 | 88.6 | deg | typical | 88.6 | 93.3 | extracted core |
+| Integrator output back at its reset value by the end of ph1 after a Cs = 0 transfer | at most 2.5 | 0.33 | fF | slow | 0 | 0.33 | extracted core |
+| Bank weights in units of Cu, worst \|w_k - 2^k\| over the eight banks | at most 0.5 | 0.0114 | units | fast | 0.0032 | 0.0114 | schematic |
 
-Runs kept outside CI are recorded in doc/: the crossings (every row met at the three crossings), the 32-sample offset record (after trim, sigma 4.25 fF and every sample within -11.87 to +7.37 fF, mean - 3 sigma -12.93 fF), and the trim step over temperature and supply (within +6.3%, +6.5% and +8.8% at tt, ss and ff) in the design notes.
+Runs kept outside CI are recorded in doc/: the crossings (every row passed signoff at the three crossings, doc/crossings.rst), the 32-sample offset record (after trim, sigma 4.25 fF and every sample within -11.87 to +7.37 fF, mean - 3 sigma -12.93 fF, an earlier design point), the trim step over temperature and supply (within +6.3%, +6.5% and +8.8% at tt, ss and ff) and the simulator settings tried for the whole-macro decks, in the design notes.
 
 ## Layout of the repository
 
