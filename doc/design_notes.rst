@@ -181,7 +181,7 @@ The whole CI run took 56 to 67 minutes. The array-select fault reran three conve
 
 The fault now fails a row of the array bench (array_weights, the worst bank weight against its binary value), which runs in seconds. A transition search starts at a predicted point and steps away from it in the direction the decision points, doubling the step until the decision turns, and then bisects on a grid of the resolution for exactly ceil(log2(n)) decisions, where n is the bracket's width in grid steps. Both ends of the final interval were decided, one each way, and a transition beyond the search limit prints nothing. The offset bench predicts the trimmed transition at 27 C and 1.8 V at 128 units (the trim leaves it within half a step), each other condition's at that one, and each condition's transition at code 16 from the trimmed one plus the last correction measured, scaled by the supply because a correction constant in mV at vint is worth Cf/VDD in fF. A decision alters the sensor capacitor and the trim and hold sources in place, with no re-parse, reads cmp at 2.1 us, and stops at 2.15 us. A conversion takes START at the first CLK fall, so it ends 2 us earlier, and its current is averaged over the same 16 us.
 
-On mismatch sample 4 at typical (trim code 10, the largest correction of the eight) the offset bench's searches gave the same ten offsets with alter as with alterparam and reset: -0.25, +1.00, +2.00, -4.00 and -2.00 fF trimmed and +15.40, +18.40, +15.65, +14.90 and +13.15 fF at code 16, in 55 decisions, and alter took 11% less CPU (429 s against 482 s). The search then still predicted code 16 from the last correction without scaling it by the supply; with the scaling the same transitions take 46 decisions.
+On mismatch sample 4 at typical (trim code 10, the largest correction of the eight) the offset bench's searches gave the same ten offsets with alter as with alterparam and reset: -0.25, +1.00, +2.00, -4.00 and -2.00 fF trimmed and +15.40, +18.40, +15.65, +14.90 and +13.15 fF at code 16, in 55 decisions, and alter took 11% less CPU (429 s against 482 s). The search then still predicted code 16 from the last correction without scaling it by the supply. With the scaling, and at chgtol 1e-15, the same sample took 48 decisions and about 5 minutes, and the whole CI run at commit 7b9c99d took 16 min 13 s on 8 cores (the README's results).
 
 Simulator settings were tried outside CI with ``make tolerances`` on 2026-12-23 (schematic blocks, extracted core, no mismatch). At tt, ss and ff with the sign-off passives, each setting trimmed, found the 127/128 transition at the offset bench's five conditions to 2/128 fF, and converted the five sensor values at the corner's own temperature and supply. A setting was accepted only where every transition moved by less than 0.1 fF against chgtol 1e-16 and every code stayed the same.
 
