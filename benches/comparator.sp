@@ -53,8 +53,9 @@ save v(vdd) v(vint) v(source) v(strobe) v(cmp) i(vmeter) v(xdut.outp) v(xdut.out
 * figures are set only once measured
 let supply = 0
 let half = 0
-let threshold = vector(4)
-let measured = 0*vector(4)
+let threshold = vector(10)
+let measured = 0*vector(10)
+let selected = 0
 let index = 0
 let bits = 0
 let level = 0
@@ -102,12 +103,14 @@ if current gt 0
   echo "idd_ua = $&idd_ua"
 end
 
-* thresholds at codes 0, 16 and 31 and at code 16 in hold, bisecting the step over +-16 mv;
-* each trial is the first decision after the operating point
+* thresholds at codes 0 and 31 for the range, and at codes 1, 16 and 30, each with its upper
+* neighbour and in hold, for hold's shift against its own step; an entry of 100 + code is that
+* code in hold; each trial is the first decision after the operating point
 * a threshold counts only when -16 mv decides low and +16 mv high, because the
 * bisection alone would read a threshold outside the window as its nearer end
-foreach code 0 16 31 16
-  let bits = $code
+foreach entry 0 31 1 2 101 16 17 116 30 130
+  let selected = $entry
+  let bits = selected - 100*floor(selected/100)
   let level = supply*floor(bits/16)
   alter vtrim4 dc = $&level
   let level = supply*(floor(bits/8) - 2*floor(bits/16))
@@ -118,7 +121,7 @@ foreach code 0 16 31 16
   alter vtrim1 dc = $&level
   let level = supply*(bits - 2*floor(bits/2))
   alter vtrim0 dc = $&level
-  let level = supply*floor(index/3)
+  let level = supply*floor(selected/100)
   alter vhold dc = $&level
 
   * window ends; a low decision can read a few nV below 0, and a failed meas leaves -1
@@ -145,7 +148,7 @@ foreach code 0 16 31 16
   if bracketed
     let low = -16m
     let high = 16m
-    repeat 15
+    repeat 13
       let middle = (low + high)/2
       alter vamplitude dc = $&middle
       let cmp_final = -1
@@ -171,28 +174,47 @@ foreach code 0 16 31 16
 end
 
 * figures from measured thresholds only
-if measured[1]
-  let offset_mv = 1000*threshold[1]
+if measured[5]
+  let offset_mv = 1000*threshold[5]
   echo "offset_mv = $&offset_mv"
 end
-let ends = measured[0]*measured[2]
+let ends = measured[0]*measured[1]
 if ends
-  let trim_range_mv = 1000*(threshold[2] - threshold[0])
+  let trim_range_mv = 1000*(threshold[1] - threshold[0])
   let trim_step_mv = trim_range_mv/31
   echo "trim_step_mv = $&trim_step_mv"
   echo "trim_range_mv = $&trim_range_mv"
 end
-let shift = measured[1]*measured[3]
+let shift = measured[5]*measured[7]
 if shift
-  let hold_shift_mv = 1000*(threshold[3] - threshold[1])
+  let hold_shift_mv = 1000*(threshold[7] - threshold[5])
   echo "hold_shift_mv = $&hold_shift_mv"
 end
-let every = ends*shift
+
+* hold's shift over the step to the next code, which is where the search must round;
+* ngspice divides by zero without an error
+let every = measured[5]*measured[6]*measured[7]
 if every
-  * ngspice divides by zero without an error
-  if trim_step_mv ne 0
-    let hold_step_ratio = hold_shift_mv/trim_step_mv
+  let step = threshold[6] - threshold[5]
+  if step ne 0
+    let hold_step_ratio = (threshold[7] - threshold[5])/step
     echo "hold_step_ratio = $&hold_step_ratio"
+  end
+end
+let every = measured[2]*measured[3]*measured[4]
+if every
+  let step = threshold[3] - threshold[2]
+  if step ne 0
+    let hold_step_ratio_code1 = (threshold[4] - threshold[2])/step
+    echo "hold_step_ratio_code1 = $&hold_step_ratio_code1"
+  end
+end
+let every = measured[8]*measured[1]*measured[9]
+if every
+  let step = threshold[1] - threshold[8]
+  if step ne 0
+    let hold_step_ratio_code30 = (threshold[9] - threshold[8])/step
+    echo "hold_step_ratio_code30 = $&hold_step_ratio_code30"
   end
 end
 .endc

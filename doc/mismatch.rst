@@ -157,6 +157,44 @@ The trim codes ran from 8 to 25 over the 32 samples.
    * - 25
      - 1
 
+Design before the resize
+------------------------
+
+.. make mismatch keeps this section as it stands when it writes the page again
+
+Before the comparator core was enlarged, HOLD was split and the preamp pair was drawn stress-neutral,
+``make mismatch`` ran 32 samples at the typical corner alone, on commit 87427e4 (extracted core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Mean
+     - Sigma
+     - Least
+     - Greatest
+     - Mean - 3 sigma
+     - Mean + 3 sigma
+   * - Offset after trim (fF)
+     - -0.18
+     - 4.25
+     - -11.87
+     - +7.37
+     - -12.93
+     - +12.56
+   * - Offset before trim, code 16 (fF)
+     - -2.17
+     - 15.38
+     - -28.50
+     - +25.62
+     - -48.31
+     - +43.97
+
+Its trim codes ran from 8 to 25. Mean - 3 sigma missed the aim of +-12.5 fF by 0.43 fF, held back
+at 125 C and 1.62 V, where the trim correction grew by 9.8% and the offset at code 16 drifted with
+a sigma of 2.39 fF. The raw spread was about 1.8 mV at the comparator input, and the trim reached
+2.4 to 3.3 sigma of it. No run at the slow corner was made on that design.
+
 Earlier design
 --------------
 
@@ -188,3 +226,126 @@ figures in 32 samples of the offset bench at typical, on commit 467e6a5 (schemat
      - not recorded
 
 Its trim codes ran from 8 to 25.
+
+Trim with noise
+---------------
+
+The simulated comparator is silent, so the trim was also run with seeded Gaussian noise added to
+vint after the sample switch opens, one draw a decision, with sigma 0.276 mV. That is the decision
+noise of 2.31 fF from the noise testbench (integrator, preamp and the latch's own, an estimate from
+.noise) referred to vint through Cf/VDD, with Cf = 600 Cu and Cu = 25.064 fF. The comparator runs
+alone, as in the comparator testbench, with the phase generator's timing, hold high and the trim
+pins set for each trial. The 5-bit search is the production one, deciding each trial on one decision
+or on the count of 40 (kept when 20 or more are high). The residual is the noiseless threshold at
+the final code with hold low, in mV at vint and in fF (1 mV is 8.35 fF).
+
+From ``make noisy-trim`` on 2026-12-23 at commit 168edcf with uncommitted changes: one part at tt
+(27 C, 1.8 V) without mismatch, simulated from the extracted layout of comparator_core and the
+schematics of the other blocks, noise seeds 1 to 16. Without noise the search ends on code 16, whose
+residual is -0.049 mV (-0.41 fF).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Trial decided on
+     - Codes
+     - Seeds more than one code off
+     - Mean (mV)
+     - Sigma (mV)
+     - Range (mV)
+     - Mean (fF)
+     - Sigma (fF)
+     - Range (fF)
+   * - One decision
+     - 15 to 17
+     - 0
+     - -0.004
+     - 0.176
+     - -0.393 to +0.307
+     - -0.03
+     - 1.47
+     - -3.28 to +2.56
+   * - Count of 40
+     - 16 to 16
+     - 0
+     - -0.049
+     - 0.000
+     - -0.049 to -0.049
+     - -0.41
+     - 0.00
+     - -0.41 to -0.41
+
+The final code of each seed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Seed
+     - One decision
+     - Count of 40
+   * - 1
+     - 17
+     - 16
+   * - 2
+     - 16
+     - 16
+   * - 3
+     - 16
+     - 16
+   * - 4
+     - 16
+     - 16
+   * - 5
+     - 16
+     - 16
+   * - 6
+     - 15
+     - 16
+   * - 7
+     - 16
+     - 16
+   * - 8
+     - 16
+     - 16
+   * - 9
+     - 17
+     - 16
+   * - 10
+     - 16
+     - 16
+   * - 11
+     - 17
+     - 16
+   * - 12
+     - 16
+     - 16
+   * - 13
+     - 16
+     - 16
+   * - 14
+     - 16
+     - 16
+   * - 15
+     - 16
+     - 16
+   * - 16
+     - 16
+     - 16
+
+The noiseless threshold at each final code, with hold low:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - Residual (mV)
+     - Residual (fF)
+   * - 15
+     - -0.393
+     - -3.28
+   * - 16
+     - -0.049
+     - -0.41
+   * - 17
+     - +0.307
+     - +2.56

@@ -1,4 +1,4 @@
-"""Offset over 32 fixed-seed mismatch samples at typical, and doc/mismatch.rst."""
+"""Offset over 32 fixed-seed mismatch samples at typical and at slow, and doc/mismatch.rst."""
 
 import datetime
 import re
@@ -12,11 +12,18 @@ from dricap import crossings, search
 from dricap.offset import CONDITIONS, condition_name
 
 SAMPLES = 32
-CORNER = "typical"
+CORNERS = {"typical": "tt", "slow": "ss"}
 CONFIG = Path("build/mismatch/mismatch.toml")
 OUT = Path("build/signoff/mismatch")
+STEP_CONFIG = "benches/trimstep.toml"
+STEP_OUT = Path("build/signoff/mismatch_step")
+STEP_CORNERS = {"tt": "tt_27c_1p8v", "ss": "ss_27c_1p8v", "ff": "ff_27c_1p8v"}
+STEP_ROW = "trim_step"
 PAGE = Path("doc/mismatch.rst")
 KEPT_HEADING = "Earlier design"
+KEPT_OPTIONAL = ("Trim with noise", "Design before the resize")
+AIM_FF = 12.5
+REACH_CODES = 15
 NOMINAL_ROW = "offset_after_trim"
 TRIMMED_ROW = "offset_after_trim_mismatch"
 UNTRIMMED_ROW = "offset_before_trim"
@@ -93,20 +100,21 @@ class Sample:
     untrimmed: dict = field(default_factory=dict)
 
 
-def read_samples(values, count):
-    """Samples 1 to count that hold every figure, the numbers of those that do not, and the offset
-    after trim without mismatch (None when it was not run)."""
+def read_samples(values, count, corner="typical"):
+    """Samples 1 to count of corner that hold every figure, the numbers of those that do not, and
+    the corner's offset after trim without mismatch (None when it was not run)."""
     rows = {CODE_ROW, TRIMMED_ROW, UNTRIMMED_ROW}
     for temperature, supply in CONDITIONS:
         rows |= {trimmed_row(temperature, supply), untrimmed_row(temperature, supply)}
     figures = {}
     for (row, where), value in values.items():
-        if row == NOMINAL_ROW and where == CORNER:
+        if row == NOMINAL_ROW and where in CORNERS:
             continue
-        match = re.fullmatch(rf"{CORNER} sample ([0-9]+)", where)
-        if row not in rows or not match or not 1 <= int(match.group(1)) <= count:
+        match = re.fullmatch(r"([a-z]+) sample ([0-9]+)", where)
+        if row not in rows or not match or match.group(1) not in CORNERS or not 1 <= int(match.group(2)) <= count:
             raise ValueError(f"values.csv gives {row} at {where}, which this run does not hold")
-        figures.setdefault(int(match.group(1)), {})[row] = value.value
+        if match.group(1) == corner:
+            figures.setdefault(int(match.group(2)), {})[row] = value.value
 
     samples, missing = [], []
     for number in range(1, count + 1):
@@ -116,7 +124,7 @@ def read_samples(values, count):
             continue
         code = found[CODE_ROW]
         if code != int(code) or not 0 <= code <= 31:
-            raise ValueError(f"sample {number} has trim code {code:g}")
+            raise ValueError(f"{corner} sample {number} has trim code {code:g}")
         sample = Sample(number, int(code), found[TRIMMED_ROW], found[UNTRIMMED_ROW])
         for condition in CONDITIONS:
             sample.trimmed[condition] = found[trimmed_row(*condition)]
@@ -124,8 +132,78 @@ def read_samples(values, count):
         check_worst(sample.worst_trimmed, sample.trimmed.values(), number, "after trim")
         check_worst(sample.worst_untrimmed, sample.untrimmed.values(), number, "at code 16")
         samples.append(sample)
-    nominal = values.get((NOMINAL_ROW, CORNER))
+    nominal = values.get((NOMINAL_ROW, corner))
     return samples, missing, None if nominal is None else nominal.value
+
+
+def read_steps(values):
+    """{process: trim step in mV at 27 C and 1.8 V} from the comparator testbench."""
+    names = {name: process for process, name in STEP_CORNERS.items()}
+    steps = {}
+    for (row, where), value in values.items():
+        if where not in names:
+            raise ValueError(f"values.csv gives {row} at {where}, which the step run does not hold")
+        if row == STEP_ROW:
+            if not value.value > 0:
+                raise ValueError(f"the trim step at {where} is {value.value:g} mV, not positive")
+            steps[names[where]] = value.value
+    return steps
+
+
+def step_fit(samples):
+    """Trim step in fF at 27 C and 1.8 V, a least-squares fit of each sample's correction
+    (offset at its code less that at code 16) against its distance from code 16."""
+    nominal = CONDITIONS[0]
+    distance = np.array([sample.code - search.TRIM_NEUTRAL for sample in samples], dtype=float)
+    correction = np.array([sample.trimmed[nominal] - sample.untrimmed[nominal] for sample in samples])
+    power = float(np.dot(distance, distance))
+    if power == 0:
+        return None
+    step = float(np.dot(distance, correction)) / power
+    if not step > 0:
+        raise ValueError(f"the corrections give a trim step of {step:g} fF, not positive")
+    return step
+
+
+@dataclass
+class Reach:
+    process: str
+    step_mv: float
+    step_ff: float = None
+    sigma_ff: float = None
+    sigma_mv: float = None
+    sigma_from: str = ""
+
+    @property
+    def sigmas(self):
+        return None if self.sigma_mv is None else REACH_CODES * self.step_mv / self.sigma_mv
+
+
+def reaches(records, steps):
+    """The trim's reach in sigma of the raw spread at tt, ss and ff.  tt and ss take their spread
+    from their own samples, converted to mV by their own step in fF and in mV; ff has no samples
+    and takes the larger of those two in mV, since the kit's mismatch is a threshold shift."""
+    found = {}
+    for corner, (samples, _, _) in records.items():
+        process = CORNERS[corner]
+        if process not in steps:
+            raise ValueError(f"no trim step in mV at {process}")
+        step_ff = step_fit(samples)
+        if step_ff is None:
+            raise ValueError(f"every {corner} sample sits at code 16, so no step in fF")
+        sigma_ff = spread(sample.worst_untrimmed for sample in samples).sigma
+        found[process] = Reach(process, steps[process], step_ff, sigma_ff, sigma_ff * steps[process] / step_ff,
+                               f"its own {len(samples)} samples")
+    own = [reach for reach in found.values()]
+    for process in STEP_CORNERS:
+        if process in found:
+            continue
+        if process not in steps:
+            raise ValueError(f"no trim step in mV at {process}")
+        largest = max(own, key=lambda reach: reach.sigma_mv)
+        found[process] = Reach(process, steps[process], sigma_mv=largest.sigma_mv,
+                               sigma_from=f"the larger spread in mV, at {largest.process}")
+    return {process: found[process] for process in STEP_CORNERS}
 
 
 def check_worst(worst, values, number, what):
@@ -187,16 +265,16 @@ def histogram(samples):
     return dict(sorted(counts.items()))
 
 
-def kept_section(text):
-    """The section under KEPT_HEADING, up to the next heading of any level."""
+def kept_section(text, heading=KEPT_HEADING):
+    """The section under heading, up to the next heading of any level."""
     lines = text.splitlines()
 
-    def heading(index):
+    def is_heading(index):
         return index + 1 < len(lines) and lines[index].strip() and \
             re.fullmatch(r"([-=~^])\1*", lines[index + 1]) and len(lines[index + 1]) >= len(lines[index])
     for start, line in enumerate(lines):
-        if line == KEPT_HEADING and heading(start):
-            end = next((index for index in range(start + 2, len(lines)) if heading(index)), len(lines))
+        if line == heading and is_heading(start):
+            end = next((index for index in range(start + 2, len(lines)) if is_heading(index)), len(lines))
             return "\n".join(lines[start:end]).rstrip() + "\n"
     return None
 
@@ -209,10 +287,24 @@ def signed(value):
     return f"{value:+.2f}"
 
 
-def page(samples, missing, nominal, kept, run):
+def margin_text(corner, samples):
     after = spread(sample.worst_trimmed for sample in samples)
-    before = spread(sample.worst_untrimmed for sample in samples)
-    codes = histogram(samples)
+    low, high = after.mean - 3 * after.sigma, after.mean + 3 * after.sigma
+    place = "within" if -AIM_FF <= low and high <= AIM_FF else "outside"
+    nominal = CONDITIONS[0]
+    widest = max(CONDITIONS, key=lambda condition: spread(sample.trimmed[condition] for sample in samples).sigma)
+    widest_sigma = spread(sample.trimmed[widest] for sample in samples).sigma
+    text = (f"At {corner}, mean - 3 sigma after trim is {signed(low)} fF and mean + 3 sigma is {signed(high)} fF, "
+            f"{place} the aim of +-{AIM_FF:g} fF.")
+    if widest == nominal:
+        return text + f" The trimmed spread is widest at 27 C and 1.8 V (sigma {widest_sigma:.2f} fF)."
+    return text + (f" The trimmed spread is widest at {widest[0]:g} C and {widest[1]:g} V "
+                   f"(sigma {widest_sigma:.2f} fF).")
+
+
+def page(records, reach, kept, run):
+    """records is {corner: (samples, missing, nominal)}, reach {process: Reach}, kept the text of the
+    sections that the page keeps."""
     paragraph = crossings.paragraph
     lines = ["Offset over mismatch", "====================", "",
              paragraph("The offset is the sensor capacitance at the 127/128 transition less 128 units of the "
@@ -221,21 +313,48 @@ def page(samples, missing, nominal, kept, run):
                        "of -40/125 C and 1.62/1.98 V. It measures the same five offsets at trim code 16, which "
                        "is the offset before trim. The figure of a sample is the worst of its five conditions."),
              "", "Run", "---", ""]
+    counts = {corner: len(samples) + len(missing) for corner, (samples, missing, _) in records.items()}
     text = (f"From ``make mismatch`` on {run['date']} at commit {run['commit']}: the offset testbench in "
-            f"{len(samples) + len(missing)} fixed-seed mismatch samples at the typical corner (tt, 27 C, 1.8 V), "
-            f"simulated from {run['source']}. Sigma is the sample standard deviation (n - 1).")
-    if missing:
-        text += (f" {numbered(missing).capitalize()} gave no figures. The statistics below cover the "
-                 f"other {len(samples)}.")
-    if nominal is not None:
-        text += f" Without mismatch the worst offset after trim at the typical corner is {signed(nominal)} fF."
+            + " and ".join(f"{count} fixed-seed mismatch samples at the {corner} corner" for corner, count in counts.items())
+            + f", simulated from {run['source']}. The typical corner is tt, 27 C and 1.8 V, and the slow corner "
+            f"ss, -40 C and 1.62 V with high resistors and capacitors; the trim is at 27 C and 1.8 V at both. "
+            f"Sigma is the sample standard deviation (n - 1).")
+    for corner, (samples, missing, nominal) in records.items():
+        if missing:
+            text += (f" At {corner}, {numbered(missing)} gave no figures, and the statistics cover the "
+                     f"other {len(samples)}.")
+        if nominal is not None:
+            text += f" Without mismatch the worst offset after trim at the {corner} corner is {signed(nominal)} fF."
     lines += [paragraph(text), "", "Offset", "------", ""]
     body = []
-    for name, value in (("After trim (fF)", after), ("Before trim, code 16 (fF)", before)):
-        body.append([name, signed(value.mean), f"{value.sigma:.2f}", signed(value.least), signed(value.greatest),
-                     signed(value.worst), signed(value.mean - 3 * value.sigma), signed(value.mean + 3 * value.sigma)])
+    for corner, (samples, _, _) in records.items():
+        after = spread(sample.worst_trimmed for sample in samples)
+        before = spread(sample.worst_untrimmed for sample in samples)
+        for name, value in ((f"After trim, {corner} (fF)", after), (f"Before trim, code 16, {corner} (fF)", before)):
+            body.append([name, signed(value.mean), f"{value.sigma:.2f}", signed(value.least), signed(value.greatest),
+                         signed(value.worst), signed(value.mean - 3 * value.sigma),
+                         signed(value.mean + 3 * value.sigma)])
     lines += crossings.list_table(["Figure", "Mean", "Sigma", "Least", "Greatest", "Worst", "Mean - 3 sigma",
                                    "Mean + 3 sigma"], body)
+
+    lines += ["", "Margin", "------", ""]
+    lines += [paragraph(" ".join(margin_text(corner, samples) for corner, (samples, _, _) in records.items())), ""]
+
+    lines += ["Reach of the trim", "-----------------", "",
+              paragraph(f"The trim reaches {REACH_CODES} steps from code 16 on its shorter side. The raw spread is "
+                        f"the sigma of the worst offset at code 16, in fF from the samples and in mV at the "
+                        f"comparator input through the ratio of the step in fF (a least-squares fit of each "
+                        f"sample's correction against its distance from code 16) to the step in mV (the "
+                        f"comparator testbench at 27 C and 1.8 V with the passives of the process's sign-off "
+                        f"corner, from benches/trimstep.toml). The fast process has no samples and takes the "
+                        f"larger spread in mV, since the kit's mismatch is a threshold shift, constant in mV."), ""]
+    body = []
+    for process, value in reach.items():
+        body.append([process, f"{value.step_mv:.3f}", "not run" if value.step_ff is None else f"{value.step_ff:.2f}",
+                     "not run" if value.sigma_ff is None else f"{value.sigma_ff:.2f}", f"{value.sigma_mv:.3f}",
+                     value.sigma_from, f"{value.sigmas:.1f}"])
+    lines += crossings.list_table(["Process", "Step (mV)", "Step (fF)", "Raw sigma (fF)", "Raw sigma (mV)",
+                                   "Spread from", "Reach (sigma)"], body)
 
     lines += ["", "Drift against 27 C and 1.8 V", "----------------------------", "",
               paragraph("The drift of a condition is a sample's offset there less its offset at 27 C and 1.8 V, "
@@ -246,56 +365,83 @@ def page(samples, missing, nominal, kept, run):
                         "the supply to refer it to the integrator output, so that it reads as the drift of the "
                         "trim step in mV."), ""]
     body = []
-    for (temperature, supply), (trimmed, untrimmed, change) in drifts(samples).items():
-        body.append([f"{temperature:g} C, {supply:g} V", signed(trimmed.mean), f"{trimmed.sigma:.2f}",
-                     signed(trimmed.worst), signed(untrimmed.mean), f"{untrimmed.sigma:.2f}", signed(untrimmed.worst),
-                     "not measured" if change is None else f"{change:+.1f}%"])
-    lines += crossings.list_table(["Condition", "Trimmed mean", "Trimmed sigma", "Trimmed worst", "Code 16 mean",
-                                   "Code 16 sigma", "Code 16 worst", "Step change"], body)
+    for corner, (samples, _, _) in records.items():
+        for (temperature, supply), (trimmed, untrimmed, change) in drifts(samples).items():
+            body.append([corner, f"{temperature:g} C, {supply:g} V", signed(trimmed.mean), f"{trimmed.sigma:.2f}",
+                         signed(trimmed.worst), signed(untrimmed.mean), f"{untrimmed.sigma:.2f}",
+                         signed(untrimmed.worst), "not measured" if change is None else f"{change:+.1f}%"])
+    lines += crossings.list_table(["Corner", "Condition", "Trimmed mean", "Trimmed sigma", "Trimmed worst",
+                                   "Code 16 mean", "Code 16 sigma", "Code 16 worst", "Step change"], body)
 
-    lines += ["", "Trim codes", "----------", "",
-              paragraph(f"The trim codes ran from {min(codes)} to {max(codes)} over the {len(samples)} samples."), ""]
-    lines += crossings.list_table(["Code", "Samples"], [[str(code), str(count)] for code, count in codes.items()])
-    return "\n".join(lines) + "\n\n" + kept
+    lines += ["", "Trim codes", "----------", ""]
+    histograms = {corner: histogram(samples) for corner, (samples, _, _) in records.items()}
+    lines += [paragraph(" ".join(f"At {corner} the trim codes ran from {min(codes)} to {max(codes)}."
+                                 for corner, codes in histograms.items())), ""]
+    every = sorted(set().union(*histograms.values()))
+    lines += crossings.list_table(["Code", *[f"Samples at {corner}" for corner in histograms]],
+                                  [[str(code), *[str(codes.get(code, 0)) for codes in histograms.values()]]
+                                   for code in every])
+    return "\n".join(lines) + "\n\n" + "\n".join(kept)
 
 
-def summary(samples):
+def summary(corner, samples):
     after = spread(sample.worst_trimmed for sample in samples)
     before = spread(sample.worst_untrimmed for sample in samples)
     codes = [sample.code for sample in samples]
-    return [f"offset after trim: mean {signed(after.mean)} fF, sigma {after.sigma:.2f} fF, "
+    return [f"{corner}: offset after trim: mean {signed(after.mean)} fF, sigma {after.sigma:.2f} fF, "
             f"range {signed(after.least)} to {signed(after.greatest)} fF, "
+            f"mean - 3 sigma {signed(after.mean - 3 * after.sigma)} fF, "
             f"mean + 3 sigma {signed(after.mean + 3 * after.sigma)} fF",
-            f"offset before trim: mean {signed(before.mean)} fF, sigma {before.sigma:.2f} fF, "
+            f"{corner}: offset before trim: mean {signed(before.mean)} fF, sigma {before.sigma:.2f} fF, "
             f"range {signed(before.least)} to {signed(before.greatest)} fF",
-            f"trim codes {min(codes)} to {max(codes)}"]
+            f"{corner}: trim codes {min(codes)} to {max(codes)}"]
+
+
+def kept_sections(text):
+    """The sections that the page keeps, the optional ones first when present; the earlier design's
+    section is required on a page that exists."""
+    if text is None:
+        return [KEPT_DEFAULT]
+    kept = [section for section in (kept_section(text, heading) for heading in KEPT_OPTIONAL) if section]
+    earlier = kept_section(text)
+    if earlier is None:
+        raise ValueError(f"{PAGE} has no '{KEPT_HEADING}' section to keep")
+    return [section + "\n" for section in kept] + [earlier]
 
 
 def main():
     try:
         page_path = crossings.ROOT / PAGE
-        kept = KEPT_DEFAULT
-        if page_path.exists():
-            kept = kept_section(page_path.read_text())
-            if kept is None:
-                raise ValueError(f"{PAGE} has no '{KEPT_HEADING}' section to keep")
+        kept = kept_sections(page_path.read_text() if page_path.exists() else None)
         reference = crossings.load(crossings.SIGNOFF_CONFIG)
         run = {"date": datetime.date.today().isoformat(), "commit": crossings.commit(),
                "source": crossings.netlist_source(reference)}
         (crossings.ROOT / CONFIG).parent.mkdir(parents=True, exist_ok=True)
         (crossings.ROOT / CONFIG).write_text(configuration(SAMPLES))
-        crossings.run_signoff(["sim", str(CONFIG), "offset", "--corner", CORNER, "--samples", str(SAMPLES)], OUT)
+        crossings.run_signoff(["sim", str(CONFIG), "offset", "--corner", ",".join(CORNERS), "--samples",
+                               str(SAMPLES)], OUT)
         values = crossings.read_values(crossings.ROOT / OUT / "spec" / "values.csv")
-        samples, missing, nominal = read_samples(values, SAMPLES)
-        text = page(samples, missing, nominal, kept, run)
+        records = {corner: read_samples(values, SAMPLES, corner) for corner in CORNERS}
+        crossings.run_signoff(["sim", STEP_CONFIG, "comparator", "--corner", ",".join(STEP_CORNERS.values()),
+                               "--samples", "0"], STEP_OUT)
+        steps = read_steps(crossings.read_values(crossings.ROOT / STEP_OUT / "spec" / "values.csv"))
+        for corner, (samples, _, _) in records.items():
+            if len(samples) < 2:
+                raise ValueError(f"{corner} has {len(samples)} samples with every figure")
+        reach = reaches(records, steps)
+        text = page(records, reach, kept, run)
     except ValueError as error:
         sys.exit(f"mismatch: {error}")
     page_path.write_text(text)
-    for line in summary(samples):
-        print(f"mismatch: {line}")
+    for corner, (samples, _, _) in records.items():
+        for line in summary(corner, samples):
+            print(f"mismatch: {line}")
+    for process, value in reach.items():
+        print(f"mismatch: {process}: raw sigma {value.sigma_mv:.3f} mV, reach {value.sigmas:.1f} sigma")
     print(f"mismatch: wrote {PAGE}")
+    missing = [f"{corner} {numbered(lost)}" for corner, (_, lost, _) in records.items() if lost]
     if missing:
-        sys.exit(f"mismatch: {numbered(missing)} gave no figures")
+        sys.exit(f"mismatch: {', '.join(missing)} gave no figures")
 
 
 if __name__ == "__main__":

@@ -8,14 +8,14 @@ import klayout.db as db
 SIZES = {
     "xsw": (2, 0.15, 1),
     "xsd": (1, 0.15, 1),
-    "xm": (60, 1.5, 4),
+    "xm": (240, 3, 16),
     "xc": (10, 0.5, 2),
-    "xr": (0.69, 16.5, 4),
+    "xr": (1.41, 43.84, 4),
     "xlt": (4, 0.15, 2),
-    "xla": (8, 0.3, 2),
-    "xta": (0.9, 0.3, 1),
-    "xna": (2, 0.3, 1),
-    "xpa": (2, 0.5, 1),
+    "xla": (16, 0.6, 4),
+    "xta": (1.0, 0.6, 1),
+    "xna": (4, 0.6, 1),
+    "xpa": (4, 1.0, 1),
     "xra": (0.42, 0.3, 1),
 }
 
@@ -28,9 +28,14 @@ LAYERS = {
 TEXT = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
 PIN = {"met1": (68, 16), "met2": (69, 16), "met3": (70, 16)}
 
-layout = db.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("comparator_core")
+# preamp rows, bottom first: a is xm1, b is xm2, d a dummy tied to tail. Magic writes no
+# sa/sb, so no bench sees a stress offset, and the rows must give both devices the same
+# mean diffusion lengths by themselves (stress_terms, held by a unit test)
+PAIR_ROWS = ("daabbbbaaaabbbbaad", "dbbaaaabbbbaaaabbd")
+PAIR_SD = 0.5
+
+layout = None
+top = None
 mirrored = False
 
 
@@ -157,11 +162,15 @@ def resistor(x, y, contacts):
     """one res_high_po bar with its lower end at y; contacts says which ends get met1"""
     width, length, _ = SIZES["xr"]
     end = 2.08
+    # as many 2 um slots across the bar as the kit's model counts
+    slots = max(int(0.5 + (width - 0.33) / 0.36), 1)
     rect("poly", x - width / 2, y, x + width / 2, y + length + 2 * end)
     rect("polyres", x - width / 2, y + end, x + width / 2, y + end + length)
     for bottom, lower in ((y, True), (y + end + length, False)):
         slot_bottom = bottom + 0.08 if lower else bottom
-        rect("licon", x - 0.095, slot_bottom, x + 0.095, slot_bottom + 2.0)
+        for slot in range(slots):
+            centre = x + (slot - (slots - 1) / 2) * 0.36
+            rect("licon", centre - 0.095, slot_bottom, centre + 0.095, slot_bottom + 2.0)
         li_bottom, li_top = (bottom, bottom + end + 0.08) if lower else (bottom - 0.08, bottom + end)
         rect("li", x - width / 2, li_bottom, x + width / 2, li_top)
         if (lower and "bottom" in contacts) or (not lower and "top" in contacts):
@@ -188,277 +197,369 @@ def row_implant(layer, devices):
     rect(layer, x1, y1, -x1, y2)
 
 
-def edge_stack(y):
-    for x in (-EDGE, EDGE):
-        via1(x, y)
-        via2(x, y)
+
+class PairRow:
+    """one diffusion of the preamp pair as drawn: its x edges, and each gate's centre and device"""
+
+    def __init__(self, order, x, y, finger, length, sd):
+        self.order, self.length = order, length
+        self.left, self.bottom = x, y
+        self.right = x + len(order) * length + (len(order) + 1) * sd
+        self.top = y + finger
+        self.strips = [x + sd / 2 + index * (length + sd) for index in range(len(order) + 1)]
+        self.gates = [x + sd + length / 2 + index * (length + sd) for index in range(len(order))]
+        rect("diff", self.left, y, self.right, self.top)
+        rect("nsdm", self.left - 0.125, y - 0.125, self.right + 0.125, self.top + 0.125)
+        rect("lvtn", self.left + sd - 0.18, y - 0.18, self.right - sd + 0.18, self.top + 0.18)
+        for centre in self.strips:
+            strip(centre, y, self.top)
+        for centre in self.gates:
+            rect("poly", centre - length / 2, y - 0.13, centre + length / 2, self.top + 0.13)
+
+    def of(self, kind):
+        return [x for x, gate in zip(self.gates, self.order) if gate == kind]
 
 
-# floor plan, symmetric about x = 0: a side (outp, trimp, drain_a, latch_a) on the right
-EDGE = 14.6
-OUTPUT = 7.0
-STROBE = 6.2
-TRIM = 0.37
-WELL = 6.0
-SD = 0.42
-
-# latch tail
-tap_row("p", -EDGE - 0.2, EDGE + 0.2, 0.0)
-y_strobe = 1.0
-width, length, fingers = SIZES["xlt"]
-span = fingers * length + (fingers + 1) * SD
-tail_fet = Mos("xlt", -span / 2, y_strobe + 0.275, "n", side=-1, reach=(-span / 2 - 0.4, span / 2 + 0.4))
-for index in (0, fingers):
-    vwire("met1", tail_fet.strips[index], 0.0, tail_fet.y, 0.26)
-for x in (-span / 2 - 0.4, span / 2 + 0.4):
-    via1(x, y_strobe)
-hwire("met2", -STROBE - 0.185, STROBE + 0.185, y_strobe, 0.32)
-y_tail = tail_fet.top + 0.5
-tail_fet.lead(fingers // 2, y_tail)
-
-# rows of the latch
-trim_x = TRIM + 0.4
-input_x = trim_x + 2 * SD + SIZES["xta"][1] + 0.5
-input_span = SIZES["xla"][2] * SIZES["xla"][1] + (SIZES["xla"][2] + 1) * SD
-y_input = y_tail + 0.875
-input_top = y_input + max(SIZES["xla"][0] / SIZES["xla"][2], SIZES["xta"][0])
-y_drain = input_top + 0.5
-y_nmos = y_drain + 0.6
-nmos_top = y_nmos + SIZES["xna"][0]
-y_cross = (nmos_top + 0.535, nmos_top + 1.035)
-y_pmos = nmos_top + 1.3
-pmos_sd = 0.6 + SIZES["xna"][1] - SIZES["xpa"][1]
-pmos_top = y_pmos + max(SIZES["xpa"][0], SIZES["xra"][0])
-y_vdd = pmos_top + 0.8
+def stress_terms(rows, devices="ab"):
+    """each device's mean of 1/(sa + l/2) + 1/(sb + l/2) over its fingers, in 1/um"""
+    terms = {device: [] for device in devices}
+    for row in rows:
+        for centre, kind in zip(row.gates, row.order):
+            if kind not in terms:
+                continue
+            sa = centre - row.length / 2 - row.left
+            sb = row.right - centre - row.length / 2
+            if sa < 0 or sb < 0:
+                raise ValueError(f"gate at {centre} lies outside its diffusion")
+            terms[kind].append(1 / (sa + row.length / 2) + 1 / (sb + row.length / 2))
+    for device, values in terms.items():
+        if not values:
+            raise ValueError(f"device {device} has no finger")
+    return {device: sum(values) / len(values) for device, values in terms.items()}
 
 
-def latch_half(cross):
-    """the a side of the latch; drawn mirrored it is the b side"""
-    trim = Mos("xta", trim_x, y_input, "n", side=-1, reach=(TRIM,))
-    main = Mos("xla", input_x, y_input, "n", side=-1, reach=(input_x + input_span + 0.4,))
-    for device, index in ((trim, 0), (main, 0), (main, 2)):
-        device.lead(index, y_tail)
-    via1(TRIM, trim.head)
-    via2(TRIM, trim.head)
-    vwire("met3", TRIM, trim.head, -1.0, 0.4)
-    hwire("met1", main.right + 0.4, OUTPUT, main.head, 0.35)
-    via1(OUTPUT, main.head)
-
-    # nmos and pmos of one inverter share a gate
-    nmos = Mos("xna", 0.5, y_nmos, "n", sd=0.6)
-    pmos = Mos("xpa", nmos.strips[0] - pmos_sd / 2, y_pmos, "plvt", sd=pmos_sd)
-    gate = nmos.gates[0]
-    poly = max(SIZES["xna"][1], SIZES["xpa"][1], 0.33)
-    rect("poly", gate - SIZES["xna"][1] / 2, nmos.top, gate + SIZES["xna"][1] / 2, nmos.top + 0.25)
-    rect("poly", gate - poly / 2, nmos.top + 0.2, gate + poly / 2, pmos.y - 0.2)
-    rect("poly", gate - SIZES["xpa"][1] / 2, pmos.y - 0.25, gate + SIZES["xpa"][1] / 2, pmos.y)
-    rect("licon", gate - 0.085, nmos.top + 0.45, gate + 0.085, nmos.top + 0.62)
-    rect("npc", gate - 0.185, nmos.top + 0.35, gate + 0.185, nmos.top + 0.72)
-    rect("li", gate - 0.165, nmos.top + 0.41, gate + 0.165, nmos.top + 0.66)
-    rect("mcon", gate - 0.085, nmos.top + 0.45, gate + 0.085, nmos.top + 0.62)
-    rect("met1", gate - 0.145, y_cross[0] - 0.16, gate + 0.145, y_cross[1] + 0.16)
-    vwire("met1", nmos.strips[0], nmos.top, pmos.y, 0.26)
-
-    # cross-coupling: this side's drains to the other side's gate
-    hwire("met2", -gate - 0.16, nmos.strips[0] + 0.16, cross, 0.32)
-    via1(nmos.strips[0], cross)
-    rect("via", -gate - 0.075, cross - 0.075, -gate + 0.075, cross + 0.075)
-
-    # precharge
-    reset_latch = Mos("xra", pmos.right + 0.4, y_pmos, "p", sd=0.6, side=1)
-    reset_drain = Mos("xra", reset_latch.right + 0.4, y_pmos, "p", sd=0.6, side=1)
-    for device in (reset_latch, reset_drain):
-        pad(device.gates[0], device.head)
-        via1(device.gates[0], device.head)
-    y_jumper = y_pmos + 0.21
-    via1(pmos.strips[0], y_jumper)
-    via1(reset_latch.strips[0], y_jumper)
-    hwire("met2", pmos.strips[0], reset_latch.strips[0], y_jumper, 0.32)
-
-    # drain node: trim and input drains, nmos source, precharge drain
-    vwire("met1", trim.strips[1], trim.top, nmos.y, 0.26)
-    via1(nmos.strips[1], y_drain)
-    main.lead(1, y_drain)
-    vwire("met1", reset_drain.strips[0], y_drain, reset_drain.y, 0.26)
-    via1(reset_drain.strips[0], y_drain)
-    hwire("met2", nmos.strips[1] - 0.16, reset_drain.strips[0] + 0.16, y_drain, 0.32)
-
-    # sources to the vdd rail
-    for device in (pmos, reset_latch, reset_drain):
-        vwire("met1", device.strips[1], device.top, y_vdd, 0.26)
-    return main, nmos, pmos, reset_latch, reset_drain, trim
+def new_layout():
+    """an empty layout that the drawing functions below draw into"""
+    global layout, top, mirrored
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("comparator_core")
+    mirrored = False
+    return layout
 
 
-a_side = latch_half(y_cross[1])
-mirrored = True
-latch_half(y_cross[0])
-mirrored = False
-main, nmos, pmos, reset_latch, reset_drain, trim = a_side
-hwire("met2", -main.strips[-1] - 0.16, main.strips[-1] + 0.16, y_tail, 0.32)
-row_implant("nsdm", [trim, main])
-row_implant("psdm", [pmos, reset_latch, reset_drain])
-y_precharge = reset_latch.head
+def draw(rows=PAIR_ROWS):
+    """the whole core in a new layout; returns the layout and the preamp rows as drawn"""
+    global mirrored
+    new_layout()
 
-# each half of the precharge bus is fed from its own met3 strap and stops short of the
-# latch, because run across the middle it lies nearer latch_a's cross wire than latch_b's
-# and the strobe edge then offsets the comparator
-for side in (-1, 1):
-    hwire("met2", side * (reset_latch.gates[0] - 0.16), side * (STROBE + 0.185), y_precharge, 0.32)
-for x in (-STROBE, STROBE):
-    via2(x, y_strobe)
-    via2(x, y_precharge)
-    vwire("met3", x, y_strobe, y_precharge, 0.4)
-rect("nwell", -WELL, y_pmos - 0.18 - 0.2, WELL, y_vdd + 0.4)
-tap_row("n", -WELL + 0.4, WELL - 0.4, y_vdd)
+    # floor plan, latch and loads symmetric about x = 0: a side (outp, trimp, drain_a, latch_a)
+    # on the right, the sample switch left of the pair
+    trim_gate = 0.37
+    output = 8.6
+    sd = 0.42
 
-# loads, 1d 1c 1b 1a | 2a 2b 2c 2d, vdd at the centre and outputs at the ends
-width, length, bars = SIZES["xr"]
-pitch = width + 0.6
-y_res = y_vdd + 1.55
-res_top = y_res + length + 4.16
+    # preamp pair columns
+    pair_span = len(rows[0]) * SIZES["xm"][1] + (len(rows[0]) + 1) * PAIR_SD
+    x0 = -pair_span / 2
+    minus_join = x0 - 0.7
+    vint_join = x0 - 1.4
+    held_join = x0 - 2.1
+    plus_join = -x0 + 0.7
+    switch_x = held_join - 1.4
+    left_edge = switch_x - 1.4
+    right_edge = plus_join + 1.0
+
+    # latch tail
+    tap_row("p", left_edge - 0.2, right_edge + 0.2, 0.0)
+    y_strobe = 1.0
+    width, length, fingers = SIZES["xlt"]
+    span = fingers * length + (fingers + 1) * sd
+    tail_fet = Mos("xlt", -span / 2, y_strobe + 0.275, "n", side=-1, reach=(-span / 2 - 0.4, span / 2 + 0.4))
+    for index in (0, fingers):
+        vwire("met1", tail_fet.strips[index], 0.0, tail_fet.y, 0.26)
+    for x in (-span / 2 - 0.4, span / 2 + 0.4):
+        via1(x, y_strobe)
+    y_tail = tail_fet.top + 0.5
+    tail_fet.lead(fingers // 2, y_tail)
+
+    # rows of the latch
+    trim_x = trim_gate + 0.4
+    input_x = trim_x + 2 * sd + SIZES["xta"][1] + 0.5
+    input_span = SIZES["xla"][2] * SIZES["xla"][1] + (SIZES["xla"][2] + 1) * sd
+    y_input = y_tail + 0.875
+    input_top = y_input + max(SIZES["xla"][0] / SIZES["xla"][2], SIZES["xta"][0])
+    y_drain = input_top + 0.5
+    y_nmos = y_drain + 0.6
+    nmos_top = y_nmos + SIZES["xna"][0]
+    y_cross = (nmos_top + 0.535, nmos_top + 1.035)
+    y_pmos = nmos_top + 1.3
+    pmos_top = y_pmos + max(SIZES["xpa"][0], SIZES["xra"][0])
+    y_vdd = pmos_top + 0.8
+
+    def latch_half(cross):
+        """the a side of the latch; drawn mirrored it is the b side"""
+        trim = Mos("xta", trim_x, y_input, "n", side=-1, reach=(trim_gate,))
+        main = Mos("xla", input_x, y_input, "n", side=-1, reach=(input_x + input_span + 0.4,))
+        trim.lead(0, y_tail)
+        for index in range(0, len(main.strips), 2):
+            main.lead(index, y_tail)
+        via1(trim_gate, trim.head)
+        via2(trim_gate, trim.head)
+        vwire("met3", trim_gate, trim.head, -1.0, 0.4)
+        hwire("met1", main.right + 0.4, output, main.head, 0.35)
+        via1(output, main.head)
+
+        # nmos and pmos of one inverter share a gate
+        nmos = Mos("xna", 0.5, y_nmos, "n", sd=0.6)
+        gate = nmos.gates[0]
+        pmos = Mos("xpa", gate - 0.6 - SIZES["xpa"][1] / 2, y_pmos, "plvt", sd=0.6)
+        poly = max(SIZES["xna"][1], SIZES["xpa"][1], 0.33)
+        rect("poly", gate - SIZES["xna"][1] / 2, nmos.top, gate + SIZES["xna"][1] / 2, nmos.top + 0.25)
+        rect("poly", gate - poly / 2, nmos.top + 0.2, gate + poly / 2, pmos.y - 0.2)
+        rect("poly", gate - SIZES["xpa"][1] / 2, pmos.y - 0.25, gate + SIZES["xpa"][1] / 2, pmos.y)
+        rect("licon", gate - 0.085, nmos.top + 0.45, gate + 0.085, nmos.top + 0.62)
+        rect("npc", gate - 0.185, nmos.top + 0.35, gate + 0.185, nmos.top + 0.72)
+        rect("li", gate - 0.165, nmos.top + 0.41, gate + 0.165, nmos.top + 0.66)
+        rect("mcon", gate - 0.085, nmos.top + 0.45, gate + 0.085, nmos.top + 0.62)
+        rect("met1", gate - 0.145, y_cross[0] - 0.16, gate + 0.145, y_cross[1] + 0.16)
+        # the longer pmos moves its drain strip off the nmos one, so met1 jogs between them
+        drains = (nmos.strips[0], pmos.strips[0])
+        rect("met1", min(drains) - 0.13, nmos.top, max(drains) + 0.13, pmos.y)
+
+        # cross-coupling: this side's drains to the other side's gate
+        hwire("met2", -gate - 0.16, nmos.strips[0] + 0.16, cross, 0.32)
+        via1(nmos.strips[0], cross)
+        rect("via", -gate - 0.075, cross - 0.075, -gate + 0.075, cross + 0.075)
+
+        # precharge
+        reset_latch = Mos("xra", pmos.right + 0.4, y_pmos, "p", sd=0.6, side=1)
+        reset_drain = Mos("xra", reset_latch.right + 0.4, y_pmos, "p", sd=0.6, side=1)
+        for device in (reset_latch, reset_drain):
+            pad(device.gates[0], device.head)
+            via1(device.gates[0], device.head)
+        y_jumper = y_pmos + 0.21
+        via1(pmos.strips[0], y_jumper)
+        via1(reset_latch.strips[0], y_jumper)
+        hwire("met2", pmos.strips[0], reset_latch.strips[0], y_jumper, 0.32)
+
+        # drain node: trim and input drains, nmos source, precharge drain
+        vwire("met1", trim.strips[1], trim.top, nmos.y, 0.26)
+        via1(nmos.strips[1], y_drain)
+        for index in range(1, len(main.strips), 2):
+            main.lead(index, y_drain)
+        vwire("met1", reset_drain.strips[0], y_drain, reset_drain.y, 0.26)
+        via1(reset_drain.strips[0], y_drain)
+        hwire("met2", nmos.strips[1] - 0.16, max(reset_drain.strips[0], main.strips[-2]) + 0.16, y_drain, 0.32)
+
+        # sources to the vdd rail
+        for device in (pmos, reset_latch, reset_drain):
+            vwire("met1", device.strips[1], device.top, y_vdd, 0.26)
+        return main, nmos, pmos, reset_latch, reset_drain, trim
+
+    a_side = latch_half(y_cross[1])
+    mirrored = True
+    latch_half(y_cross[0])
+    mirrored = False
+    main, nmos, pmos, reset_latch, reset_drain, trim = a_side
+    hwire("met2", -main.strips[-1] - 0.16, main.strips[-1] + 0.16, y_tail, 0.32)
+    row_implant("nsdm", [trim, main])
+    row_implant("psdm", [pmos, reset_latch, reset_drain])
+    y_precharge = reset_latch.head
+    strobe = reset_drain.gates[0] + 0.6
+    well = reset_drain.right + 0.4
+
+    # each half of the precharge bus is fed from its own met3 strap and stops short of the
+    # latch, because run across the middle it lies nearer latch_a's cross wire than latch_b's
+    # and the strobe edge then offsets the comparator
+    hwire("met2", -strobe - 0.185, strobe + 0.185, y_strobe, 0.32)
+    for side in (-1, 1):
+        hwire("met2", side * (reset_latch.gates[0] - 0.16), side * (strobe + 0.185), y_precharge, 0.32)
+    for x in (-strobe, strobe):
+        via2(x, y_strobe)
+        via2(x, y_precharge)
+        vwire("met3", x, y_strobe, y_precharge, 0.4)
+    rect("nwell", -well, y_pmos - 0.18 - 0.2, well, y_vdd + 0.4)
+    tap_row("n", -well + 0.4, well - 0.4, y_vdd)
+
+    # loads, 1d 1c 1b 1a | 2a 2b 2c 2d, vdd at the centre and outputs at the ends
+    width, length, bars = SIZES["xr"]
+    pitch = width + 0.6
+    y_res = y_vdd + 1.55
+    res_top = y_res + length + 4.16
+
+    def loads(name):
+        centres = [pitch / 2 + index * pitch for index in range(bars)]
+        ends = []
+        for index, x in enumerate(centres):
+            contacts = "bottom" if index in (0, bars - 1) else ""
+            ends.append(resistor(x, y_res, contacts))
+        for index in range(bars - 1):
+            y = ends[index][1] if index % 2 == 0 else ends[index][0]
+            rect("li", centres[index], y - 1.0, centres[index + 1], y + 1.0)
+            label("li", f"{name}{index + 1}", (centres[index] + centres[index + 1]) / 2, y, port=False)
+        via1(centres[-1], ends[-1][0])
+        hwire("met2", centres[-1], output, ends[-1][0], 0.32)
+        return centres
+
+    centres = loads("outp")
+    mirrored = True
+    loads("outm")
+    mirrored = False
+    outer = centres[-1] + width / 2
+    rect("npc", -outer - 0.095, y_res - 0.095, outer + 0.095, res_top + 0.095)
+    rect("psdm", -outer - 0.11, y_res - 0.11, outer + 0.11, res_top + 0.11)
+    rect("rpm", -outer - 0.29, y_res - 0.2, outer + 0.29, res_top + 0.2)
+    rect("met1", -centres[0] - width / 2 + 0.05, y_vdd, centres[0] + width / 2 - 0.05, y_res + 2.1)
+
+    # cascodes, below the lower row's drain buses
+    y_mid = res_top + 1.3
+    tap_row("p", left_edge - 0.2, right_edge + 0.2, y_mid)
+    y_cascode = y_mid + 2.0
+    width, length, fingers = SIZES["xc"]
+    cascode_span = fingers * length + (fingers + 1) * 0.5
+    # leads kept clear of the pair's drain strips above them
+    cascode_centre = 5.25
+    y_pair = y_cascode + width / fingers + 2.4
+
+    def cascode(bus):
+        x = cascode_centre - cascode_span / 2
+        device = Mos("xc", x, y_cascode, "nlvt", sd=0.5, side=-1, reach=(x - 0.4,))
+        via1(x - 0.4, device.head)
+        for index in range(0, fingers + 1, 2):
+            device.lead(index, bus)
+        device.lead(1, y_cascode - 0.975)
+        hwire("met2", device.strips[1], output + 0.16, y_cascode - 0.975, 0.32)
+        return device
+
+    cascode_plus = cascode(y_pair - 1.675)
+    mirrored = True
+    cascode(y_pair - 0.975)
+    mirrored = False
+    y_cascode_gate = cascode_plus.head
+    hwire("met2", -cascode_plus.x + 0.4 - 0.16, cascode_plus.x - 0.4 + 0.16, y_cascode_gate, 0.32)
+    for x in (-output, output):
+        vwire("met2", x, main.head, y_cascode - 0.975, 0.32)
+
+    # preamp pair, two rows mirrored about the tail bus between them: a and dummy gates
+    # face the tail bus, b gates and the drain buses face outward
+    width, length, fingers = SIZES["xm"]
+    finger = width / fingers
+    lower = PairRow(rows[0], x0, y_pair, finger, length, PAIR_SD)
+    y_tail_bus = lower.top + 0.975
+    y_tap = y_tail_bus + 0.7
+    upper = PairRow(rows[1], x0, y_tap + 0.9, finger, length, PAIR_SD)
+    vint, held, minus, plus = [], [], [], []
+    for row, outward in ((lower, -1), (upper, 1)):
+        inner_edge, outer_edge = (row.top, row.bottom) if outward < 0 else (row.bottom, row.top)
+        y_vint = inner_edge - outward * 0.275
+        y_held = outer_edge + outward * 0.275
+        y_minus = outer_edge + outward * 0.975
+        y_plus = outer_edge + outward * 1.675
+        drains = {"a": [], "b": []}
+        for index, x in enumerate(row.strips):
+            if index % 2 == 1 or index in (0, len(row.order)):
+                continue
+            kind = row.order[index - 1]
+            if row.order[index] != kind:
+                raise ValueError(f"strip {index} of {row.order} is shared by both devices")
+            drains[kind].append(x)
+            bus = y_minus if kind == "a" else y_plus
+            vwire("met1", x, outer_edge, bus, 0.26)
+            via1(x, bus)
+        for x, kind in zip(row.gates, row.order):
+            if kind == "b":
+                y = head(x - length / 2, x + length / 2, outer_edge, outward)
+                pad(x, y)
+                via1(x, y)
+            else:
+                y = head(x - length / 2, x + length / 2, inner_edge, -outward)
+                pad(x, y)
+            if kind == "a":
+                via1(x, y)
+            if kind == "d":
+                rect("li", x - length / 2, y - 0.085, x + length / 2, y + 0.085)
+                vwire("met1", x, y, y_tail_bus, 0.26)
+                via1(x, y_tail_bus)
+        a_gates, b_gates = row.of("a"), row.of("b")
+        rect("li", a_gates[0] - length / 2, y_vint - 0.085, a_gates[-1] + length / 2, y_vint + 0.085)
+        rect("li", b_gates[0] - length / 2, y_held - 0.085, b_gates[-1] + length / 2, y_held + 0.085)
+        vint.append((y_vint, a_gates[-1]))
+        held.append((y_held, b_gates[-1]))
+        minus.append((y_minus, drains["a"][-1]))
+        plus.append((y_plus, drains["b"][0]))
+
+    # sources run through both rows to the tail bus
+    for index, x in enumerate(lower.strips):
+        if index % 2 == 1 or index in (0, len(lower.order)):
+            vwire("met1", x, lower.top, upper.bottom, 0.26)
+            via1(x, y_tail_bus)
+    hwire("met2", lower.strips[0] - 0.16, lower.strips[-1] + 0.16, y_tail_bus, 0.32)
+
+    # each net's two rows joined on met1 beside the pair
+    for pairs, join in ((vint, vint_join), (held, held_join), (minus, minus_join)):
+        for y, end in pairs:
+            via1(join, y)
+            hwire("met2", join - 0.16, end + 0.16, y, 0.32)
+        vwire("met1", join, pairs[0][0], pairs[1][0], 0.26)
+    for y, end in plus:
+        via1(plus_join, y)
+        hwire("met2", end - 0.16, plus_join + 0.16, y, 0.32)
+    vwire("met1", plus_join, plus[0][0], plus[1][0], 0.26)
+
+    # a substrate tap between the rows keeps every finger within 15 um of one; it stays
+    # on li because the sources cross it on met1, and meets vss at the straps
+    rect("tap", lower.left, y_tap - 0.2, lower.right, y_tap + 0.2)
+    rect("psdm", lower.left - 0.125, y_tap - 0.325, lower.right + 0.125, y_tap + 0.325)
+    cuts("licon", lower.left + 0.1, y_tap - 0.085, lower.right - 0.1, y_tap + 0.085, 0.17, 0.17)
+    rect("li", left_edge - 0.2, y_tap - 0.085, right_edge + 0.2, y_tap + 0.085)
+    for x in (left_edge, right_edge):
+        pad(x, y_tap)
+        via1(x, y_tap)
+        via2(x, y_tap)
+    y_top = upper.top + 2.5
+    tap_row("p", left_edge - 0.2, right_edge + 0.2, y_top)
+
+    # sample switch above its half-size dummy, left of the pair
+    y_switch = y_pair + 7.0
+    switch = Mos("xsw", switch_x, y_switch, "nlvt", side=-1, reach=(switch_x - 0.4,))
+    dummy = Mos("xsd", switch_x, y_switch - 1.25 - SIZES["xsd"][0], "nlvt", side=1, reach=(switch_x - 0.4,))
+    switch.lead(0, vint[0][0])
+    vwire("met1", switch.strips[1], switch.y, held[0][0], 0.26)
+    via1(switch.strips[1], held[0][0])
+    vwire("met1", dummy.strips[0], dummy.y, dummy.y - 0.5, 0.26)
+    hwire("met1", dummy.strips[0] - 0.13, dummy.strips[1] + 0.13, dummy.y - 0.5, 0.26)
+    hwire("met2", switch.strips[0] - 0.16, vint_join, vint[0][0], 0.32)
+    hwire("met2", switch.strips[1] - 0.16, held_join, held[0][0], 0.32)
+
+    # vss straps
+    for y in (0.0, y_mid, y_top):
+        for x in (left_edge, right_edge):
+            via1(x, y)
+            via2(x, y)
+    for x in (left_edge, right_edge):
+        vwire("met3", x, 0.0, y_top, 0.4)
+
+    # ports
+    label("met1", "vdd", 0.0, y_vdd)
+    label("met1", "vss", left_edge + 1.0, 0.0)
+    label("met2", "vint", x0 - 1.0, vint[0][0])
+    label("met2", "held", x0 - 1.0, held[0][0])
+    label("met1", "sample", switch_x - 0.4, switch.head)
+    label("met1", "sample_b", switch_x - 0.4, dummy.head)
+    label("met2", "tail", 0.0, y_tail_bus)
+    label("met2", "cascode_gate", 0.0, y_cascode_gate)
+    label("met2", "outp", output, y_res + 10.0)
+    label("met2", "outm", -output, y_res + 10.0)
+    label("met2", "strobe", 0.0, y_strobe)
+    label("met3", "trimp", trim_gate, -0.8)
+    label("met3", "trimm", -trim_gate, -0.8)
+    label("met1", "latch_a", nmos.strips[0], (nmos.top + pmos.y) / 2)
+    label("met1", "latch_b", -nmos.strips[0], (nmos.top + pmos.y) / 2)
+    return layout, (lower, upper)
 
 
-def loads(output):
-    centres = [pitch / 2 + index * pitch for index in range(bars)]
-    ends = []
-    for index, x in enumerate(centres):
-        contacts = "bottom" if index in (0, bars - 1) else ""
-        ends.append(resistor(x, y_res, contacts))
-    for index in range(bars - 1):
-        y = ends[index][1] if index % 2 == 0 else ends[index][0]
-        rect("li", centres[index], y - 1.0, centres[index + 1], y + 1.0)
-        label("li", f"{output}{index + 1}", (centres[index] + centres[index + 1]) / 2, y, port=False)
-    via1(centres[-1], ends[-1][0])
-    hwire("met2", centres[-1], OUTPUT, ends[-1][0], 0.32)
-    return centres
-
-
-centres = loads("outp")
-mirrored = True
-loads("outm")
-mirrored = False
-outer = centres[-1] + width / 2
-rect("npc", -outer - 0.095, y_res - 0.095, outer + 0.095, res_top + 0.095)
-rect("psdm", -outer - 0.11, y_res - 0.11, outer + 0.11, res_top + 0.11)
-rect("rpm", -outer - 0.29, y_res - 0.2, outer + 0.29, res_top + 0.2)
-rect("met1", -centres[0] - width / 2 + 0.05, y_vdd, centres[0] + width / 2 - 0.05, y_res + 2.1)
-
-# cascodes, with the pair's drain buses above them
-y_mid = res_top + 1.3
-tap_row("p", -EDGE - 0.2, EDGE + 0.2, y_mid)
-y_cascode = y_mid + 2.0
-width, length, fingers = SIZES["xc"]
-cascode_span = fingers * length + (fingers + 1) * 0.5
-y_pair = y_cascode + width / fingers + 2.4
-y_minus_bus = y_pair - 0.975
-y_plus_bus = y_pair - 1.675
-CASCODE = 4.5
-
-
-def cascode(bus):
-    x = CASCODE - cascode_span / 2
-    device = Mos("xc", x, y_cascode, "nlvt", sd=0.5, side=-1, reach=(x - 0.4,))
-    via1(x - 0.4, device.head)
-    for index in range(0, fingers + 1, 2):
-        device.lead(index, bus)
-    device.lead(1, y_cascode - 0.975)
-    hwire("met2", device.strips[1], OUTPUT + 0.16, y_cascode - 0.975, 0.32)
-    return device
-
-
-cascode_plus = cascode(y_plus_bus)
-mirrored = True
-cascode(y_minus_bus)
-mirrored = False
-y_cascode_gate = cascode_plus.head
-hwire("met2", -cascode_plus.x + 0.4 - 0.16, cascode_plus.x - 0.4 + 0.16, y_cascode_gate, 0.32)
-for x in (-OUTPUT, OUTPUT):
-    vwire("met2", x, main.head, y_cascode - 0.975, 0.32)
-
-# preamp pair: dummy, AABB BBAA, dummy; A is xm1 (vint, cascode_m), B is xm2 (held, cascode_p)
-width, length, fingers = SIZES["xm"]
-finger = width / fingers
-PAIR_SD = 0.5
-order = ["dummy"] + ["a"] * (fingers // 2) + ["b"] * fingers + ["a"] * (fingers // 2) + ["dummy"]
-pair_span = len(order) * length + (len(order) + 1) * PAIR_SD
-x0 = -pair_span / 2
-pair_top = y_pair + finger
-rect("diff", x0, y_pair, -x0, pair_top)
-rect("nsdm", x0 - 0.125, y_pair - 0.125, -x0 + 0.125, pair_top + 0.125)
-rect("lvtn", x0 + PAIR_SD - 0.18, y_pair - 0.18, -x0 - PAIR_SD + 0.18, pair_top + 0.18)
-y_vint = pair_top + 0.275
-y_held = y_pair - 0.275
-y_tail_bus = pair_top + 0.975
-strips = [x0 + PAIR_SD / 2 + index * (length + PAIR_SD) for index in range(len(order) + 1)]
-gates = [x0 + PAIR_SD + length / 2 + index * (length + PAIR_SD) for index in range(len(order))]
-for index, x in enumerate(strips):
-    strip(x, y_pair, pair_top)
-    if index % 2 == 1 or index in (0, len(order)):
-        vwire("met1", x, pair_top, y_tail_bus, 0.26)
-        via1(x, y_tail_bus)
-    else:
-        bus = y_minus_bus if order[index - 1] == "a" else y_plus_bus
-        vwire("met1", x, y_pair, bus, 0.26)
-        via1(x, bus)
-for x, kind in zip(gates, order):
-    rect("poly", x - length / 2, y_pair - 0.13, x + length / 2, pair_top + 0.13)
-    if kind == "b":
-        head(x - length / 2, x + length / 2, y_pair, -1)
-    else:
-        head(x - length / 2, x + length / 2, pair_top, 1)
-    y = y_held if kind == "b" else y_vint
-    pad(x, y)
-    if kind == "dummy":
-        rect("li", x - length / 2, y - 0.085, x + length / 2, y + 0.085)
-        vwire("met1", x, y, y_tail_bus, 0.26)
-        via1(x, y_tail_bus)
-    else:
-        via1(x, y)
-a_gates = [x for x, kind in zip(gates, order) if kind == "a"]
-b_gates = [x for x, kind in zip(gates, order) if kind == "b"]
-rect("li", a_gates[0] - length / 2, y_vint - 0.085, a_gates[-1] + length / 2, y_vint + 0.085)
-rect("li", b_gates[0] - length / 2, y_held - 0.085, b_gates[-1] + length / 2, y_held + 0.085)
-hwire("met2", strips[0] - 0.16, strips[-1] + 0.16, y_tail_bus, 0.32)
-hwire("met2", strips[2] - 0.16, -strips[2] + 0.16, y_minus_bus, 0.32)
-hwire("met2", strips[fingers] - 0.16, CASCODE + cascode_span / 2 - 0.25 + 0.16, y_plus_bus, 0.32)
-y_top = y_tail_bus + 1.0
-tap_row("p", -EDGE - 0.2, EDGE + 0.2, y_top)
-
-# sample switch above its half-size dummy, left of the pair
-SWITCH = x0 - 3.25
-y_switch = y_pair + 7.0
-switch = Mos("xsw", SWITCH, y_switch, "nlvt", side=-1, reach=(SWITCH - 0.4,))
-dummy = Mos("xsd", SWITCH, y_switch - 1.25 - SIZES["xsd"][0], "nlvt", side=1, reach=(SWITCH - 0.4,))
-switch.lead(0, y_vint)
-vwire("met1", switch.strips[1], switch.y, y_held, 0.26)
-via1(switch.strips[1], y_held)
-vwire("met1", dummy.strips[0], dummy.y, dummy.y - 0.5, 0.26)
-hwire("met1", dummy.strips[0] - 0.13, dummy.strips[1] + 0.13, dummy.y - 0.5, 0.26)
-hwire("met2", switch.strips[0] - 0.16, a_gates[-1] + 0.16, y_vint, 0.32)
-hwire("met2", switch.strips[1] - 0.16, b_gates[-1] + 0.16, y_held, 0.32)
-
-# vss straps
-for y in (0.0, y_mid, y_top):
-    edge_stack(y)
-for x in (-EDGE, EDGE):
-    vwire("met3", x, 0.0, y_top, 0.4)
-
-# ports
-label("met1", "vdd", 0.0, y_vdd)
-label("met1", "vss", -EDGE + 1.0, 0.0)
-label("met2", "vint", x0 - 1.0, y_vint)
-label("met2", "held", x0 - 1.0, y_held)
-label("met1", "sample", SWITCH - 0.4, switch.head)
-label("met1", "sample_b", SWITCH - 0.4, dummy.head)
-label("met2", "tail", 0.0, y_tail_bus)
-label("met2", "cascode_gate", 0.0, y_cascode_gate)
-label("met2", "outp", OUTPUT, y_res + 10.0)
-label("met2", "outm", -OUTPUT, y_res + 10.0)
-label("met2", "strobe", 0.0, y_strobe)
-label("met3", "trimp", TRIM, -0.8)
-label("met3", "trimm", -TRIM, -0.8)
-label("met1", "latch_a", nmos.strips[0], (nmos.top + pmos.y) / 2)
-label("met1", "latch_b", -nmos.strips[0], (nmos.top + pmos.y) / 2)
-
-os.makedirs(os.path.dirname(os.path.abspath(sys.argv[1])), exist_ok=True)
-layout.write(sys.argv[1])
+if __name__ == "__main__":
+    drawn, _ = draw()
+    os.makedirs(os.path.dirname(os.path.abspath(sys.argv[1])), exist_ok=True)
+    drawn.write(sys.argv[1])

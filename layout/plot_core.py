@@ -28,5 +28,6 @@ for name, source, colour, pattern in LAYERS:
     view.insert_layer(view.end_layers(), layer)
 view.max_hier()
 view.zoom_fit()
+box = view.active_cellview().layout().top_cell().dbbox()
 os.makedirs(os.path.dirname(PNG), exist_ok=True)
-view.save_image_with_options(PNG, 640, 1440, 0, 0, 0, pya.DBox(), False)
+view.save_image_with_options(PNG, 640, round(640 * box.height() / box.width()), 0, 0, 0, pya.DBox(), False)

@@ -4,8 +4,9 @@ xcore vdd vss vint held sample sample_b tail cascode_gate outp outm strobe trimp
 + comparator_core
 
 * held reference
-* 1 pf of mim keeps kt/c at 64 uv
-xchold held vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* 4 pf of mim, several times the preamp pair's gate capacitance, so the held node
+* does not follow the tail and divide the input; 1 pf cut the gain from 6.4 to 5.2
+xchold held vss sky130_fd_pr__cap_mim_m3_1 w=44 l=44
 
 * bias mirror
 * vgs 0.67 v at slow, inside the 0.3 to vdd-0.55 v that the bias output holds
@@ -18,34 +19,34 @@ xcop outp vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xcom outm vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * cascode gate
-* 1.1 ua into 4 x 85 kohm drops a little more than the loads, so the gate
+* 1.1 ua into 4 x 106 kohm drops a little more than the loads, so the gate
 * sits just below the outputs at every corner
 xmg cascode_gate ibias vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xrg1 vdd cascode_gate1 vss sky130_fd_pr__res_high_po w=0.69 l=180
-xrg2 cascode_gate1 cascode_gate2 vss sky130_fd_pr__res_high_po w=0.69 l=180
-xrg3 cascode_gate2 cascode_gate3 vss sky130_fd_pr__res_high_po w=0.69 l=180
-xrg4 cascode_gate3 cascode_gate vss sky130_fd_pr__res_high_po w=0.69 l=180
+xrg1 vdd cascode_gate1 vss sky130_fd_pr__res_high_po w=0.69 l=225
+xrg2 cascode_gate1 cascode_gate2 vss sky130_fd_pr__res_high_po w=0.69 l=225
+xrg3 cascode_gate2 cascode_gate3 vss sky130_fd_pr__res_high_po w=0.69 l=225
+xrg4 cascode_gate3 cascode_gate vss sky130_fd_pr__res_high_po w=0.69 l=225
 xcg cascode_gate vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
 * trim voltages
-* 128 kohm strings from vdd, four times the preamp loads at a quarter of their current,
+* 160 kohm strings from vdd, four times the preamp loads at a quarter of their current,
 * so the trim pair's gates sit near the preamp outputs' common mode
-xrtrimp0 vdd trimp1 vss sky130_fd_pr__res_high_po w=0.69 l=33
-xrtrimp1 trimp1 trimp2 vss sky130_fd_pr__res_high_po w=0.69 l=33
-xrtrimp2 trimp2 trimp3 vss sky130_fd_pr__res_high_po w=0.69 l=33
-xrtrimp3 trimp3 trimp4 vss sky130_fd_pr__res_high_po w=0.69 l=33
-xrtrimp4 trimp4 trimp5 vss sky130_fd_pr__res_high_po w=0.69 l=33
-xrtrimp5 trimp5 trimp6 vss sky130_fd_pr__res_high_po w=0.69 l=33
-xrtrimp6 trimp6 trimp7 vss sky130_fd_pr__res_high_po w=0.69 l=33
-xrtrimp7 trimp7 trimp vss sky130_fd_pr__res_high_po w=0.69 l=33
-xrtrimm0 vdd trimm1 vss sky130_fd_pr__res_high_po w=0.69 l=33
-xrtrimm1 trimm1 trimm2 vss sky130_fd_pr__res_high_po w=0.69 l=33
-xrtrimm2 trimm2 trimm3 vss sky130_fd_pr__res_high_po w=0.69 l=33
-xrtrimm3 trimm3 trimm4 vss sky130_fd_pr__res_high_po w=0.69 l=33
-xrtrimm4 trimm4 trimm5 vss sky130_fd_pr__res_high_po w=0.69 l=33
-xrtrimm5 trimm5 trimm6 vss sky130_fd_pr__res_high_po w=0.69 l=33
-xrtrimm6 trimm6 trimm7 vss sky130_fd_pr__res_high_po w=0.69 l=33
-xrtrimm7 trimm7 trimm vss sky130_fd_pr__res_high_po w=0.69 l=33
+xrtrimp0 vdd trimp1 vss sky130_fd_pr__res_high_po w=0.69 l=41.25
+xrtrimp1 trimp1 trimp2 vss sky130_fd_pr__res_high_po w=0.69 l=41.25
+xrtrimp2 trimp2 trimp3 vss sky130_fd_pr__res_high_po w=0.69 l=41.25
+xrtrimp3 trimp3 trimp4 vss sky130_fd_pr__res_high_po w=0.69 l=41.25
+xrtrimp4 trimp4 trimp5 vss sky130_fd_pr__res_high_po w=0.69 l=41.25
+xrtrimp5 trimp5 trimp6 vss sky130_fd_pr__res_high_po w=0.69 l=41.25
+xrtrimp6 trimp6 trimp7 vss sky130_fd_pr__res_high_po w=0.69 l=41.25
+xrtrimp7 trimp7 trimp vss sky130_fd_pr__res_high_po w=0.69 l=41.25
+xrtrimm0 vdd trimm1 vss sky130_fd_pr__res_high_po w=0.69 l=41.25
+xrtrimm1 trimm1 trimm2 vss sky130_fd_pr__res_high_po w=0.69 l=41.25
+xrtrimm2 trimm2 trimm3 vss sky130_fd_pr__res_high_po w=0.69 l=41.25
+xrtrimm3 trimm3 trimm4 vss sky130_fd_pr__res_high_po w=0.69 l=41.25
+xrtrimm4 trimm4 trimm5 vss sky130_fd_pr__res_high_po w=0.69 l=41.25
+xrtrimm5 trimm5 trimm6 vss sky130_fd_pr__res_high_po w=0.69 l=41.25
+xrtrimm6 trimm6 trimm7 vss sky130_fd_pr__res_high_po w=0.69 l=41.25
+xrtrimm7 trimm7 trimm vss sky130_fd_pr__res_high_po w=0.69 l=41.25
 xctp trimp vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xctm trimm vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * common-mode sinks
@@ -107,11 +108,17 @@ xu4_12 dac4 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=15 ad=0.2436 as=0.243
 xu4_13 dac4 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xu4_14 dac4 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xu4_15 dac4 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* one fixed unit on trimm balances code 16; hold dumps it into vdd, which raises
-* the threshold by half a step so the trim search rounds to the nearest code
-xuf dac_fixed ibias vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xsf trimm hold_b dac_fixed vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsh vdd hold dac_fixed vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* the fixed unit on trimm that balances code 16 is split in two halves, each two units in
+* series; hold steers one half to trimp, so both trim gates move by the same half unit and
+* the shift stays half a step at every code, where one gate alone gave 0.2 to 0.7 of a step
+xuf1a dac_half1 ibias half1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xuf1b half1 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xuf2a dac_half2 ibias half2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xuf2b half2 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* always on, so both halves see the drop of a steering switch as every unit does
+xsf1 trimm vdd dac_half1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsf2 trimm hold_b dac_half2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsh2 trimp hold dac_half2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * trim steering, a set bit sinks its units from trimp and raises the threshold
 xsp0 trimp trim0 dac0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
