@@ -47,3 +47,23 @@ def test_the_record_needs_each_process_once_at_the_nominal_condition():
     found = drift.corners({"corner": [corner, dict(corner, name="slow", process="ss"),
                                       dict(corner, name="fast", process="ff")]})
     assert found == {"tt": "typical", "ss": "slow", "ff": "fast"}
+
+
+def test_table_gives_each_change_and_names_a_missing_process():
+    from dricap.crossings import Value
+    from dricap.offset import CONDITIONS, condition_name
+    names = {"tt": "typical", "ss": "slow", "ff": "fast"}
+    values = {}
+    for code, sign in ((2, -1), (30, 1)):
+        for index, (temperature, supply) in enumerate(CONDITIONS):
+            grown = 1.05 if index == 3 else 1.0
+            values[f"correction_code{code}_{condition_name(temperature, supply)}", "typical"] = \
+                Value(sign * 40 * grown * 1.8 / supply, "fF", "extracted")
+    run = {"date": "2026-12-23", "commit": "abc1234", "source": "the schematic netlists of every block"}
+    text = drift.table(names, values, {"tt": "typical", "ss": "high", "ff": "low"}, run)
+    lines = [line.strip() for line in text.splitlines()]
+    hot = lines.index("- 125 C, 1.62 V")
+    assert lines[hot - 1] == "* - tt" and lines[hot + 3:hot + 5] == ["- +5.0%", "- +5.0%"]
+    # two processes, five conditions, four cells each
+    assert lines.count("- not measured") == 2 * 5 * 4
+    assert "commit abc1234" in " ".join(text.split())
