@@ -8,7 +8,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 
 export TMPDIR := /tmp
 
-.PHONY: all build run trim model sar flow core crossings mismatch trimstep tolerances offset-curve plots test pytest signoff clean
+.PHONY: all build run trim model sar flow core crossings mismatch trimstep drift contributions noisy-trim trim-model tolerances offset-curve plots test pytest signoff clean
 
 all: build
 
@@ -50,6 +50,18 @@ mismatch: build
 
 trimstep:
 	$(PYTHON) -m dricap.trimstep
+
+drift: build core
+	$(PYTHON) -m dricap.drift
+
+contributions:
+	$(PYTHON) -m dricap.contributions
+
+noisy-trim: core
+	$(PYTHON) -m dricap.noisytrim
+
+trim-model:
+	$(PYTHON) -m dricap.searchmodel
 
 tolerances: build core
 	$(PYTHON) -m dricap.tolerances

@@ -202,3 +202,85 @@ Comparator bench: a low decision below 0 V
 -------------------------------------------
 
 When the comparator bench was made to decide both ends of its threshold window before bisecting, it marked a failed measure by a negative decision. At the cold crossing of slow transistors and fast passives (make crossings) a low cmp read -6.3e-11 V, so every end counted as undecided and no trim figure was printed. A failed measure now leaves -1 in place of the last value, and only a decision below -0.5 V counts as one.
+
+Offset contributions
+--------------------
+
+The raw offset at trim code 16 is split into the shares of the comparator's device groups by ``python3 -m dricap.contributions``, run from the root of a tree. The study drives the comparator as the comparator testbench does (sample, strobe, trim code 16, HOLD low) at tt, 27 C and 1.8 V, and finds the threshold at the comparator input by the testbench's own method. Both ends of a +-8 mV window about the nominal threshold are decided, one each way, and 11 bisection steps follow, which leaves a final interval of 7.8 uV. A window that does not hold the threshold is widened four times and searched again. Mismatch sample k is the kit's mismatch with MC_MM_SWITCH=1 and seed k. A group is varied alone by giving every other kit device of the comparator, and the testbench's bias generator and diode load, mult=1e12. Every device draws the same number in every run of sample k, so the runs of one seed can be added. Each of the 147 kit devices of the comparator lies in exactly one group, and the study stops on a device that lies in none or in two. The study writes its decks, logs and tables under build/contrib/, and a line to build/contrib/progress.txt as each group ends. A study stopped part way is taken up again with ``--resume``, which keeps a finished run only where its deck is unchanged to the byte, and ``--table`` writes the tables again from the recorded results.
+
+The study first checks the kit. For each of the six device types the comparator uses (nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_lvt, res_high_po and cap_mim_m3_1) the models that the corner header includes hold exactly one definition, which takes mult=1 and uses it only under the square root of the area that scales a draw. No device line inside passes a multiplier on, and the poly resistor's parasitic capacitors take a fixed m of their own. In these continuous models a transistor's only draw is its threshold shift (delvto). The oxide-thickness lines are commented out, and the per-device mismatch corner files with their toxe, voff and nfactor slopes are not loaded for these six types, so no such term acts. For nfet_01v8 the draw sits inside swx_vth, which delvto multiplies by three geometry terms in w and l. Its sigma is then 1.23 times the constant's at 8/0.3, 1.43 times at 2/0.3 and 1.80 times at 0.9/0.3. For the other three transistor types the draw is added after those terms. The resistor draws twice, on the body's sheet resistance (2.06% over the square root of w·l) and on the head's (6.3% over the square root of w), and the MIM capacitor once (0.47% over the square root of its area). With every device held the threshold did not move, with mismatch off and at seed 1 alike (-0.0742 mV, by the same decisions).
+
+Every figure in this section is from that study on the landed design at commit 168edcf, with the schematic core (spice/comparator_core.spice) and the schematic wrapper. The Monte Carlo share of a group is the sample standard deviation (n - 1) of its threshold, and its error is the standard error of a sigma, sigma/sqrt(2(n - 1)). The fraction is of the reference's variance. The vth0-only share is the kit's threshold sigma of each device times its weight, added in quadrature, and the constant-only share uses the bare constant over the square root of w·l instead. The last column is the factor by which the group's share falls at four times its area, with transistors four times as wide at the same length, by the kit's own expression, and resistors and capacitors by the square root of the area. A share under 0.008 mV left every sample in the same final interval of the search.
+
+======================================  =======  =======  ===========  ==========  ===============  ===========  ==============  ==================  =================
+Group                                   Devices  Seeds    Sigma (mV)   Error (mV)  Mean shift (mV)  Of variance  vth0 only (mV)  Constant only (mV)  Factor at 4x area
+======================================  =======  =======  ===========  ==========  ===============  ===========  ==============  ==================  =================
+Preamp pair xm1/xm2                     2        1 to 32  1.105        0.140       +0.104           68.2%        0.932           0.932               0.500
+Latch input pair xla/xlb                2        1 to 32  0.614        0.078       -0.035           21.1%        0.585           0.477               0.480
+Latch nmos cross pair xna/xnb           2        1 to 32  0.445        0.057       +0.076           11.1%        0.398           0.278               0.428
+Latch pmos cross pair xpa/xpb           2        1 to 32  0.046        0.006       +0.021           0.1%         0.038           0.038               0.500
+Trim pair xta/xtb                       2        1 to 16  0.323        0.059       -0.062           5.8%         0.389           0.216               0.364
+Precharge xra to xrd                    4        1 to 16  0.011        0.002       -0.001           0.0%         0.016           0.016               0.500
+Preamp loads xr1*/xr2*                  8        1 to 16  0.253        0.046       +0.026           3.6%                                             0.500
+Cascodes xc1/xc2                        2        1 to 16  0.038        0.007       +0.006           0.1%         0.039           0.039               0.500
+Latch tail xlt                          1        1 to 16  under 0.008              +0.000           0%           0.000           0.000
+Sample switch and dummy xsw/xsd         2        1 to 16  0.014        0.003       +0.000           0.0%         0.012           0.012               0.500
+Preamp tail and bias mirror xmt/xmd     2        1 to 16  under 0.008              +0.000           0%           0.000           0.000
+Cascode gate string xmg/xrg*            5        1 to 16  under 0.008              +0.000           0%
+Trim strings xrtrim*                    16       1 to 16  0.022        0.004       +0.001           0.0%                                             0.500
+Common-mode sinks xmcp/xmcm             2        1 to 16  0.192        0.035       +0.028           2.1%         0.198           0.189               0.480
+Near-flat sources xfsp/xfsm, xfkp/xfkm  4        1 to 16  0.105        0.019       +0.009           0.6%         0.112           0.110               0.471
+Near-flat generator xmx*/xmf1/xrf*      9        1 to 16  under 0.008              +0.000           0%
+DAC units and switches xu*/xuf/xs*      44       1 to 16  0.028        0.005       +0.000           0.0%                                             0.363
+Trim and hold inverters                 12       1 to 16  under 0.008              +0.000           0%
+Latch buffers, SR latch, output buffer  20       1 to 16  0.014        0.003       -0.003           0.0%                                             0.399
+Hold capacitor and other MIM            6        1 to 16  0.011        0.002       +0.004           0.0%                                             0.500
+Root sum of squares                     147               1.421        0.117                        112.7%
+Every device varying                    147      1 to 32  1.338        0.170       +0.162           100%
+======================================  =======  =======  ===========  ==========  ===============  ===========  ==============  ==================  =================
+
+The groups' root sum of squares (1.421 +- 0.117 mV) and the reference with every device varying (1.338 +- 0.170 mV) differ by -0.083 mV, against a sampling error of 0.206 mV. On seeds 1 to 16, which every group ran, the sum of the groups' own shifts gives the reference sample by sample, with a correlation of 0.9997 and a residual of -0.037 mV mean and 0.025 mV sigma. That residual is the part of the offset that does not add from group to group, and it is about the size of the mean shift of the latch pmos cross pair, whose effect is not linear in its draw. No share of the spread is left untraced.
+
+The weights are the threshold's shift for a gate-source shift of +-2 mV in series with each device's gate, without mismatch, searched over +-4 mV in 12 steps (final interval 2 uV). The sigma columns give each device's own threshold sigma from the kit: as the schematic holds it, as the drawn fingers of the core give it, and from the constant alone.
+
+===================  =============  ========  =======  =======  ===============  =============  ==================  ==========
+Device               Type           W/L (um)  Fingers  Weight   Sigma vth0 (mV)  As drawn (mV)  Constant only (mV)  Share (mV)
+===================  =============  ========  =======  =======  ===============  =============  ==================  ==========
+comparator_core.xm1  nfet_01v8_lvt  60/1.5    4        -1.1460  0.575            0.575          0.575               0.659
+comparator_core.xm2  nfet_01v8_lvt  60/1.5    4        +1.1460  0.575            0.575          0.575               0.659
+comparator_core.xla  nfet_01v8      8/0.3     2        -0.1558  2.658            2.802          2.166               0.414
+comparator_core.xlb  nfet_01v8      8/0.3     2        +0.1558  2.658            2.802          2.166               0.414
+comparator_core.xna  nfet_01v8      2/0.3     1        -0.0454  6.204            6.204          4.333               0.282
+comparator_core.xnb  nfet_01v8      2/0.3     1        +0.0454  6.204            6.204          4.333               0.282
+comparator_core.xpa  pfet_01v8_lvt  2/0.5     1        +0.0024  10.890           10.890         10.890              0.027
+comparator_core.xpb  pfet_01v8_lvt  2/0.5     1        -0.0024  10.890           10.890         10.890              0.027
+comparator_core.xta  nfet_01v8      0.9/0.3   1        -0.0239  11.620           11.620         6.459               0.278
+comparator_core.xtb  nfet_01v8      0.9/0.3   1        +0.0234  11.620           11.620         6.459               0.272
+comparator_core.xra  pfet_01v8      0.42/0.3  1        -0.0005  16.497           16.497         16.497              0.008
+comparator_core.xrb  pfet_01v8      0.42/0.3  1        +0.0005  16.497           16.497         16.497              0.008
+comparator_core.xrc  pfet_01v8      0.42/0.3  1        -0.0005  16.497           16.497         16.497              0.008
+comparator_core.xrd  pfet_01v8      0.42/0.3  1        +0.0005  16.497           16.497         16.497              0.008
+comparator_core.xc1  nfet_01v8_lvt  10/0.5    2        -0.0112  2.440            2.440          2.440               0.027
+comparator_core.xc2  nfet_01v8_lvt  10/0.5    2        +0.0112  2.440            2.440          2.440               0.027
+comparator_core.xlt  nfet_01v8      4/0.15    2        +0.0000  6.890            7.925          4.333               0.000
+comparator_core.xsd  nfet_01v8_lvt  1/0.15    1        +0.0005  14.087           14.087         14.087              0.007
+comparator_core.xsw  nfet_01v8_lvt  2/0.15    1        -0.0010  9.961            9.961          9.961               0.010
+comparator.xmd       nfet_01v8      10/2      1        -0.0005  0.762            0.762          0.750               0.000
+comparator.xmt       nfet_01v8      40/2      1        +0.0000  0.373            0.373          0.375               0.000
+comparator.xmcm      nfet_01v8      4.96/2    1        -0.1255  1.112            1.112          1.066               0.140
+comparator.xmcp      nfet_01v8      4.96/2    1        +0.1260  1.112            1.112          1.066               0.140
+comparator.xfkm      nfet_01v8      1.47/4    1        -0.0210  1.592            1.592          1.384               0.033
+comparator.xfkp      nfet_01v8      1.47/4    1        +0.0215  1.592            1.592          1.384               0.034
+comparator.xfsm      pfet_01v8_lvt  5.94/4    1        -0.0322  2.234            2.234          2.234               0.072
+comparator.xfsp      pfet_01v8_lvt  5.94/4    1        +0.0322  2.234            2.234          2.234               0.072
+===================  =============  ========  =======  =======  ===============  =============  ==================  ==========
+
+Each sample's own draws (delvto less its nominal value, read at the operating point of the reference samples) times these weights predict the Monte Carlo shift of every weighted group sample by sample, within 0.004 mV for the preamp, latch input and nmos cross pairs and within 0.016 mV for every group. The Monte Carlo shares are therefore the threshold draws alone, and the other mismatch terms add nothing in this kit. The weighted devices predict the reference as 1.330 mV on seeds 1 to 32, and the 0.248 mV left over is the share of the loads and the other devices without weights. The preamp pair's Monte Carlo share (1.105 mV) lies above its vth0-only share (0.932 mV) because the draws of seeds 1 to 32 happen to spread 1.19 times their sigma (1.104 mV predicted from those draws).
+
+The preamp pair's weight is 1.146 rather than 1. A step at vint moves the pair's tail by 0.48 of the step, and the held node follows by 0.126 of it through the gate capacitance of xm2 against the 1 pF hold capacitor, so the pair sees 0.874 of a step at its input (a transient of the nominal deck with a 1 mV step). Every share referred to the comparator input is thus 1.146 times its share at the pair's differential input.
+
+The device-by-device sum of the design review's fourth round gave 1.08 mV from the kit's vth0 constants. From the kit's full threshold sigmas and the simulated weights, with the Monte Carlo share of each group that has no weights, the expected sigma is 1.281 mV, which is 1.64 mV² of variance against 1.17 mV². The sum missed two parts. The held node's attenuation takes the preamp pair from 0.81 to 0.93 mV. The geometry terms of nfet_01v8 raise the latch input pair from 0.477 mV with the constant alone to 0.585 mV, the nmos cross pair from 0.278 to 0.398 mV and the trim pair from 0.216 to 0.389 mV, where the sum gave 0.48 mV, 0.32 mV for both cross pairs, and 0.22 mV. The loads, common-mode sinks and near-flat sources match the sum's figures within their sampling error, and the groups that the sum left out (precharge, cascodes, sample switch, trim strings, DAC, logic and MIM) add about 0.06 mV in quadrature.
+
+The design review's fourth round measured 1.66 mV at 27 C and 1.84 mV worst of the five offset conditions in the whole macro, on 15 samples (seed 7) with the extracted core. Its block-held runs found no change with the integrator held, under 1.5 fF with the phase generator, bias and array held, and a per-sample difference of about 0.17 mV with the comparator wrapper held. The reference here (1.338 +- 0.170 mV) lies 0.9 sigma of the combined sampling error below 1.66 +- 0.31 mV, and agrees with the comparator testbench's 1.32 mV on 32 samples. The wrapper's groups add 0.22 mV in quadrature, mostly the common-mode sinks (0.192 mV) and the near-flat sources (0.105 mV), in line with the held wrapper's 0.17 mV. The core extracted from the landed layout holds each drawn finger as a device with a draw of its own, and nfet_01v8's geometry terms grow as a finger narrows (xla as two 4 um fingers, 2.802 mV against 2.658 mV). Over the weighted devices the drawn fingers give 1.271 mV against 1.256 mV for the schematic. The worst of five conditions takes each sample's offset of largest magnitude over the five, so its sigma is not the spread at 27 C and is not compared with it here.
+
+Four groups dominate. The preamp pair holds 53% of the expected variance (68% of the reference's), the latch input pair 21%, the nmos cross pair 10% and the trim pair 9%. Four times the area of the preamp pair halves its share and takes the expected sigma to 0.995 mV. For the latch input pair, the nmos cross pair and the trim pair the geometry terms fall as well (factors 0.48, 0.43 and 0.36), which gives 1.174, 1.230 and 1.229 mV. All four at four times their area give 0.682 mV. These figures hold each device's weight as it is, and a larger latch device also changes its own weight and the latch's speed, so a resized comparator must be run through the study again. The plan's 0.9 mV applies to the worst of the five conditions at every process.

@@ -231,18 +231,18 @@ Trim with noise
 ---------------
 
 The simulated comparator is silent, so the trim was also run with seeded Gaussian noise added to
-vint after the sample switch opens, one draw a decision, with sigma 0.276 mV. That is the decision
-noise of 2.31 fF from the noise testbench (integrator, preamp and the latch's own, an estimate from
+vint after the sample switch opens, one draw a decision, with sigma 0.203 mV. That is the decision
+noise of 1.69 fF from the noise testbench (integrator, preamp and the latch's own, an estimate from
 .noise) referred to vint through Cf/VDD, with Cf = 600 Cu and Cu = 25.064 fF. The comparator runs
 alone, as in the comparator testbench, with the phase generator's timing, hold high and the trim
 pins set for each trial. The 5-bit search is the production one, deciding each trial on one decision
 or on the count of 40 (kept when 20 or more are high). The residual is the noiseless threshold at
 the final code with hold low, in mV at vint and in fF (1 mV is 8.35 fF).
 
-From ``make noisy-trim`` on 2026-12-23 at commit 168edcf with uncommitted changes: one part at tt
+From ``make noisy-trim`` on 2026-12-23 at commit e03f90d with uncommitted changes: one part at tt
 (27 C, 1.8 V) without mismatch, simulated from the extracted layout of comparator_core and the
 schematics of the other blocks, noise seeds 1 to 16. Without noise the search ends on code 16, whose
-residual is -0.049 mV (-0.41 fF).
+residual is -0.023 mV (-0.19 fF).
 
 .. list-table::
    :header-rows: 1
@@ -257,23 +257,23 @@ residual is -0.049 mV (-0.41 fF).
      - Sigma (fF)
      - Range (fF)
    * - One decision
-     - 15 to 17
+     - 16 to 17
      - 0
-     - -0.004
-     - 0.176
-     - -0.393 to +0.307
-     - -0.03
-     - 1.47
-     - -3.28 to +2.56
+     - +0.020
+     - 0.117
+     - -0.023 to +0.319
+     - +0.17
+     - 0.98
+     - -0.19 to +2.67
    * - Count of 40
      - 16 to 16
      - 0
-     - -0.049
+     - -0.023
      - 0.000
-     - -0.049 to -0.049
-     - -0.41
+     - -0.023 to -0.023
+     - -0.19
      - 0.00
-     - -0.41 to -0.41
+     - -0.19 to -0.19
 
 The final code of each seed:
 
@@ -284,7 +284,7 @@ The final code of each seed:
      - One decision
      - Count of 40
    * - 1
-     - 17
+     - 16
      - 16
    * - 2
      - 16
@@ -299,7 +299,7 @@ The final code of each seed:
      - 16
      - 16
    * - 6
-     - 15
+     - 16
      - 16
    * - 7
      - 16
@@ -340,12 +340,9 @@ The noiseless threshold at each final code, with hold low:
    * - Code
      - Residual (mV)
      - Residual (fF)
-   * - 15
-     - -0.393
-     - -3.28
    * - 16
-     - -0.049
-     - -0.41
+     - -0.023
+     - -0.19
    * - 17
-     - +0.307
-     - +2.56
+     - +0.319
+     - +2.67

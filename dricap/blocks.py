@@ -53,12 +53,17 @@ def printed(text, name):
 
 
 def noise(setup, temperature, supply):
-    """Input-referred noise in fF from the noise bench's estimate."""
+    """Input-referred noise in fF from the noise bench's estimate: the integrator's and preamp's
+    (the locked figure), and the decision noise, which adds the latch's own."""
     _, text = run_deck(setup, "noise.sp", temperature, supply)
-    value = printed(text, "noise_ff")
-    if not value > 0:
-        raise SimulationError(f"noise estimate {value:g} fF is not positive")
-    return value
+    locked, latch, decision = (printed(text, name) for name in ("noise_ff", "latch_ff", "decision_ff"))
+    for name, value in (("noise", locked), ("latch noise", latch)):
+        if not value > 0:
+            raise SimulationError(f"{name} estimate {value:g} fF is not positive")
+    # the deck adds the two as powers; a total that is not their sum was read from another run
+    if abs(decision - (locked ** 2 + latch ** 2) ** 0.5) > 0.01:
+        raise SimulationError(f"decision noise {decision:g} fF is not the power sum of {locked:g} and {latch:g} fF")
+    return locked, decision
 
 
 def drv_to_strobe(setup, temperature, supply):

@@ -5,6 +5,7 @@ import re
 import sys
 
 from dricap import setup as setups, trim
+from dricap.counting import CountingMacro
 from dricap.macro import Macro
 from dricap.ngspice import SimulationError
 
@@ -71,6 +72,23 @@ def conditions(arguments):
     return temperature, supply, sensor, fixed
 
 
+def trial_line(code, high, total):
+    """One trial of the counted trim; decisions that disagree stop the trim, since the
+    simulated comparator is silent and must decide every one alike."""
+    print(f"trial code {code}: {high} of {total} decisions high, {'kept' if trim.kept(high, total) else 'dropped'}",
+          flush=True)
+    if 0 < high < total:
+        raise ValueError(f"the {total} decisions at trial code {code} disagree ({high} high); "
+                         "a silent transient must decide every one alike")
+
+
+def residual(macro, code):
+    """Sensor capacitance of the 127/128 transition at code, less 128 units, in fF."""
+    unit = macro.unit_capacitance(trim.TRIM_TEMPERATURE, trim.TRIM_SUPPLY)
+    edge = trim.transition(macro, code, unit, trim.TRIM_TEMPERATURE, trim.TRIM_SUPPLY)
+    return (edge - 128 * unit) * 1e15
+
+
 class Parser(argparse.ArgumentParser):
     def error(self, message):
         raise ValueError(message)
@@ -97,13 +115,15 @@ def main(argv=None):
         if checking:
             return 0
         setup = setups.from_arguments(arguments.corner, temperature, supply, arguments.folder)
+        if arguments.command == "trim":
+            macro = CountingMacro(setup)
+            code = fixed
+            if code is None:
+                code, _ = trim.count_trim(lambda trial: trim.hold_count(macro, trial), trial_line)
+            print(f"trim code {code}, residual {residual(macro, code):+.1f} fF at the 127/128 transition")
+            return 0
         macro = Macro(setup)
         code = fixed if fixed is not None else trim.trim(macro)
-        if arguments.command == "trim":
-            unit = macro.unit_capacitance(trim.TRIM_TEMPERATURE, trim.TRIM_SUPPLY)
-            edge = trim.transition(macro, code, unit, trim.TRIM_TEMPERATURE, trim.TRIM_SUPPLY)
-            print(f"trim code {code}, residual {(edge - 128 * unit) * 1e15:+.1f} fF at the 127/128 transition")
-            return 0
         reading, _ = macro.convert(sensor, code, temperature, supply)
     except (SimulationError, ValueError) as error:
         print(f"dricap {arguments.command}: {error}", file=sys.stderr)

@@ -49,12 +49,13 @@ def fit(macro, setup, unit, code):
     weights = macro.bank_capacitances(setup.temperature, setup.supply) / unit
     offset, edge = offsets(macro, setup, unit, code, weights[7] * unit)
     step = trim_step(macro, unit, code, edge)
-    noise = blocks.noise(setup, setup.temperature, setup.supply)
+    noise, decision = blocks.noise(setup, setup.temperature, setup.supply)
     delay = blocks.drv_to_strobe(setup, setup.temperature, setup.supply)
     residual = blocks.settling(setup, setup.temperature, setup.supply, delay)
     return model.Parameters(
         corner=setup.name, unit_ff=unit * 1e15, weights=[float(w) for w in weights],
-        offset_ff=offset, trim_code=code, trim_step_ff=step, noise_ff=noise, settling=residual,
+        offset_ff=offset, trim_code=code, trim_step_ff=step, noise_ff=noise, decision_noise_ff=decision,
+        settling=residual,
         source=f"conversion bench, {setup.name}, {setup.temperature:g} C, {setup.supply:g} V")
 
 
@@ -67,6 +68,7 @@ def model_lines(parameters, codes, setup):
               f"offset_trim_ff = {parameters.offset(trim.TRIM_TEMPERATURE, trim.TRIM_SUPPLY):.2f}",
               f"trim_step_ff = {parameters.trim_step_ff:.2f}",
               f"noise_ff = {parameters.noise_ff:.2f}",
+              f"decision_noise_ff = {parameters.decision_noise_ff:.2f}",
               f"settling_residual = {parameters.settling:.2e}"]
     lines += [f"model_code_{units:g}".replace(".", "p") + f" = {code}" for units, code in zip(SENSOR_UNITS, predicted)]
     lines.append(f"model_error_lsb = {difference:.3f}")

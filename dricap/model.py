@@ -6,8 +6,9 @@ A decision keeps its trial bit when
 
 with w_k the charge of bank k in units of Cu, q_os the offset after trim at
 the condition, r the fraction of a transfer left unsettled when the strobe
-fires and n the noise.  VDD multiplies every term alike, so the model works
-in charge as capacitance (fF).
+fires and n the decision noise: the integrator's, the preamp's and the
+latch's.  VDD multiplies every term alike, so the model works in charge as
+capacitance (fF).
 """
 
 import json
@@ -30,7 +31,8 @@ class Parameters:
     offset_ff: dict     # "T,V" -> q_os after trim
     trim_code: int
     trim_step_ff: float
-    noise_ff: float
+    noise_ff: float           # integrator and preamp, the locked figure
+    decision_noise_ff: float  # with the latch's own, the noise that flips decisions
     settling: float
     source: str         # the run that measured them
 
@@ -41,6 +43,10 @@ class Parameters:
             raise ValueError("the unit capacitance must be positive")
         if self.noise_ff < 0:
             raise ValueError("noise must not be negative")
+        # the total holds the locked figure, so it cannot be the smaller beyond rounding
+        if not self.decision_noise_ff >= self.noise_ff - 0.01:
+            raise ValueError(f"decision noise {self.decision_noise_ff!r} fF is below the integrator "
+                             f"and preamp's {self.noise_ff!r} fF")
         if not -1 < self.settling < 1:
             raise ValueError(f"settling residual {self.settling!r} is not a fraction")
 
@@ -96,7 +102,7 @@ def convert(parameters, sensor_ff, temperature, supply, rng=None):
     code = np.zeros(sensor_ff.shape, dtype=int)
     for bit in reversed(range(BITS)):
         trial = code | (1 << bit)
-        noise = 0.0 if rng is None else rng.normal(0.0, parameters.noise_ff, sensor_ff.shape)
+        noise = 0.0 if rng is None else rng.normal(0.0, parameters.decision_noise_ff, sensor_ff.shape)
         keep = charge(parameters, sensor_ff, trial, temperature, supply, noise) > 0
         code = np.where(keep, trial, code)
     return code
@@ -164,6 +170,6 @@ def margins(parameters, sensor_ff, temperature, supply):
 def code_spread(parameters, sensor_ff, temperature, supply):
     """Probability that the noise flips each decision of the noiseless conversion."""
     found, _ = margins(parameters, sensor_ff, temperature, supply)
-    if parameters.noise_ff == 0:
+    if parameters.decision_noise_ff == 0:
         return np.zeros(found.shape)
-    return norm.sf(np.abs(found) / parameters.noise_ff)
+    return norm.sf(np.abs(found) / parameters.decision_noise_ff)

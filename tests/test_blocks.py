@@ -21,7 +21,7 @@ def test_printed_figure():
 def test_compose_reaches_the_project_cells():
     setup = setups.Setup("* models\n", ".subckt bias a b\n.ends\n", Path("/tmp"), 27.0, 1.8, "tt")
     text = blocks.compose(setup, "noise.sp", -40, 1.62)
-    assert text.splitlines()[0] == "Dricap integrator and preamp noise"
+    assert text.splitlines()[0] == "Dricap integrator, preamp and latch noise"
     assert f".include {ROOT}/spice/comparator.spice" in text
     assert ".temp -40" in text and ".param vdd=1.62" in text
     with pytest.raises(SimulationError):
@@ -58,3 +58,30 @@ def test_bank_charges_keep_their_order():
     with pytest.raises(SimulationError):
         bank_charges(time[: len(time) // 2], current[: len(time) // 2], window, 150e-9, 400e-9)
 
+
+
+NOISE_TEXT = ("noise is an estimate\nnoise_ff = 2.10345\nlatch_window_ps = 88.854\nlatch_input_mv = 0.43291\n"
+              "latch_ff = 0.564630\ndecision_ff = 2.17791\n")
+
+
+@pytest.mark.parametrize("text, expected", [
+    (NOISE_TEXT, (2.10345, 2.17791)),
+    (NOISE_TEXT.replace("2.10345", "0.564630", 1).replace("latch_ff = 0.564630", "latch_ff = 2.10345"),
+     (0.56463, 2.17791)),
+])
+def test_noise_gives_the_locked_figure_and_the_decision_noise(monkeypatch, text, expected):
+    monkeypatch.setattr(blocks, "run_deck", lambda *arguments: (None, text))
+    assert blocks.noise(None, 27, 1.8) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("text", [
+    NOISE_TEXT.replace("latch_ff = 0.564630\n", ""),
+    NOISE_TEXT.replace("decision_ff = 2.17791\n", ""),
+    NOISE_TEXT.replace("decision_ff = 2.17791", "decision_ff = 2.66790"),
+    NOISE_TEXT.replace("decision_ff = 2.17791", "decision_ff = 2.10345").replace("latch_ff = 0.564630", "latch_ff = 0"),
+    NOISE_TEXT.replace("noise_ff = 2.10345", "noise_ff = -2.10345"),
+])
+def test_noise_refuses_a_missing_or_inconsistent_figure(monkeypatch, text):
+    monkeypatch.setattr(blocks, "run_deck", lambda *arguments: (None, text))
+    with pytest.raises(SimulationError):
+        blocks.noise(None, 27, 1.8)

@@ -127,6 +127,54 @@ def test_skewed_corner_trims_at_27c_and_1p8v_of_its_process(corner, monkeypatch,
     assert capsys.readouterr().out.splitlines() == ["trim code 19", "128"]
 
 
+class FakeCountingMacro(FakeMacro):
+    """Hold conversions whose decisions are high below trim code 19, the 127/128 transition 1.3 fF
+    above 128 units at every code, and a 25 fF unit; disagree names a code whose decisions split."""
+
+    disagree = None
+
+    def hold_conversions(self, capacitance, code, temperature, supply, conversions):
+        self.conversions.append((capacitance, code, temperature, supply, conversions))
+        if code == self.disagree:
+            return [255, 255, 0b0101_0101, 255, 255]
+        return [255 if code < 19 else 0] * conversions
+
+    def unit_capacitance(self, temperature, supply):
+        return 25e-15
+
+    def decide(self, capacitance, code, temperature, supply, hold=False):
+        self.decisions.append((temperature, supply, hold))
+        return int(capacitance > 128 * 25e-15 + 1.3e-15)
+
+
+def test_make_trim_counts_five_hold_conversions_a_trial(monkeypatch, capsys, tmp_path):
+    monkeypatch.setattr(cli, "CountingMacro", FakeCountingMacro)
+    assert cli.main(["trim", "--folder", str(tmp_path)]) == 0
+    macro = FakeCountingMacro.made
+    assert [code for _, code, _, _, _ in macro.conversions] == [16, 24, 20, 18, 19]
+    assert {(temperature, supply, conversions) for _, _, temperature, supply, conversions in macro.conversions} == \
+        {(27.0, 1.8, 5)}
+    assert set(macro.decisions) == {(27.0, 1.8, False)}
+    *lines, last = capsys.readouterr().out.splitlines()
+    assert lines == ["trial code 16: 40 of 40 decisions high, kept", "trial code 24: 0 of 40 decisions high, dropped",
+                     "trial code 20: 0 of 40 decisions high, dropped", "trial code 18: 40 of 40 decisions high, kept",
+                     "trial code 19: 0 of 40 decisions high, dropped"]
+    # the transition is bisected on a 0.5 fF grid
+    residual = re.fullmatch(r"trim code 19, residual ([-+][0-9.]+) fF at the 127/128 transition", last)
+    assert residual and float(residual.group(1)) == pytest.approx(1.3, abs=0.3)
+
+
+def test_make_trim_fails_when_the_decisions_of_a_trial_disagree(monkeypatch, capsys, tmp_path):
+    monkeypatch.setattr(cli, "CountingMacro", FakeCountingMacro)
+    monkeypatch.setattr(FakeCountingMacro, "disagree", 24)
+    assert cli.main(["trim", "--folder", str(tmp_path)]) == 2
+    captured = capsys.readouterr()
+    assert captured.out.splitlines() == ["trial code 16: 40 of 40 decisions high, kept",
+                                         "trial code 24: 36 of 40 decisions high, kept"]
+    assert captured.err.strip().splitlines() == [
+        "dricap trim: the 40 decisions at trial code 24 disagree (36 high); a silent transient must decide every one alike"]
+
+
 BAD_MAKE_ARGUMENTS = [("CORNER=nokit", "corner"), ("TEMP=150", "temperature"), ("VDD=3.3", "supply"),
                       ("CS=20p", "capacitance"), ("TRIM=32", "trim")]
 
@@ -183,6 +231,7 @@ def test_check_of_good_arguments_makes_nothing(capsys, tmp_path, monkeypatch):
 
     monkeypatch.setattr(setup, "from_arguments", refused)
     monkeypatch.setattr(cli, "Macro", refused)
+    monkeypatch.setattr(cli, "CountingMacro", refused)
     folder = tmp_path / "run"
     assert cli.main(["check", "run", "--corner", "ss", "--temp", "-40", "--vdd", "1.62", "--cs", "6.375p",
                      "--trim", "31", "--folder", str(folder)]) == 0

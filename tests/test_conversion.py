@@ -49,7 +49,7 @@ def test_trim_step_in_either_direction(code):
 
 def test_model_lines_compare_with_the_transistor_codes():
     parameters = model.Parameters("tt", 25.0, [float(1 << bit) for bit in range(8)], {"27,1.8": -0.4},
-                                  trim_code=16, trim_step_ff=2.6, noise_ff=2.1, settling=1e-5,
+                                  trim_code=16, trim_step_ff=2.6, noise_ff=2.1, decision_noise_ff=2.2, settling=1e-5,
                                   source="test")
     lines = dict(line.split(" = ") for line in conversion.model_lines(parameters, [20, 75, 130, 185, 239], corner(27.0, 1.8)))
     assert lines["model_error_lsb"] == "0.000" and lines["w7"] == "128.0000" and lines["offset_ff"] == "-0.40"

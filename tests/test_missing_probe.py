@@ -5,7 +5,8 @@ from dricap import setup
 from dricap.setup import ROOT
 
 BENCH = ROOT / "benches" / "comparator.sp"
-THRESHOLD_FIGURES = ("offset_mv", "trim_range_mv", "trim_step_mv", "hold_shift_mv", "hold_step_ratio")
+THRESHOLD_FIGURES = ("offset_mv", "trim_range_mv", "trim_step_mv", "hold_shift_mv", "hold_step_ratio",
+                     "hold_step_ratio_code1", "hold_step_ratio_code30")
 SOURCE = "bsource source 0 v = v(ref) + v(amplitude)*v(shape)"
 
 
@@ -19,15 +20,15 @@ def _replace(body, old, new):
     return body.replace(old, new)
 
 
-def _run_copy(tmp_path, changes=(), every_code=False):
-    """The comparator bench at tt, 27 C and 1.8 V with one bisection step a threshold,
+def _run_copy(tmp_path, changes=(), every_code=False, steps=1):
+    """The comparator bench at tt, 27 C and 1.8 V with steps bisection steps a threshold,
     after each (old, new) replacement in changes."""
     corner = setup.from_arguments("tt", 27.0, 1.8, tmp_path)
     body = BENCH.read_text().split("\n", 1)[1]
     body = re.sub(r"(?m)^\.include .*$", "", body)
-    body = _replace(body, "repeat 15", "repeat 1")
+    body = _replace(body, "repeat 13", f"repeat {steps}")
     if not every_code:
-        body = _replace(body, "foreach code 0 16 31 16", "foreach code 16")
+        body = _replace(body, "foreach entry 0 31 1 2 101 16 17 116 30 130", "foreach entry 16")
     for old, new in changes:
         body = _replace(body, old, new)
     deck = tmp_path / "comparator_copy.sp"
@@ -38,7 +39,8 @@ def _run_copy(tmp_path, changes=(), every_code=False):
 
 
 def test_bench_prints_every_figure(tmp_path):
-    figures = _run_copy(tmp_path, every_code=True)
+    # the hold ratios need neighbouring codes apart, so the search must resolve a step
+    figures = _run_copy(tmp_path, every_code=True, steps=9)
     assert figures["resolve_ns"] > 0
     assert 2 < figures["preamp_gain"] < 20
     assert figures["idd_ua"] > 0

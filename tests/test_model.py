@@ -11,7 +11,8 @@ BINARY = [float(1 << bit) for bit in range(8)]
 
 
 def parameters(weights=BINARY, offset=0.0, **extra):
-    values = dict(trim_code=16, trim_step_ff=2.5, noise_ff=0.0, settling=0.0, source="test")
+    values = dict(trim_code=16, trim_step_ff=2.5, noise_ff=0.0, decision_noise_ff=0.0, settling=0.0,
+                  source="test")
     values.update(extra)
     return model.Parameters("tt", UNIT, list(weights), {"27,1.8": offset, "125,1.98": offset + 2.0}, **values)
 
@@ -81,7 +82,7 @@ def test_linearity_of_an_ideal_and_a_wide_msb():
 
 
 def test_noise_is_seeded_and_spreads_the_decisions():
-    noisy = parameters(noise_ff=5.0)
+    noisy = parameters(noise_ff=1.0, decision_noise_ff=5.0)
     sensor = np.full(2000, 100.0 * UNIT)
     first = model.convert(noisy, sensor, 27, 1.8, np.random.default_rng(3))
     second = model.convert(noisy, sensor, 27, 1.8, np.random.default_rng(3))
@@ -90,6 +91,23 @@ def test_noise_is_seeded_and_spreads_the_decisions():
     flips = model.code_spread(noisy, np.array([100.0 * UNIT, 100.5 * UNIT]), 27, 1.8)
     assert flips[:, 0].max() == pytest.approx(0.5)
     assert flips[:, 1].max() < 0.01
+
+
+def test_the_decision_noise_flips_decisions_not_the_locked_figure():
+    # a decision 2.5 fF from its threshold flips with 0.6% at 1 fF and 31% at 5 fF
+    sensor = np.array([100.1 * UNIT])
+    locked = model.code_spread(parameters(noise_ff=5.0, decision_noise_ff=5.0), sensor, 27, 1.8)
+    total = model.code_spread(parameters(noise_ff=1.0, decision_noise_ff=5.0), sensor, 27, 1.8)
+    quiet = model.code_spread(parameters(noise_ff=1.0, decision_noise_ff=1.0), sensor, 27, 1.8)
+    assert np.array_equal(locked, total)
+    assert total[:, 0].max() == pytest.approx(0.3085, abs=0.001)
+    assert quiet[:, 0].max() == pytest.approx(0.0062, abs=0.0005)
+
+
+@pytest.mark.parametrize("locked, total", [(2.1, 1.9), (2.1, -1.0), (-0.1, 2.0)])
+def test_a_decision_noise_below_the_locked_figure_is_refused(locked, total):
+    with pytest.raises(ValueError):
+        parameters(noise_ff=locked, decision_noise_ff=total)
 
 
 def test_parameters_round_trip_and_reject_garbled_files(tmp_path):
@@ -105,8 +123,8 @@ def test_parameters_round_trip_and_reject_garbled_files(tmp_path):
         model.Parameters.load(tmp_path / "garbled.json")
 
 
-@pytest.mark.parametrize("name", ["offset_ff", "trim_code", "trim_step_ff", "noise_ff", "settling", "source",
-                                  "corner", "unit_ff", "weights"])
+@pytest.mark.parametrize("name", ["offset_ff", "trim_code", "trim_step_ff", "noise_ff", "decision_noise_ff",
+                                  "settling", "source", "corner", "unit_ff", "weights"])
 def test_a_file_without_a_parameter_is_refused(tmp_path, name):
     path = tmp_path / "model.json"
     parameters().dump(path)

@@ -28,7 +28,7 @@ def png_size(path):
 
 def parameters(path, source="made-up parameters"):
     model.Parameters(corner="tt", unit_ff=UNIT_FF, weights=[1.01, 1.98, 4.03, 7.96, 16.05, 31.9, 64.1, 127.8],
-                     offset_ff={"27,1.8": 0.6}, trim_code=18, trim_step_ff=2.2, noise_ff=2.1,
+                     offset_ff={"27,1.8": 0.6}, trim_code=18, trim_step_ff=2.2, noise_ff=2.1, decision_noise_ff=2.2,
                      settling=0.001, source=source).dump(path)
     spread = {"seeds": 4, "dnl_min": [-0.02] * 254, "dnl_max": [0.02] * 254, "inl_min": [-0.01] * 255,
               "inl_max": [0.01] * 255}

@@ -11,7 +11,7 @@ IDEAL = [float(1 << k) for k in range(8)]
 def parameters(weights=IDEAL, unit_ff=25.0, offset_ff=0.0, settling=0.0, corner="tt"):
     return model.Parameters(corner=corner, unit_ff=unit_ff, weights=list(weights),
                             offset_ff={"27,1.8": offset_ff, "125,1.98": 40.0}, trim_code=16,
-                            trim_step_ff=2.5, noise_ff=2.0, settling=settling, source="test")
+                            trim_step_ff=2.5, noise_ff=2.0, decision_noise_ff=2.2, settling=settling, source="test")
 
 
 def typical():
