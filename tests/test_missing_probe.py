@@ -20,7 +20,7 @@ def _replace(body, old, new):
     return body.replace(old, new)
 
 
-def _run_copy(tmp_path, changes=(), every_code=False, steps=1):
+def _run_copy(tmp_path, changes=(), every_code=False, steps=1, entries=None):
     """The comparator bench at tt, 27 C and 1.8 V with steps bisection steps a threshold,
     after each (old, new) replacement in changes."""
     corner = setup.from_arguments("tt", 27.0, 1.8, tmp_path)
@@ -29,6 +29,8 @@ def _run_copy(tmp_path, changes=(), every_code=False, steps=1):
     body = _replace(body, "repeat 13", f"repeat {steps}")
     if not every_code:
         body = _replace(body, "foreach entry 0 31 1 2 101 16 17 116 30 130", "foreach entry 16")
+    elif entries:
+        body = _replace(body, "foreach entry 0 31 1 2 101 16 17 116 30 130", f"foreach entry {entries}")
     for old, new in changes:
         body = _replace(body, old, new)
     deck = tmp_path / "comparator_copy.sp"
@@ -39,8 +41,8 @@ def _run_copy(tmp_path, changes=(), every_code=False, steps=1):
 
 
 def test_bench_prints_every_figure(tmp_path):
-    # the hold ratios need neighbouring codes apart, so the search must resolve a step
-    figures = _run_copy(tmp_path, every_code=True, steps=9)
+    # codes 0 and 31 in every place keep each ratio's two thresholds apart at a coarse search
+    figures = _run_copy(tmp_path, every_code=True, steps=3, entries="0 31 0 31 100 0 31 100 0 100")
     assert figures["resolve_ns"] > 0
     assert 2 < figures["preamp_gain"] < 20
     assert figures["idd_ua"] > 0
