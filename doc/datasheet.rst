@@ -29,7 +29,7 @@ Block diagram
    * - array
      - 255 units of cap_mim_m3_1 in banks of 1 to 128, each bank driven by AND(sel, drv) so that its plate rests at VSS in ph1, and the EXC driver
    * - comparator
-     - Drawn core (preamp with a common-centroid input pair and resistive loads, sample switch with a half-size dummy, StrongARM latch with the trim pair) and a wrapper with the 1 pF hold capacitor, trim strings and trim DAC, SR latch and buffers
+     - Drawn core (preamp with a common-centroid input pair and resistive loads, sample switch with a half-size dummy, StrongARM latch with the trim pair) and a wrapper with the 4 pF hold capacitor, trim strings and trim DAC, SR latch and buffers
    * - bias
      - Beta multiplier with res_high_po and a start-up circuit that turns off once the core conducts
    * - phases
@@ -37,7 +37,7 @@ Block diagram
    * - SAR
      - SystemVerilog successive-approximation register on the falling CLK edge, with asynchronous reset, START and DONE
 
-The comparator compares vint with its own reset level, which is held on 1 pF when the sample switch opens after ph1 falls. The integrator's offset and the reset switch's charge injection are in both inputs and cancel, so the trim corrects only the comparator's own offset. The trim is an auxiliary input pair in the StrongARM latch, whose gates are driven from a current DAC into two res_high_po strings.
+The comparator compares vint with its own reset level, which is held on 4 pF when the sample switch opens after ph1 falls. The integrator's offset and the reset switch's charge injection are in both inputs and cancel, so the trim corrects only the comparator's own offset. The trim is an auxiliary input pair in the StrongARM latch, whose gates are driven from a current DAC into two res_high_po strings.
 
 Pins
 ----
@@ -273,13 +273,15 @@ The trim sets the comparator's threshold on a decision at zero charge, so it doe
 
 1. Bring the part to 27 C and 1.8 V and connect the 3.2 pF kit capacitor between EXC and SNS.
 2. Assert HOLD. drv stays low, so EXC and every bank plate stay still and each decision sees only the comparator's offset.
-3. Find TRIM[4:0] by successive approximation from the MSB. Each trial sets the next bit and makes one decision, and the bit is kept when the decision is 1 (input above the threshold).
+3. Find TRIM[4:0] by successive approximation from the MSB. Each trial sets the next bit and runs five conversions back to back with START held high. With HOLD asserted each bit of a code is one decision on the same zero charge, so a trial counts the ones in five codes, 40 decisions. The bit is kept when 20 or more of the 40 are 1 (input above the threshold).
 4. The trim code is the highest code kept plus one, which is the lowest code that decides 0.
 5. Release HOLD and hold the code over temperature and supply.
 
-The trim testbenches read the decision at the comparator output after the first transfer. On a tester the decision is read at CODE: with HOLD asserted every decision of a conversion is made on the same zero charge, so a noiseless conversion reads 255 for a decision of 1 and 0 for a decision of 0. This follows from the SAR's logic and was not simulated.
+The count is the median of the 40 decisions, which lies on the input's side of the threshold for any noise symmetric about zero, and a tie counts as 1. The decision noise is about 1.7 to 2.4 fF rms against a step of about 2.5 to 2.9 fF. In the script model of the search (``make trim-model``), one decision a trial leaves 1.4 to 6% of parts more than one code from the noiseless code, and the count leaves none in 20,000.
 
-Without HOLD the search would end at the lowest code that decides 0, which leaves a residual of up to one whole step, always of one sign. With HOLD asserted the fixed DAC unit that balances code 16 on one trim string is dumped into VDD, which raises the threshold by half a step, and the search then rounds to the nearest code. The residual offset at 27 C and 1.8 V lies within half a step of either sign. If the search keeps every bit, or code 0 still decides 0, the offset lies outside the trim range.
+``make trim`` runs this procedure on the transistors and reads CODE as a tester does. It prints each trial's code and count (for example ``trial code 16: 0 of 40 decisions high, dropped``), then the trim code and the residual at the 127/128 transition, bisected on the MSB decision to 0.5 fF. The simulated devices are silent, so all 40 decisions of a trial must agree, and ``make trim`` stops with a message naming the trial and a non-zero exit if any trial's decisions disagree. The sign-off testbenches trim on one decision a trial at the comparator output, which gives the same code in a silent transient. ``make noisy-trim`` repeats the search with seeded noise at the comparator input, as recorded in Offset over mismatch (Trim with noise).
+
+Without HOLD the search would end at the lowest code that decides 0, which leaves a residual of up to one whole step, always of one sign. The fixed DAC unit that balances code 16 is split into two halves on one trim string, and HOLD steers one of them to the other string. Both trim gates then move by the same half unit, which raises the threshold by half a step at every code, and the search rounds to the nearest code. The residual offset at 27 C and 1.8 V lies within half a step of either sign. If the search keeps every bit, or code 0 still decides 0, the offset lies outside the trim range.
 
 .. list-table:: Trim figures
    :header-rows: 1
@@ -301,14 +303,14 @@ Without HOLD the search would end at the lowest code that decides 0, which leave
      - whole sign-off run at commit 7b9c99d, extracted core
    * - Trim step at the comparator input, 27 C and 1.8 V
      -
-     - 0.345 (tt), 0.299 (ss), 0.394 (ff)
+     - 0.340 (tt), 0.283 (ss), 0.405 (ff)
      - mV
-     - make trimstep at commit 87427e4, extracted core
+     - make trimstep at commit e03f90d with the cascode gate string of 50326bc, extracted core
    * - Largest change of the trim step over temperature and supply
      - within +-10%
-     - +6.3% (tt), +6.5% (ss), +8.8% (ff)
+     - +9.0% (tt), +6.8% (ss), +12.4% (ff, at 125 C and 1.62 V, outside the budget)
      -
-     - make trimstep at commit 87427e4, extracted core
+     - make trimstep at commit e03f90d with the cascode gate string of 50326bc, extracted core
    * - Trim codes over eight mismatch samples at typical
      -
      - 10 to 22

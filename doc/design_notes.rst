@@ -284,3 +284,107 @@ The device-by-device sum of the design review's fourth round gave 1.08 mV from t
 The design review's fourth round measured 1.66 mV at 27 C and 1.84 mV worst of the five offset conditions in the whole macro, on 15 samples (seed 7) with the extracted core. Its block-held runs found no change with the integrator held, under 1.5 fF with the phase generator, bias and array held, and a per-sample difference of about 0.17 mV with the comparator wrapper held. The reference here (1.338 +- 0.170 mV) lies 0.9 sigma of the combined sampling error below 1.66 +- 0.31 mV, and agrees with the comparator testbench's 1.32 mV on 32 samples. The wrapper's groups add 0.22 mV in quadrature, mostly the common-mode sinks (0.192 mV) and the near-flat sources (0.105 mV), in line with the held wrapper's 0.17 mV. The core extracted from the landed layout holds each drawn finger as a device with a draw of its own, and nfet_01v8's geometry terms grow as a finger narrows (xla as two 4 um fingers, 2.802 mV against 2.658 mV). Over the weighted devices the drawn fingers give 1.271 mV against 1.256 mV for the schematic. The worst of five conditions takes each sample's offset of largest magnitude over the five, so its sigma is not the spread at 27 C and is not compared with it here.
 
 Four groups dominate. The preamp pair holds 53% of the expected variance (68% of the reference's), the latch input pair 21%, the nmos cross pair 10% and the trim pair 9%. Four times the area of the preamp pair halves its share and takes the expected sigma to 0.995 mV. For the latch input pair, the nmos cross pair and the trim pair the geometry terms fall as well (factors 0.48, 0.43 and 0.36), which gives 1.174, 1.230 and 1.229 mV. All four at four times their area give 0.682 mV. These figures hold each device's weight as it is, and a larger latch device also changes its own weight and the latch's speed, so a resized comparator must be run through the study again. The plan's 0.9 mV applies to the worst of the five conditions at every process.
+
+Comparator resized for a smaller offset
+---------------------------------------
+
+The contribution study above put 68% of the raw offset's variance in the preamp pair and most of the
+rest in the latch input, nmos cross and trim pairs, each referred to vint through the preamp gain.
+The comparator was therefore changed in four ways at once. The preamp pair went to 240/3 (eight times
+the first pair's area at twice its W/L, which also raises gm in weak inversion). The latch input and
+cross pairs went to four times their area at the same W/L, and the preamp loads to four times their
+area with a 25% larger drop, which raises the gain from 6.4 to 8.0 at typical. The hold capacitor
+went from 1 pF to 4 pF.
+
+Four failures were met on the way, each mended before the next step.
+
+* With the pair at four times its area on the 1 pF hold capacitor, the preamp gain fell from 6.42 to
+  5.18 at typical. The held node follows the tail through xm2's gate capacitance and divides the
+  input, which the study measured at 0.126 of a step on the first pair. A 4 pF hold capacitor
+  brought the gain back.
+* The trim pair scaled with the latch to 1.8/0.6 gave a step of 0.86 mV against 0.35 mV, because
+  the longer latch devices change the trim pair's weight by about 2.1 times. The trim pair was set
+  to 1.0/0.6, which gives 0.341, 0.297 and 0.401 mV at typical, slow and fast on the extracted core.
+* Loads with a 50% larger drop gave a gain of 9.6 at typical but 4.75 at fast, with a step of
+  0.89 mV there, because the pair went into triode at 125 C. A 25% larger drop was kept.
+* With the cascode gate string scaled with the loads, the first mismatch samples at typical drifted
+  by up to 11 fF at code 16 between 27 C, 1.8 V and 125 C, 1.62 V. The comparator testbench at tt,
+  125 C and 1.62 V gave a gain of 5.94 and a step 47% above that at 27 C, the pair again near
+  triode. The string was returned to 4 x 85 kohm, so the cascode gate sits above the outputs and
+  the pair keeps its drain voltage. The same condition then gave a gain of 8.24 and a step 6.6%
+  above that at 27 C. That partial mismatch run was stopped and its samples were not kept.
+
+Two drawing failures were met. Fingers of 30 um in the two-row pair left diffusion more than 15 um
+from a substrate tap (LU.2 at 26 places), so each row holds sixteen fingers of 15 um. Latch input
+fingers of 8 um did the same for the cross pair, so the input pair is drawn as four fingers of 4 um.
+The split HOLD unit was first written as one device at l = 30, for which the kit has no model bin
+at w = 0.84, so each half is two units in series.
+
+The comparator testbench on the extracted core, run through signoff sim at each sign-off corner
+after these changes, gave the figures below. The settling testbench at slow gave 409.1 ns (350.1 ns
+before), the loop margins stayed above 97 degrees, and the kickback on the integrator output rose
+from 0.13 to 0.64 mV at typical, which no row limits.
+
+=================  =======  =====  =====
+Figure             typical  slow   fast
+=================  =======  =====  =====
+Preamp gain        8.03     6.75   8.53
+Trim step (mV)     0.341    0.297  0.401
+Trim range (mV)    10.56    9.21   12.45
+Decision time (ns) 1.00     1.60   0.77
+=================  =======  =====  =====
+
+The preamp pair's stress terms are now equal by construction. Each row holds the complement of the
+other, so each device has one finger at every position along the diffusion, and the layout script's
+mean of 1/(SA + L/2) + 1/(SB + L/2), from its own drawn coordinates, is 0.0977 per um for both
+devices (tests/test_layout_stress.py). With the kit's kvth0 and ku0 for nfet_01v8_lvt the first
+pair's AABBBBAA row gave 0.818 mV of threshold and 0.128 mV of mobility difference, 0.95 mV in all,
+and the new drawing gives none. The extracted core's offset at code 16 without mismatch was
+-0.049 mV against -0.053 mV for the schematic core, at the intermediate 120/3 pair.
+
+HOLD's half step
+----------------
+
+HOLD once dumped the one fixed DAC unit on trimm into VDD, so it moved only one trim gate while the
+code set that gate's operating point, and its shift ran from 0.2 to 0.72 of a step over the codes.
+The unit is now split into two halves, each two units in series. One stays on trimm, and HOLD steers
+the other from trimm to trimp, so both gates move by the same half unit. The comparator testbench
+measures HOLD's shift at codes 1, 16 and 30 against the step to the next code, and gave 0.47 to 0.50
+at every corner on the extracted core.
+
+Trim step over temperature and supply
+-------------------------------------
+
+``make trimstep`` on the resized comparator (at commit e03f90d with the cascode gate string of
+50326bc, extracted core) gave the steps below in mV at the comparator input.
+
+==============  =====  =====  ======
+Condition       tt     ss     ff
+==============  =====  =====  ======
+27 C, 1.8 V     0.340  0.283  0.405
+-40 C, 1.62 V   0.371  0.297  0.451
+-40 C, 1.98 V   0.349  0.284  0.422
+125 C, 1.62 V   0.363  0.302  0.455
+125 C, 1.98 V   0.319  0.268  0.377
+Largest change  +9.0%  +6.8%  +12.4%
+==============  =====  =====  ======
+
+The step holds within +-10% at tt and ss, and misses at ff by 2.4 points at 125 C and 1.62 V. The
+step now changes with supply by about 12% between 1.62 and 1.98 V at hot, where the first comparator
+changed by about 6%, so the supply dependence came in with the resize. Its cause has not been
+traced, and the miss stays on the pending list. Its effect on the offset is small, because the
+smaller raw offset needs fewer codes of correction, as the drift record with forced far codes shows.
+
+Latch noise
+-----------
+
+The noise testbench estimates the latch's own noise from the input pair's density at the operating
+point early in the strobe (drains held at the precharge level) over the integration window that a
+second, strobed latch measures, sigma squared = Sin/(2T) for white noise. Three failures were met.
+Holding the latch outputs instead of the drains put the input pair in triode and read about ten
+times the density. A 1 ns maximum step jumped across the strobe edge, so the window is now run over
+7 ns at a 5 ps step. At slow the strobe came after the shorter run ended, and the failed measure's
+Error line made signoff drop every figure of the bench, the locked one included. The run is now
+longer, and each measure runs only where its crossing exists. The estimate is three to five times
+below the architecture's 1.3 mV at the latch input, and it errs high, because the latch keeps
+averaging after the window.

@@ -129,23 +129,23 @@ Cases 19 to 26 come from a reading of the signed-off design, with a sensitivity 
    * - 19
      - The comparator's raw offset has a sigma of 1.84 mV at its input, worst of five conditions, twice the planned 0.9 mV, so the 5-bit trim reaches only 2.4 to 3.3 sigma. About 1.3 mV of it is not explained by the comparator's devices.
      - fails offset after trim beyond about 3 sigma
-     - Open. An offset contribution table by simulation, then a smaller raw offset, belong to the comparator's next change.
-     - pending (review-case-19)
+     - The contribution study traced the whole spread to the preamp pair (68% of the variance), the latch input, nmos cross and trim pairs, and the loads, and found what the device sum missed: the held node's division of the input and nfet_01v8's geometry terms. The pair went to eight times its area, the latch pairs and loads to four times, the gain from 6.4 to 8.0, and the hold capacitor to 4 pF.
+     - make contributions (design notes, Offset contributions); make mismatch at typical and slow, with the raw sigma in mV and the reach in sigma at tt, ss and ff (Offset over mismatch)
    * - 20
      - The production trim takes one decision a bit while the decision noise is 2.1 to 2.7 fF against a 2.9 fF step, so the residual spreads about 2.5 fF where a silent transient shows 0.96 fF.
      - fails offset after trim for about 1% of parts
-     - Open. A trim decided by a count over several HOLD conversions, and the latch noise in the estimate and the model, belong to the comparator's next change.
-     - pending (review-case-20)
+     - make trim decides each trial by a count over the 40 decisions of five HOLD conversions, and fails when they disagree in the silent transient. The model flips decisions with the total decision noise, latch included. The benches keep one decision a trial.
+     - tests/test_counting.py and tests/test_cli.py; make trim-model (script model of the search); make noisy-trim, 16 noise seeds at typical with single decisions and with the count (Offset over mismatch, Trim with noise)
    * - 21
      - The trim correction grows 9.8% at 125 C and 1.62 V, and no bench runs a large correction at slow or fast.
      - margin
-     - Open. A recorded run with forced far codes at tt, ss and ff belongs to the comparator's next change.
-     - pending (review-case-21)
+     - The resize shrinks the corrections, and make drift measures the correction at forced codes 2 and 30 against code 16 at the five offset conditions at tt, ss and ff.
+     - make drift (Trim correction at far codes); tests/test_drift.py
    * - 22
      - The preamp pair sits in one diffusion, so its two devices see different diffusion lengths, about 8 to 9 fF of systematic offset that no bench can see because the extraction writes no sa/sb.
      - spends about 3 trim codes
-     - Open. A stress-neutral arrangement with a unit test of each device's mean SA and SB belongs to the comparator's next change.
-     - pending (review-case-22)
+     - The pair is drawn as two rows of sixteen fingers, each the complement of the other, so each device has one finger at every position along the diffusion. The layout script computes each device's mean 1/(SA + L/2) + 1/(SB + L/2) from its own coordinates, 0.0977 per um for both.
+     - tests/test_layout_stress.py (the drawn pair within 1%, the first AABBBBAA row refused)
    * - 23
      - Four measurements passed a broken input: settling read 0 ns for a flat vint, the comparator's threshold read as the window's edge when it lay outside, a phase margin of 270 degrees was accepted, and a negative supply current met its row.
      - a row can pass a broken circuit
@@ -169,8 +169,8 @@ Cases 19 to 26 come from a reading of the signed-off design, with a sensitivity 
    * - 27
      - Adding the latch noise to the locked noise figure would fail the noise row, and a separate offset bank for the differential mode would load SNS in single mode too.
      - fails the locked noise row
-     - Open. The total with the latch is to be a figure of its own, and the differential mode drives bank 7 inverted in place of a separate bank.
-     - pending (review-case-27)
+     - The locked figure stays the integrator's and preamp's. The noise testbench prints the latch's own noise and the total decision noise as figures of their own, and the model and the trim analysis use the total. The differential mode is to drive bank 7 inverted in place of a separate bank.
+     - noise testbench (noise_ff, latch_ff, decision_ff); tests/test_model.py and tests/test_blocks.py; the differential mode stays pending (differential-mode)
    * - 28
      - Five HOLD conversions a trial in every bench, and the differential conversions inside the conversion bench, would push the critical path of CI past its aim.
      - misses the CI aim
@@ -184,8 +184,8 @@ Cases 19 to 26 come from a reading of the signed-off design, with a sensitivity 
    * - 30
      - HOLD moves one trim gate only, while the code sets that gate's operating point, so the hold shift runs from 0.28 to 0.66 of a step over codes 2 to 25 at tt.
      - margin
-     - Open. Two half units, one of which HOLD steers to the other gate, belong to the comparator's next change.
-     - pending (review-case-30)
+     - The fixed unit is split into two halves, and HOLD steers one from trimm to trimp, so both gates move equally. The comparator testbench prints HOLD's shift against the step to the next code at codes 1, 16 and 30.
+     - rows hold_half_step, hold_half_step_code1 and hold_half_step_code30 at every corner
    * - 31
      - Differential rows written in pF fail at cap low, where the range is -2.70 to +2.69 pF.
      - a project row fails as written
