@@ -120,9 +120,9 @@ Largest change  +6.3%  +6.5%  +8.8%
 Comparator core layout
 ----------------------
 
-The core (preamp pair, cascodes, loads, sample switch with its dummy, and the latch with its trim pair) is drawn by layout/comparator_core.py, mirror-symmetric about one axis. The preamp pair is one diffusion of 15 um fingers, dummy AABBBBAA dummy. The bias mirror, the preamp tail, the cascode gate string, the trim strings and DAC, the 1 pF hold capacitor, the preamp output capacitors, the SR latch and the buffers stay in the wrapper.
+The core (preamp pair, cascodes, loads, sample switch with its dummy, and the latch with its trim pair) is drawn by layout/comparator_core.py, mirror-symmetric about one axis. The preamp pair is two rows of sixteen 15 um fingers with a dummy at each end, AABBBBAAAABBBBAA over its complement, with a substrate tap between the rows (the first core had one row, dummy AABBBBAA dummy, at a quarter of the area). The bias mirror, the preamp tail, the cascode gate string, the trim strings and DAC, the 4 pF hold capacitor, the preamp output capacitors, the SR latch and the buffers stay in the wrapper. The core is 8244 um2.
 
-In the first drawn core the comparator bench read an offset at code 16, without mismatch, 0.20 mV above the schematic at typical and 0.29 mV at slow. The strobe's precharge bus ran across the middle of the latch on met2, and the two cross-coupling wires sit at different heights, so latch_a coupled 0.383 fF to the strobe and latch_b 0.318 fF. With that pair of capacitors made equal in a copy of the extracted netlist the shift was gone. The bus is now two halves that stop short of the latch, each fed from its own strap.
+In the first drawn core, at the first sizes, the comparator bench read an offset at code 16, without mismatch, 0.20 mV above the schematic at typical and 0.29 mV at slow. The strobe's precharge bus ran across the middle of the latch on met2, and the two cross-coupling wires sit at different heights, so latch_a coupled 0.383 fF to the strobe and latch_b 0.318 fF. With that pair of capacitors made equal in a copy of the extracted netlist the shift was gone. The bus is now two halves that stop short of the latch, each fed from its own strap.
 
 .. list-table:: Offset at trim code 16 without mismatch, comparator bench (signoff sim), mV
    :header-rows: 1
@@ -321,8 +321,8 @@ The split HOLD unit was first written as one device at l = 30, for which the kit
 at w = 0.84, so each half is two units in series.
 
 The comparator testbench on the extracted core, run through signoff sim at each sign-off corner
-after these changes, gave the figures below. The settling testbench at slow gave 409.1 ns (350.1 ns
-before), the loop margins stayed above 97 degrees, and the kickback on the integrator output rose
+after these changes, gave the figures below. The settling testbench at slow gave 380.3 ns (350.1 ns
+before) in the whole sign-off run at commit 47a0fa6, the loop margins stayed above 88 degrees, and the kickback on the integrator output rose
 from 0.13 to 0.64 mV at typical, which no row limits.
 
 =================  =======  =====  =====
@@ -372,8 +372,16 @@ Largest change  +9.0%  +6.8%  +12.4%
 The step holds within +-10% at tt and ss, and misses at ff by 2.4 points at 125 C and 1.62 V. The
 step now changes with supply by about 12% between 1.62 and 1.98 V at hot, where the first comparator
 changed by about 6%, so the supply dependence came in with the resize. Its cause has not been
-traced, and the miss stays on the pending list. Its effect on the offset is small, because the
-smaller raw offset needs fewer codes of correction, as the drift record with forced far codes shows.
+traced, and the miss stays on the pending list.
+
+The record with forced far codes (``make drift``, Trim correction at far codes) shows a larger
+growth in the macro. There the correction at codes 2 and 30 grows by +13.6 to +14.4% at tt and ss and
+by +18.3 to +19.4% at ff, at 125 C and 1.62 V against 27 C and 1.8 V after scaling by the supply, against +6.8% for the step
+in the comparator testbench alone at tt. The first comparator showed the same gap on a smaller
+scale (+9.8% against +6.3%). The part that arises in the macro has not been traced, and this first
+attempt leaves the +-10% budget missed. Its effect on the offset is small at the resized raw
+offset. A part at three sigma needs about six codes of correction, about 15 fF, and 14% of that is
+about 2 fF at the one condition.
 
 Latch noise
 -----------

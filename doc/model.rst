@@ -37,7 +37,10 @@ No parameter is typed in or fitted to the transistor codes. Each comes from a bl
      - The same transition at the neighbouring trim code, at 27 C 1.8 V.
    * - noise
      - noise_ff
-     - The noise bench's estimate: the .noise densities of the integrator and preamp in transfer, with the held reset level and the reset switch's noise on Cf added as powers. ngspice has no periodic noise analysis, so this is an estimate.
+     - The noise bench's estimate: the .noise densities of the integrator and preamp in transfer, with the held reset level and the reset switch's noise on Cf added as powers. ngspice has no periodic noise analysis, so this is an estimate. It is the locked noise figure.
+   * - decision noise (n)
+     - decision_noise_ff
+     - The power sum of noise_ff and the latch's own noise, which the noise bench estimates from the latch input pair's density early in the strobe over the latch's measured integration window. This is the noise that flips a decision.
    * - r
      - settling_residual
      - The settling bench (255 units against the 128-unit bit) gives vint after drv rises, and the phase generator's bench gives the time from drv rising to the strobe. r is the part of the step still missing at that time.
@@ -49,7 +52,7 @@ Transistors against the model
 
 ``make model CORNER=... TEMP=... VDD=...`` runs the conversion bench's trim, conversions and block simulations from the command line, then the linearity. The linearity is given for the nominal array and for 32 fixed-seed mismatch samples of it (MIM mismatch of every unit, seeds 1 to 32), each sample with its own bank weights and Cu and with the nominal offset, noise and settling.
 
-The three runs below were made on 2026-12-23 with the code of commit 902b226, with the comparator core extracted from its layout and the other blocks from their schematics. Each took about 13 minutes on one thread.
+The three runs below were made on 2026-12-23 with the code of commit 902b226, with the comparator core extracted from its layout and the other blocks from their schematics. Each took about 13 minutes on one thread. They predate the resized comparator, whose typical run (``make model CORNER=tt`` at commit 50326bc, benches/model_typical.json) gave the same codes and linearity with an offset of -0.37 fF, a step of 2.52 fF, noise_ff 1.66 fF and decision_noise_ff 1.69 fF.
 
 .. list-table:: make model at the three corners, extracted core
    :header-rows: 1

@@ -57,11 +57,11 @@ Runs too long for CI are make targets whose results are recorded in doc/:
 
 ## Results
 
-From the whole `.ci/run` on a clean clone of commit 7b9c99d with an empty HOME on 2026-12-23, on 8 cores: 16 min 13 s in all. `signoff run signoff/comparator.toml` and `signoff run signoff/dricap.toml` both ended in SIGNOFF PASS. The spec check of the macro took 703 s and its three faults 6 s, and the unit tests 2 min 11 s. The longest runs were the conversion bench (6.7 to 7.2 min a corner, the slow one longest) and the offset bench's mismatch samples (4.8 to 5.5 min each); an offset run at a corner took about 3.1 min. The commits after 7b9c99d change only the README, the datasheet and the model record.
+From the whole `.ci/run` on a clean clone of commit 47a0fa6 with an empty HOME on 2026-12-23, on 8 cores: 37 min 23 s in all, over the 25-minute aim and the specification's 30 minutes (listed in signoff/pending as ci-time). `signoff run signoff/comparator.toml` and `signoff run signoff/dricap.toml` both ended in SIGNOFF PASS. The spec check of the comparator took 409 s, that of the macro 1552 s and its three faults 6 s, and the unit tests 4 min 27 s. The longest runs were the conversion bench (15 to 18 min a corner, the slow one longest) and the offset bench's mismatch samples (7 to 11 min each); an offset run at a corner took about 7 min. Five offset mismatch runs of `make mismatch` ran beside it at the lowest priority. The commits after 47a0fa6 change only the documents and the pending list.
 
 Every analog figure is from ngspice at the typical (tt, 27 C, 1.8 V), slow (ss, -40 C, 1.62 V, res and cap high) and fast (ff, 125 C, 1.98 V, res and cap low) corners and, for the sampled offset rows, in eight fixed-seed mismatch samples at typical. The comparator core is simulated from its layout, extracted with capacitance only, in every bench that holds the comparator ("extracted core" below); the integrator, array, bias and phase generator are simulated from their schematics. The logic rows are from Icarus, with the model at typical as the SAR's front end, and from the routed SAR. The comparator configuration found no DRC error in Magic or KLayout, matched its layout to its schematic in netgen, and caught the planted layout fault. The macro's three faults were caught: the dead start-up path (startup), the SAR that keeps a rejected bit (logic bench), and the swapped select lines 3 and 4, which fail the array bench's weight row.
 
-At the three corners the array unit was 25.064, 29.466 and 21.122 fF, so the input range (255.5 units) was 6.40, 7.53 and 5.40 pF, and the macro drew 235.2, 151.1 and 386.5 uA on average during a conversion. The model's parameters, from the conversion bench's block simulations, gave the same five codes as the transistors at every corner; its offset after trim at the corners' own conditions was -0.37, -0.25 and -0.50 fF and its noise estimate 2.10, 2.33 and 1.97 fF. The trim codes over the eight samples ran from 10 to 22.
+At the three corners the array unit was 25.064, 29.466 and 21.122 fF, so the input range (255.5 units) was 6.40, 7.53 and 5.40 pF, and the macro drew 235.4, 151.2 and 386.6 uA on average during a conversion. The model's parameters, from the conversion bench's block simulations, gave the same five codes as the transistors at every corner; its offset after trim at the corners' own conditions was -0.37, +0.75 and 0.00 fF, its noise estimate 1.66, 1.86 and 1.54 fF, and its decision noise with the latch 1.69, 1.90 and 1.56 fF. The trim codes over the eight samples ran from 15 to 18.
 
 Each row below gives its worst value over the corners and samples at which it runs, where that was, and the least and greatest values (doc/plots/rows.py --markdown generated the table from the run's spec/values.csv). The worst of a row with limits is the value nearest a limit; a reported-only row gives its largest magnitude.
 
@@ -71,15 +71,15 @@ Each row below gives its worst value over the corners and samples at which it ru
 | Code error after trim, five values from 0.5 to 6 pF | at most 1 | 0.4 | LSB | typical | 0.4 | 0.4 | extracted core |
 | Code error after trim, stretch goal (stretch) | at most 0.5 | 0.4 | LSB | typical | 0.4 | 0.4 | extracted core |
 | Model against transistors, worst difference in code error | at most 0.5 | 0 | LSB | typical | 0 | 0 | model against the extracted core |
-| Average supply current during a conversion | at most 280 | 235.2 | uA | typical | 235.2 | 235.2 | extracted core |
-| Offset after trim at 27 C and 1.8 V, worst of 27 C 1.8 V and the four extremes of -40/125 C and 1.62/1.98 V | -12.5 to 12.5 | -1.5 | fF | fast | -1.5 | -1 | extracted core |
-| Offset after trim in each mismatch sample, worst of the same five conditions | -12.5 to 12.5 | -4.5 | fF | typical sample 4 | -4.5 | 4 | extracted core |
-| Offset before trim (trim code 16), worst of the same five conditions, reported only (stretch) | reported | -19.97 | fF | typical sample 5 | -19.97 | 18.64 | extracted core |
-| Integrator settling to 2.5 fF of charge, 255 units against the 128-unit bit | at most 600 | 350.1 | ns | slow | 350.1 | 350.1 | extracted core |
-| Integrator loop phase margin at the settling feedback factor | at least 55 | 99.2 | deg | slow | 99.2 | 104.1 | extracted core |
-| Comparator decision time for 1 mV at its input | at most 50 | 1.0208 | ns | slow | 0.414737 | 1.0208 | extracted core |
+| Average supply current during a conversion | at most 280 | 235.4 | uA | typical | 235.4 | 235.4 | extracted core |
+| Offset after trim at 27 C and 1.8 V, worst of 27 C 1.8 V and the four extremes of -40/125 C and 1.62/1.98 V | -12.5 to 12.5 | -0.5 | fF | typical | -0.5 | -0.5 | extracted core |
+| Offset after trim in each mismatch sample, worst of the same five conditions | -12.5 to 12.5 | 4 | fF | typical sample 6 | -3.5 | 4 | extracted core |
+| Offset before trim (trim code 16), worst of the same five conditions, reported only (stretch) | reported | -6.45 | fF | typical sample 4 | -6.45 | 4.81 | extracted core |
+| Integrator settling to 2.5 fF of charge, 255 units against the 128-unit bit | at most 600 | 380.3 | ns | slow | 380.3 | 380.3 | extracted core |
+| Integrator loop phase margin at the settling feedback factor | at least 55 | 97.1 | deg | slow | 97.1 | 100.7 | extracted core |
+| Comparator decision time for 1 mV at its input | at most 50 | 1.60513 | ns | slow | 0.770648 | 1.60513 | extracted core |
 | Bias start-up from the start of a 10 us supply ramp | at most 20 | 9.14 | us | slow | 8 | 9.14 | schematic |
-| Input-referred noise of integrator and preamp, rms | at most 2.5 | 2.10341 | fF | typical | 2.10341 | 2.10341 | extracted core |
+| Input-referred noise of integrator and preamp, rms | at most 2.5 | 1.66141 | fF | typical | 1.66141 | 1.66141 | extracted core |
 | Self-checking logic bench, failed checks | at most 0 | 0 |  | typical | 0 | 0 | Icarus, model front end |
 | Self-checking logic bench, conversions checked | at least 256 | 457 |  | typical | 457 | 457 | Icarus, model front end |
 | Reset test, outputs unknown after reset | at most 0 | 0 |  | typical | 0 | 0 | Icarus, model front end |
@@ -88,11 +88,13 @@ Each row below gives its worst value over the corners and samples at which it ru
 | Routing and antenna violations of the routed logic | at most 0 | 0 |  | typical | 0 | 0 | routed logic |
 | Length of ph2, which must exceed the settling time | at least 600 | 715.113 | ns | slow | 715.113 | 776.497 | schematic |
 | Sample switch open before drv rises | at least 70 | 95.854 | ns | fast | 95.854 | 120.789 | schematic |
-| Trim range from code 0 to 31 at the comparator input, +-35 fF at 1.8 V | at least 8.4 | 9.23438 | mV | slow | 9.23438 | 12.1182 | extracted core |
-| Threshold shift in hold, in trim steps | 0.4 to 0.6 | 0.514734 |  | typical | 0.514626 | 0.514734 | extracted core |
-| Integrator loop phase margin at Cs = 0, in transfer | at least 55 | 90.9 | deg | typical | 90.9 | 91.1 | extracted core |
-| Integrator loop phase margin in reset, through the reset switch | at least 55 | 88.6 | deg | typical | 88.6 | 93.3 | extracted core |
-| Integrator output back at its reset value by the end of ph1 after a Cs = 0 transfer | at most 2.5 | 0.33 | fF | slow | 0 | 0.33 | extracted core |
+| Trim range from code 0 to 31 at the comparator input, +-35 fF at 1.8 V | at least 8.4 | 9.20313 | mV | slow | 9.20313 | 11.6758 | extracted core |
+| Threshold shift in hold at trim code 16, in steps to code 17 | 0.4 to 0.6 | 0.46875 |  | fast | 0.46875 | 0.5 | extracted core |
+| Threshold shift in hold at trim code 1, in steps to code 2 | 0.4 to 0.6 | 0.46875 |  | fast | 0.46875 | 0.493333 | extracted core |
+| Threshold shift in hold at trim code 30, in steps to code 31 | 0.4 to 0.6 | 0.469388 |  | fast | 0.469388 | 0.5 | extracted core |
+| Integrator loop phase margin at Cs = 0, in transfer | at least 55 | 88.7 | deg | typical | 88.7 | 89.9 | extracted core |
+| Integrator loop phase margin in reset, through the reset switch | at least 55 | 89.7 | deg | fast | 89.7 | 95 | extracted core |
+| Integrator output back at its reset value by the end of ph1 after a Cs = 0 transfer | at most 2.5 | 0.45 | fF | slow | 0 | 0.45 | extracted core |
 | Bank weights in units of Cu, worst \|w_k - 2^k\| over the eight banks | at most 0.5 | 0.0114 | units | fast | 0.0032 | 0.0114 | schematic |
 
 Runs kept outside CI are recorded in doc/: the crossings (every row passed signoff at the three crossings, doc/crossings.rst), the 32-sample offset record (after trim, sigma 4.25 fF and every sample within -11.87 to +7.37 fF, mean - 3 sigma -12.93 fF, an earlier design point), the trim step over temperature and supply (within +6.3%, +6.5% and +8.8% at tt, ss and ff) and the simulator settings tried for the whole-macro decks, in the design notes.
