@@ -10,10 +10,13 @@ sample is the worst of its five conditions.
 Run
 ---
 
-From ``make mismatch`` on 2026-12-22 at commit 87427e4: the offset testbench in 32 fixed-seed
-mismatch samples at the typical corner (tt, 27 C, 1.8 V), simulated from the extracted layout of
-comparator_core and the schematics of the other blocks. Sigma is the sample standard deviation (n -
-1). Without mismatch the worst offset after trim at the typical corner is -1.12 fF.
+From ``make mismatch`` on 2026-12-23 at commit 50326bc: the offset testbench in 32 fixed-seed
+mismatch samples at the typical corner and 32 fixed-seed mismatch samples at the slow corner,
+simulated from the extracted layout of comparator_core and the schematics of the other blocks. The
+typical corner is tt, 27 C and 1.8 V, and the slow corner ss, -40 C and 1.62 V with high resistors
+and capacitors; the trim is at 27 C and 1.8 V at both. Sigma is the sample standard deviation (n -
+1). Without mismatch the worst offset after trim at the typical corner is -0.50 fF. Without mismatch
+the worst offset after trim at the slow corner is -0.50 fF.
 
 Offset
 ------
@@ -29,22 +32,88 @@ Offset
      - Worst
      - Mean - 3 sigma
      - Mean + 3 sigma
-   * - After trim (fF)
-     - -0.18
-     - 4.25
-     - -11.87
-     - +7.37
-     - -11.87
-     - -12.93
-     - +12.56
-   * - Before trim, code 16 (fF)
-     - -2.17
-     - 15.38
-     - -28.50
-     - +25.62
-     - -28.50
-     - -48.31
-     - +43.97
+   * - After trim, typical (fF)
+     - +1.35
+     - 2.40
+     - -3.50
+     - +5.00
+     - +5.00
+     - -5.86
+     - +8.56
+   * - Before trim, code 16, typical (fF)
+     - -0.72
+     - 5.51
+     - -11.75
+     - +9.14
+     - -11.75
+     - -17.24
+     - +15.80
+   * - After trim, slow (fF)
+     - +1.45
+     - 3.10
+     - -5.50
+     - +7.00
+     - +7.00
+     - -7.84
+     - +10.75
+   * - Before trim, code 16, slow (fF)
+     - -0.09
+     - 6.33
+     - -12.19
+     - +12.53
+     - +12.53
+     - -19.09
+     - +18.91
+
+Margin
+------
+
+At typical, mean - 3 sigma after trim is -5.86 fF and mean + 3 sigma is +8.56 fF, within the aim of
++-12.5 fF. The trimmed spread is widest at 125 C and 1.62 V (sigma 2.35 fF). At slow, mean - 3 sigma
+after trim is -7.84 fF and mean + 3 sigma is +10.75 fF, within the aim of +-12.5 fF. The trimmed
+spread is widest at 125 C and 1.62 V (sigma 2.38 fF).
+
+Reach of the trim
+-----------------
+
+The trim reaches 15 steps from code 16 on its shorter side. The raw spread is the sigma of the worst
+offset at code 16, in fF from the samples and in mV at the comparator input through the ratio of the
+step in fF (a least-squares fit of each sample's correction against its distance from code 16) to
+the step in mV (the comparator testbench at 27 C and 1.8 V with the passives of the process's
+sign-off corner, from benches/trimstep.toml). The fast process has no samples and takes the larger
+spread in mV, since the kit's mismatch is a threshold shift, constant in mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process
+     - Step (mV)
+     - Step (fF)
+     - Raw sigma (fF)
+     - Raw sigma (mV)
+     - Spread from
+     - Reach (sigma)
+   * - tt
+     - 0.340
+     - 2.55
+     - 5.51
+     - 0.736
+     - its own 32 samples
+     - 6.9
+   * - ss
+     - 0.283
+     - 2.44
+     - 6.33
+     - 0.734
+     - its own 32 samples
+     - 5.8
+   * - ff
+     - 0.405
+     - not run
+     - not run
+     - 0.736
+     - the larger spread in mV, at tt
+     - 8.3
 
 Drift against 27 C and 1.8 V
 ----------------------------
@@ -59,7 +128,8 @@ reads as the drift of the trim step in mV.
 .. list-table::
    :header-rows: 1
 
-   * - Condition
+   * - Corner
+     - Condition
      - Trimmed mean
      - Trimmed sigma
      - Trimmed worst
@@ -67,165 +137,117 @@ reads as the drift of the trim step in mV.
      - Code 16 sigma
      - Code 16 worst
      - Step change
-   * - -40 C, 1.62 V
-     - +0.27
-     - 1.34
-     - -3.12
-     - +0.04
-     - 2.17
-     - -5.75
-     - +0.1%
-   * - -40 C, 1.98 V
-     - -0.29
-     - 2.12
+   * - typical
+     - -40 C, 1.62 V
+     - +0.31
+     - 1.35
+     - +2.75
+     - +0.17
+     - 1.44
+     - -3.15
+     - +4.6%
+   * - typical
+     - -40 C, 1.98 V
+     - -0.39
+     - 1.45
+     - -2.75
+     - -0.27
+     - 1.16
+     - +2.54
+     - -4.1%
+   * - typical
+     - 125 C, 1.62 V
+     - +0.52
+     - 2.09
+     - +4.75
+     - +0.39
+     - 1.53
+     - +3.49
+     - +13.8%
+   * - typical
+     - 125 C, 1.98 V
+     - -0.28
+     - 0.55
+     - -1.25
+     - -0.26
+     - 0.71
+     - -1.38
+     - -0.1%
+   * - slow
+     - -40 C, 1.62 V
+     - +1.50
+     - 1.71
+     - +5.75
+     - +1.42
+     - 1.83
+     - +5.21
+     - +3.1%
+   * - slow
+     - -40 C, 1.98 V
+     - -0.25
+     - 1.48
+     - -3.25
+     - -0.15
+     - 1.11
+     - +2.45
+     - -8.6%
+   * - slow
+     - 125 C, 1.62 V
+     - +0.16
+     - 2.20
      - -4.75
-     - -0.01
-     - 1.27
-     - -3.50
-     - -3.8%
-   * - 125 C, 1.62 V
-     - +0.03
-     - 4.13
-     - -10.12
-     - -0.36
-     - 2.39
-     - -5.88
-     - +9.8%
-   * - 125 C, 1.98 V
-     - -0.68
-     - 1.12
-     - -2.87
-     - -0.60
-     - 1.49
-     - -3.38
-     - +6.5%
-
-Margin
-------
-
-Every sample lies within the specification's +-12.5 fF after trim, but mean - 3 sigma is -12.93 fF,
-so the aim of mean +- 3 sigma within +-12.5 fF is missed by 0.43 fF. The condition that holds it
-back is 125 C and 1.62 V, where the trimmed sigma is 4.13 fF against 2.12 fF or less elsewhere.
-There the trim correction grows by 9.8% against 27 C and 1.8 V (the comparator testbench alone gives
-+6.3% for the step at tt), and the offset at code 16 drifts with a sigma of 2.39 fF, and the two add.
-Either a step that holds within a few percent at hot, low supply, or a smaller raw offset of the
-comparator (its sigma at code 16 is 15.4 fF, about 1.8 mV at its input), would bring the margin back.
-Neither is built yet, so the aim stays open.
-
-This run was made before the sample switch's delay capacitor was cut from 0.6 to 0.55 of the ph2
-delay's (commit 6e74fd2), which opens the switch 12 ns earlier at typical. The eight samples of the
-sign-off run repeat the first eight seeds on the design as it now stands.
+     - +0.01
+     - 1.53
+     - -3.74
+     - +15.3%
+   * - slow
+     - 125 C, 1.98 V
+     - -0.44
+     - 0.78
+     - -1.75
+     - -0.40
+     - 0.93
+     - -2.29
+     - +0.1%
 
 Trim codes
 ----------
 
-The trim codes ran from 8 to 25 over the 32 samples.
+At typical the trim codes ran from 13 to 20. At slow the trim codes ran from 12 to 20.
 
 .. list-table::
    :header-rows: 1
 
    * - Code
-     - Samples
-   * - 8
-     - 3
-   * - 10
-     - 2
+     - Samples at typical
+     - Samples at slow
    * - 12
-     - 4
-   * - 14
+     - 0
      - 1
-   * - 15
-     - 2
-   * - 16
-     - 1
-   * - 17
-     - 5
-   * - 18
-     - 2
-   * - 19
-     - 2
-   * - 20
-     - 2
-   * - 21
-     - 1
-   * - 22
+   * - 13
      - 3
-   * - 23
      - 2
-   * - 24
+   * - 14
+     - 0
+     - 2
+   * - 15
+     - 8
+     - 6
+   * - 16
+     - 4
+     - 4
+   * - 17
+     - 9
+     - 8
+   * - 18
+     - 7
+     - 7
+   * - 19
+     - 0
      - 1
-   * - 25
+   * - 20
      - 1
-
-Design before the resize
-------------------------
-
-.. make mismatch keeps this section as it stands when it writes the page again
-
-Before the comparator core was enlarged, HOLD was split and the preamp pair was drawn stress-neutral,
-``make mismatch`` ran 32 samples at the typical corner alone, on commit 87427e4 (extracted core).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Mean
-     - Sigma
-     - Least
-     - Greatest
-     - Mean - 3 sigma
-     - Mean + 3 sigma
-   * - Offset after trim (fF)
-     - -0.18
-     - 4.25
-     - -11.87
-     - +7.37
-     - -12.93
-     - +12.56
-   * - Offset before trim, code 16 (fF)
-     - -2.17
-     - 15.38
-     - -28.50
-     - +25.62
-     - -48.31
-     - +43.97
-
-Its trim codes ran from 8 to 25. Mean - 3 sigma missed the aim of +-12.5 fF by 0.43 fF, held back
-at 125 C and 1.62 V, where the trim correction grew by 9.8% and the offset at code 16 drifted with
-a sigma of 2.39 fF. The raw spread was about 1.8 mV at the comparator input, and the trim reached
-2.4 to 3.3 sigma of it. No run at the slow corner was made on that design.
-
-Earlier design
---------------
-
-.. make mismatch keeps this section as it stands when it writes the page again
-
-The earlier design, which compared vint with VREF and trimmed on the preamp, gave these
-figures in 32 samples of the offset bench at typical, on commit 467e6a5 (schematic).
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Mean
-     - Sigma
-     - Least
-     - Greatest
-     - Mean + 3 sigma
-   * - Offset after trim (fF)
-     - +3.3
-     - 4.2
-     - -6.25
-     - +9.12
-     - +16
-   * - Offset before trim, code 16 (fF)
-     - not recorded
-     - 22.4
-     - -44.6
-     - +41.5
-     - not recorded
-
-Its trim codes ran from 8 to 25.
+     - 1
 
 Trim with noise
 ---------------
@@ -346,3 +368,75 @@ The noiseless threshold at each final code, with hold low:
    * - 17
      - +0.319
      - +2.67
+
+
+Design before the resize
+------------------------
+
+.. make mismatch keeps this section as it stands when it writes the page again
+
+Before the comparator core was enlarged, HOLD was split and the preamp pair was drawn stress-neutral,
+``make mismatch`` ran 32 samples at the typical corner alone, on commit 87427e4 (extracted core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Mean
+     - Sigma
+     - Least
+     - Greatest
+     - Mean - 3 sigma
+     - Mean + 3 sigma
+   * - Offset after trim (fF)
+     - -0.18
+     - 4.25
+     - -11.87
+     - +7.37
+     - -12.93
+     - +12.56
+   * - Offset before trim, code 16 (fF)
+     - -2.17
+     - 15.38
+     - -28.50
+     - +25.62
+     - -48.31
+     - +43.97
+
+Its trim codes ran from 8 to 25. Mean - 3 sigma missed the aim of +-12.5 fF by 0.43 fF, held back
+at 125 C and 1.62 V, where the trim correction grew by 9.8% and the offset at code 16 drifted with
+a sigma of 2.39 fF. The raw spread was about 1.8 mV at the comparator input, and the trim reached
+2.4 to 3.3 sigma of it. No run at the slow corner was made on that design.
+
+
+Earlier design
+--------------
+
+.. make mismatch keeps this section as it stands when it writes the page again
+
+The earlier design, which compared vint with VREF and trimmed on the preamp, gave these
+figures in 32 samples of the offset bench at typical, on commit 467e6a5 (schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Mean
+     - Sigma
+     - Least
+     - Greatest
+     - Mean + 3 sigma
+   * - Offset after trim (fF)
+     - +3.3
+     - 4.2
+     - -6.25
+     - +9.12
+     - +16
+   * - Offset before trim, code 16 (fF)
+     - not recorded
+     - 22.4
+     - -44.6
+     - +41.5
+     - not recorded
+
+Its trim codes ran from 8 to 25.
