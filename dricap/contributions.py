@@ -16,7 +16,7 @@ from pathlib import Path
 
 import numpy as np
 
-from dricap import setup as setups
+from dricap import crossings, setup as setups
 from dricap.modelrun import mismatch_header
 
 CORE, WRAPPER = "comparator_core", "comparator"
@@ -619,6 +619,19 @@ class Study:
         self.results = {}
         self.failures = {}
 
+    def simulate(self, path, log_path, text, folder, environment):
+        """Write the deck and run ngspice on it; a resumed study keeps a finished run only when
+        its deck is the same to the byte, and says whether it kept one."""
+        if self.resume and path.exists() and log_path.exists() and path.read_text() == text:
+            return True
+        path.write_text(text)
+        with open(log_path, "w") as log:
+            status = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment,
+                                    stdout=log, stderr=subprocess.STDOUT).returncode
+        if status != 0:
+            raise ValueError(f"ngspice exited {status} on {path}")
+        return False
+
     def environment(self):
         folder = self.out / "spiceinit"
         folder.mkdir(parents=True, exist_ok=True)
@@ -639,15 +652,7 @@ class Study:
             stem = job.name.replace(".", "_") + (f"_wide{attempt}" if attempt else "")
             path, log_path = folder / f"{stem}.sp", folder / f"{stem}.log"
             text = deck(self.bench, header, netlist, center, half, steps, f"{job.group}, {job.name}")
-            # a resumed study keeps a finished run only when its deck is the same to the byte
-            kept = self.resume and path.exists() and log_path.exists() and path.read_text() == text
-            if not kept:
-                path.write_text(text)
-                with open(log_path, "w") as log:
-                    status = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment,
-                                            stdout=log, stderr=subprocess.STDOUT).returncode
-                if status != 0:
-                    raise ValueError(f"ngspice exited {status} on {path}")
+            kept = self.simulate(path, log_path, text, folder, environment)
             try:
                 return threshold(log_path.read_text(errors="replace"), center, half, steps)
             except Unbracketed:
@@ -685,13 +690,7 @@ class Study:
                  f".param vdd={SUPPLY:g}", *netlist, ".control", "set num_threads=1", "op",
                  *(f"print @{name}[delvto]" for name in names.values()), ".endc", ".end"]
         text = "\n".join(lines) + "\n"
-        if not (self.resume and path.exists() and log_path.exists() and path.read_text() == text):
-            path.write_text(text)
-            with open(log_path, "w") as log:
-                status = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment,
-                                        stdout=log, stderr=subprocess.STDOUT).returncode
-            if status != 0:
-                raise ValueError(f"ngspice exited {status} on {path}")
+        self.simulate(path, log_path, text, folder, environment)
         return read_draws(log_path.read_text(errors="replace"), names)
 
     def execute(self, jobs, on_done=None):
@@ -825,14 +824,6 @@ def main(argv=None):
     return 0
 
 
-def simple_table(rows):
-    widths = [max(len(row[column]) for row in rows) for column in range(len(rows[0]))]
-    rule = "  ".join("=" * width for width in widths)
-    lines = [rule, "  ".join(cell.ljust(width) for cell, width in zip(rows[0], widths)).rstrip(), rule]
-    lines += ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows[1:]]
-    return lines + [rule]
-
-
 def seed_text(seeds):
     seeds = sorted(seeds)
     if seeds == list(range(seeds[0], seeds[-1] + 1)):
@@ -937,7 +928,7 @@ def table(study, found):
              f"grid (final interval {resolution * 1e6:.1f} uV); with every device held at mult={HELD} "
              f"{found['nominal']['held'] * 1e3:+.4f} mV, and so at seed 1 {found['nominal']['held_seed1'] * 1e3:+.4f} mV.",
              ""]
-    lines += simple_table(rows)
+    lines += crossings.simple_table(rows)
 
     difference = reference.sigma - total
     combined = math.hypot(reference.error, total_error)
@@ -979,7 +970,7 @@ def table(study, found):
                          f"{row.schematic * 1e3:.3f}", f"{row.drawn * 1e3:.3f}", f"{row.constant * 1e3:.3f}",
                          f"{abs(row.weight) * row.schematic * 1e3:.3f}"])
     lines += ["", f"Threshold weights for a gate-source shift of +-{SHIFT * 1e3:g} mV, without mismatch.", ""]
-    lines += simple_table(rows)
+    lines += crossings.simple_table(rows)
     drawn_total = quadrature(row.weight * row.drawn for rows_ in weighted.values() for row in rows_)
     schematic_total = quadrature(row.weight * row.schematic for rows_ in weighted.values() for row in rows_)
     lines += ["", f"vth0 only over the weighted devices: {schematic_total * 1e3:.3f} mV with the schematic's "
@@ -1005,7 +996,7 @@ def table(study, found):
                          f"{(y - x).std(ddof=1):.3f}", slope])
         lines += ["", "Each sample's own threshold draws (delvto less its nominal value) times the weights, "
                       "against the simulated shift of the same samples.", ""]
-        lines += simple_table(rows)
+        lines += crossings.simple_table(rows)
 
     lines += ["", "Kit mismatch terms, each scaled by 1/sqrt(area*mult), with mult used nowhere else:", ""]
     for model in KIT_TYPES:

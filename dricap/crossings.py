@@ -171,6 +171,14 @@ def passives(corner):
     return resistors if resistors == capacitors else f"{resistors} resistors, {capacitors} capacitors"
 
 
+def simple_table(rows):
+    widths = [max(len(row[column]) for row in rows) for column in range(len(rows[0]))]
+    rule = "  ".join("=" * width for width in widths)
+    lines = [rule, "  ".join(cell.ljust(width) for cell, width in zip(rows[0], widths)).rstrip(), rule]
+    lines += ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows[1:]]
+    return lines + [rule]
+
+
 def list_table(header, body, indent=""):
     lines = [f"{indent}.. list-table::", f"{indent}   :header-rows: 1", ""]
     for cells in [header, *body]:

@@ -14,6 +14,7 @@ import numpy as np
 
 from dricap import blocks, crossings, search, setup as setups, trim
 from dricap.macro import Macro
+from dricap.mismatch import spread
 from dricap.ngspice import SimulationError, session
 from dricap.setup import ROOT
 
@@ -236,21 +237,6 @@ def run_jobs(jobs, workers):
         return [_worker(job) for job in jobs]
     with multiprocessing.get_context("fork").Pool(workers) as pool:
         return pool.map(_worker, jobs, chunksize=1)
-
-
-@dataclass
-class Spread:
-    mean: float
-    sigma: float
-    least: float
-    greatest: float
-
-
-def spread(values):
-    values = np.asarray(values, dtype=float)
-    if values.size < 2:
-        raise ValueError("a spread needs two values or more")
-    return Spread(float(values.mean()), float(values.std(ddof=1)), float(values.min()), float(values.max()))
 
 
 def signed(value, digits=2):

@@ -63,14 +63,6 @@ def condition_text(temperature, supply):
     return f"{temperature:g} C, {supply:g} V"
 
 
-def simple_table(rows):
-    widths = [max(len(row[column]) for row in rows) for column in range(len(rows[0]))]
-    rule = "  ".join("=" * width for width in widths)
-    lines = [rule, "  ".join(cell.ljust(width) for cell, width in zip(rows[0], widths)).rstrip(), rule]
-    lines += ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows[1:]]
-    return lines + [rule]
-
-
 def within(deviation):
     return deviation is not None and abs(deviation) <= BUDGET_PERCENT
 
@@ -101,7 +93,7 @@ def text(found, changes, passives, run):
         f"the passives of its sign-off corner ({', '.join(f'{p} {passives[p]}' for p in PROCESSES)}). The last "
         f"row gives each process's largest change from its own step at 27 C and 1.8 V, which the Dricap "
         f"architecture (Blocks and budgets) holds within +-{BUDGET_PERCENT:g}%."), ""]
-    return "\n".join(lines + simple_table(rows) + [""] + verdicts(changes)) + "\n"
+    return "\n".join(lines + crossings.simple_table(rows) + [""] + verdicts(changes)) + "\n"
 
 
 def main():
