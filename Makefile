@@ -8,7 +8,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 
 export TMPDIR := /tmp
 
-.PHONY: all build run trim model sar flow core crossings mismatch trimstep drift contributions noisy-trim trim-model tolerances offset-curve plots test pytest signoff clean
+.PHONY: all build run trim model sar flow core crossings mismatch trimstep drift contributions noisy-trim trim-model tolerances offset-curve plots test pytest signoff signoff-comparator signoff-dricap clean
 
 all: build
 
@@ -76,11 +76,20 @@ plots:
 pytest: build
 	$(PYTHON) -m pytest -q tests
 
+# the two configurations and the unit tests share the cores: signoff runs a configuration's
+# benches eight at a time, and the comparator's and the tests' work fills the cores that the
+# macro's longest benches leave free; each target's output is printed whole when it ends
 signoff: build core
+	@$(MAKE) --no-print-directory -j2 --output-sync=target signoff-comparator signoff-dricap
+
+signoff-comparator:
 	signoff run signoff/comparator.toml
+
+signoff-dricap:
 	signoff run signoff/dricap.toml
 
-test: pytest signoff
+test: build core
+	@$(MAKE) --no-print-directory -j3 --output-sync=target pytest signoff-comparator signoff-dricap
 
 clean:
 	rm -rf build

@@ -601,7 +601,7 @@ class Study:
         self.out = Path(out)
         self.workers = workers
         self.resume = resume
-        self.bench = read_bench(BENCH.read_text())
+        self.bench = read_bench(setups.deck_text(BENCH))
         self.lines = []
         for path in CELLS.values():
             self.lines += logical_lines(path.read_text())

@@ -105,3 +105,19 @@ def from_arguments(corner, temperature, supply, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     return Setup("\n".join(lines) + "\n", netlist, folder, temperature, supply, corner)
+
+
+def deck_text(path, root=ROOT):
+    """A bench deck's text with each '.include benches/...' line replaced by that file's text,
+    as signoff inlines a deck's own includes; the kit's and the cells' includes stay as they are."""
+    lines = []
+    for line in Path(path).read_text().splitlines():
+        found = re.match(r"\s*\.include\s+(\S+)\s*$", line, re.IGNORECASE)
+        if found and found.group(1).strip("\"'").startswith("benches/"):
+            included = root / found.group(1).strip("\"'")
+            if not included.is_file():
+                raise ValueError(f"{path} includes {included}, which does not exist")
+            lines.extend(included.read_text().splitlines())
+        else:
+            lines.append(line)
+    return "\n".join(lines) + "\n"

@@ -67,3 +67,18 @@ def test_table_gives_each_change_and_names_a_missing_process():
     # two processes, five conditions, four cells each
     assert lines.count("- not measured") == 2 * 5 * 4
     assert "commit abc1234" in " ".join(text.split())
+
+
+def test_each_correction_the_table_reads_is_a_row_of_the_record():
+    # signoff's values.csv holds rows, not figures: a correction printed without a row of its own
+    # would leave every cell of the record unmeasured
+    from dricap import crossings
+    from dricap.offset import CONDITIONS, condition_name
+    rows = {spec["name"]: spec["figure"] for spec in crossings.load(drift.CONFIG)["spec"]}
+    printed = drift.figures([1.0] * len(CONDITIONS), {2: [-40.0] * len(CONDITIONS), 30: [40.0] * len(CONDITIONS)})
+    names = {line.split(" = ")[0] for line in printed}
+    for code in drift.CODES:
+        for condition in CONDITIONS:
+            row = f"correction_code{code}_{condition_name(*condition)}"
+            assert row in rows
+            assert rows[row] == f"drift.{row}_ff" and f"{row}_ff" in names

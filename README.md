@@ -27,7 +27,7 @@ Two commands set up and check a fresh clone on a machine with the SKY130 PDK, ng
 
 ```
 make run        # one conversion at tt, 27 C, 1.8 V with a 3.2 pF sensor; prints the trim code and the code
-make test       # builds the SAR, runs the unit tests and the whole sign-off
+make test       # builds the SAR and the core, then runs the unit tests and both sign-off configurations side by side
 ```
 
 `make run` takes `CORNER` (tt, ss, ff, or the skewed sf and fs with typical passives), `TEMP`, `VDD`, `CS` and `TRIM`, and checks them before it builds anything. Without `TRIM` it first trims at 27 C and 1.8 V for that process, as production does. It simulates the extracted comparator core once `make core` has made it, and the schematic before. `make trim` runs the production trim, each trial decided by a count over five HOLD conversions, prints each trial's count, the trim code and the residual offset at the 127/128 transition, and fails if the 40 decisions of a trial disagree. `make model` (with `CORNER`, `TEMP` and `VDD`) runs the block simulations that give the model its parameters, the trim and the five transistor conversions, and prints the model's code error against the transistors and its linearity over every code. `make sar` runs the logic bench, whose front end is the model at typical, and `make flow` the SAR through the stock OpenROAD flow.
@@ -105,7 +105,7 @@ Runs kept outside CI are recorded in doc/: the crossings (every row passed signo
 |---|---|
 | spice/ | one block a file: integrator, array, comparator (the wrapper) and comparator_core (the drawn leaf), bias, phases, and the top `afe` that wires them |
 | rtl/ | the SAR (`sar.sv`) and its wrapper for ngspice's d_cosim |
-| benches/ | plain ngspice decks, one per bench, the SAR's Icarus testbench, and the crossing and trim-step configurations |
+| benches/ | plain ngspice decks, one per bench (the comparator's trim deck and its decision-time deck share one fixture, `comparator_fixture.spice`), the SAR's Icarus testbench, and the configurations of the records kept outside CI |
 | dricap/ | the model of errors and noise, the block simulations that give its parameters, the trim, conversion and offset benches, the logic bench around the model, post-processing of bench data, `make run` and `make model`, and the crossing, trim-step, mismatch and offset-curve records |
 | flow/ | the OpenROAD flow settings and constraints for the SAR |
 | layout/ | the comparator core's klayout.db script and its plot |
