@@ -303,14 +303,14 @@ Without HOLD the search would end at the lowest code that decides 0, which leave
      - whole sign-off run at commit 47a0fa6, extracted core
    * - Trim step at the comparator input, 27 C and 1.8 V
      -
-     - 0.340 (tt), 0.283 (ss), 0.405 (ff)
+     - 0.341 (tt), 0.283 (ss), 0.406 (ff)
      - mV
-     - make trimstep at commit e03f90d with the cascode gate string of 50326bc, extracted core
+     - make trimstep at commit b77fd37, extracted core
    * - Largest change of the trim step over temperature and supply
      - within +-10%
-     - +9.0% (tt), +6.8% (ss), +12.4% (ff, at 125 C and 1.62 V, outside the budget)
+     - +8.9% (tt), +6.3% (ss), +11.3% (ff, at -40 C and 1.62 V, outside the budget)
      -
-     - make trimstep at commit e03f90d with the cascode gate string of 50326bc, extracted core
+     - make trimstep at commit b77fd37, extracted core
    * - Trim codes over eight mismatch samples at typical
      -
      - 15 to 18

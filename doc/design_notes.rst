@@ -371,16 +371,74 @@ Largest change  +9.0%  +6.8%  +12.4%
 
 The step holds within +-10% at tt and ss, and misses at ff by 2.4 points at 125 C and 1.62 V. The
 step now changes with supply by about 12% between 1.62 and 1.98 V at hot, where the first comparator
-changed by about 6%, so the supply dependence came in with the resize. Its cause has not been
-traced, and the miss stays on the pending list.
+changed by about 6%, so the supply dependence came in with the resize. Its cause was not traced
+in this first attempt; the second, below, traced most of it.
 
-The record with forced far codes (``make drift``, Trim correction at far codes) shows a larger
-growth in the macro. There the correction at codes 2 and 30 grows by +13.6 to +14.4% at tt and ss and
-by +18.3 to +19.4% at ff, at 125 C and 1.62 V against 27 C and 1.8 V after scaling by the supply, against +6.8% for the step
-in the comparator testbench alone at tt. The first comparator showed the same gap on a smaller
-scale (+9.8% against +6.3%). The part that arises in the macro has not been traced, and this first
-attempt leaves the +-10% budget missed. Its effect on the offset is small at the resized raw
-offset. A part at three sigma needs about six codes of correction, about 15 fF, and 14% of that is
+Second attempt: the preamp pair's drain voltage
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Operating points of the schematic at ff and 125 C traced most of the supply dependence to the
+preamp. The pair's drain sits one cascode gate-source voltage below the cascode gate, which the
+string holds a fixed drop below VDD, while its source follows the input's common mode, VDD/2. The
+pair's drain-source voltage therefore falls by half of any fall in VDD. With four bars in the string
+it was 0.11 V at 1.62 V (0.24 V at 1.98 V), at the edge of saturation at 125 C, and the preamp gain
+on the extracted core was 7.99 at 1.62 V against 9.13 at 1.98 V, 12% apart, while the step moved 21%.
+
+The string now has three bars. The gate sits about 0.14 V higher at ff and 125 C, the pair keeps
+0.22 V at 1.62 V and the cascode 0.43 V or more at every process from -40 to 125 C and 1.62 to
+1.98 V. ``make trimstep`` at commit b77fd37 (its worktree held only the drift record it had just
+written) gave, on the extracted core:
+
+==============  =====  =====  ======
+Condition       tt     ss     ff
+==============  =====  =====  ======
+27 C, 1.8 V     0.341  0.283  0.406
+-40 C, 1.62 V   0.371  0.297  0.452
+-40 C, 1.98 V   0.350  0.284  0.423
+125 C, 1.62 V   0.359  0.300  0.426
+125 C, 1.98 V   0.322  0.269  0.383
+Largest change  +8.9%  +6.3%  +11.3%
+==============  =====  =====  ======
+
+The comparator bench gave the preamp gain at ff as 8.19 at 27 C and 1.8 V, 6.83 at -40 C and
+1.62 V, 8.66 at 125 C and 1.62 V and 9.17 at 125 C and 1.98 V. The hot corner at 1.62 V moved from
++12.4% to +5.1%. The cold one did not move (+11.3% against +11.4%): there the pair has 0.42 V and
+the gain falls with the bias current, not with headroom, so ff still misses by 1.3 points.
+
+``make mismatch`` at commit b77fd37 (Offset over mismatch) gave the raw sigma at the comparator
+input as 0.841 mV at tt and 0.844 mV at ss, worst of the five conditions, within the 0.9 mV aim, and
+the trim's reach as 6.1, 5.0 and 7.2 sigma at tt, ss and ff. After trim, mean +- 3 sigma ran from
+-8.90 to +9.64 fF at typical and from -7.53 to +11.00 fF at slow. The record at 50326bc gave 0.736
+and 0.734 mV. Removing a bar removed a device from the wrapper, and the draws of the devices that
+follow it in the netlist are then likely not those of the earlier record; the sigma of a spread
+from 32 samples has a standard error of about 12.5%, and 0.841 against 0.736 mV is about one of
+them. No run has separated the two causes.
+
+What is left is in the trim strings. At ff and -40 C the operating points gave, from 1.62 to 1.98 V,
+the bias current +6.5%, the preamp tail +8.8%, the strings' common-mode sinks +9.9% and the trim
+units +7.2%, while the near-flat share held still (its source and sink both grew by 0.12 uA). Each
+string carries the sinks' and units' current less the near-flat share, so its relative change is
+1.35 times theirs, +12.2% against +8.8% for the loads. The strings' drop therefore grows 13 to 14 mV
+more than the loads' over the supply range at every temperature, the trim gates sit that much
+closer to the latch inputs at 1.62 V, and the trim pair's weight rises, since it grows about e-fold
+for 100 mV. A trial with the sinks at l = 4 (w = 7.75) cut that 13.5 mV to 6 to 10 mV in the
+operating points, but moved the strings' drop against the loads' over temperature the wrong way
+(61, 46 and 18 mV at -40, 27 and 125 C against the 31, 47 and 71 mV that hold the step over
+temperature), so it was not run further. A mend needs the sinks' supply dependence cut while the
+near-flat share is refitted for temperature, or a bias current that does not follow the supply.
+
+The record with forced far codes (``make drift``, Trim correction at far codes, at commit b77fd37)
+shows a larger growth in the macro. There the correction at codes 2 and 30 grows by +13.6 to
++14.5% at 125 C and 1.62 V against 27 C and 1.8 V after scaling by the supply, at every process,
+against about +5% (tt and ff) for the step in the comparator testbench alone. Before the string
+change ff grew +18.3 to +19.4% (commit 50326bc), so the preamp's headroom was part of it, and tt and
+ss did not move. About 8 points arise in the macro at that condition and have not been traced. The
+integrator's loop gain is not the cause: at ff and 125 C it is 49.5 dB at 1.62 V (56.9 dB at
+1.98 V), which moves a threshold at its output by 0.2% between the two supplies. A factor on every threshold at the
+integrator output would move the raw offset with the correction and leave the trimmed offset
+alone, but the mismatch record shows the trimmed offsets spreading more at 125 C and 1.62 V than
+those at code 16, so the growth does leave a residual. The budget stays missed, with two attempts
+recorded. A part at three sigma needs about six codes of correction, about 15 fF, and 14% of that is
 about 2 fF at the one condition.
 
 Latch noise

@@ -139,7 +139,7 @@ Cases 19 to 26 come from a reading of the signed-off design, with a sensitivity 
    * - 21
      - The trim correction grows 9.8% at 125 C and 1.62 V, and no bench runs a large correction at slow or fast.
      - margin
-     - The resize shrinks the corrections, and make drift measures the correction at forced codes 2 and 30 against code 16 at the five offset conditions at tt, ss and ff. The correction still grows by +14 to +19% at 125 C and 1.62 V against the +-10% budget, so the case stays open.
+     - The resize shrinks the corrections, and make drift measures the correction at forced codes 2 and 30 against code 16 at the five offset conditions at tt, ss and ff. With the three-bar cascode string the correction still grows by +13.6 to +14.5% at 125 C and 1.62 V at every process (ff was +18.3 to +19.4% before it), against the +-10% budget, so the case stays open.
      - make drift (Trim correction at far codes); tests/test_drift.py; pending (review-case-21)
    * - 22
      - The preamp pair sits in one diffusion, so its two devices see different diffusion lengths, about 8 to 9 fF of systematic offset that no bench can see because the extraction writes no sa/sb.

@@ -10,7 +10,7 @@ sample is the worst of its five conditions.
 Run
 ---
 
-From ``make mismatch`` on 2026-12-23 at commit 50326bc: the offset testbench in 32 fixed-seed
+From ``make mismatch`` on 2026-12-23 at commit b77fd37: the offset testbench in 32 fixed-seed
 mismatch samples at the typical corner and 32 fixed-seed mismatch samples at the slow corner,
 simulated from the extracted layout of comparator_core and the schematics of the other blocks. The
 typical corner is tt, 27 C and 1.8 V, and the slow corner ss, -40 C and 1.62 V with high resistors
@@ -33,45 +33,45 @@ Offset
      - Mean - 3 sigma
      - Mean + 3 sigma
    * - After trim, typical (fF)
-     - +1.35
-     - 2.40
-     - -3.50
-     - +5.00
-     - +5.00
-     - -5.86
-     - +8.56
+     - +0.37
+     - 3.09
+     - -6.50
+     - +7.00
+     - +7.00
+     - -8.90
+     - +9.64
    * - Before trim, code 16, typical (fF)
-     - -0.72
-     - 5.51
-     - -11.75
-     - +9.14
-     - -11.75
-     - -17.24
-     - +15.80
+     - -1.13
+     - 6.28
+     - -12.69
+     - +12.53
+     - -12.69
+     - -19.98
+     - +17.72
    * - After trim, slow (fF)
-     - +1.45
-     - 3.10
-     - -5.50
+     - +1.73
+     - 3.09
+     - -4.50
      - +7.00
      - +7.00
-     - -7.84
-     - +10.75
+     - -7.53
+     - +11.00
    * - Before trim, code 16, slow (fF)
-     - -0.09
-     - 6.33
-     - -12.19
-     - +12.53
-     - +12.53
-     - -19.09
-     - +18.91
+     - -0.68
+     - 7.35
+     - -13.36
+     - +16.19
+     - +16.19
+     - -22.73
+     - +21.37
 
 Margin
 ------
 
-At typical, mean - 3 sigma after trim is -5.86 fF and mean + 3 sigma is +8.56 fF, within the aim of
-+-12.5 fF. The trimmed spread is widest at 125 C and 1.62 V (sigma 2.35 fF). At slow, mean - 3 sigma
-after trim is -7.84 fF and mean + 3 sigma is +10.75 fF, within the aim of +-12.5 fF. The trimmed
-spread is widest at 125 C and 1.62 V (sigma 2.38 fF).
+At typical, mean - 3 sigma after trim is -8.90 fF and mean + 3 sigma is +9.64 fF, within the aim of
++-12.5 fF. The trimmed spread is widest at 125 C and 1.62 V (sigma 2.81 fF). At slow, mean - 3 sigma
+after trim is -7.53 fF and mean + 3 sigma is +11.00 fF, within the aim of +-12.5 fF. The trimmed
+spread is widest at 125 C and 1.62 V (sigma 2.40 fF).
 
 Reach of the trim
 -----------------
@@ -94,26 +94,26 @@ spread in mV, since the kit's mismatch is a threshold shift, constant in mV.
      - Spread from
      - Reach (sigma)
    * - tt
-     - 0.340
-     - 2.55
-     - 5.51
-     - 0.736
+     - 0.341
+     - 2.54
+     - 6.28
+     - 0.841
      - its own 32 samples
-     - 6.9
+     - 6.1
    * - ss
      - 0.283
-     - 2.44
-     - 6.33
-     - 0.734
+     - 2.46
+     - 7.35
+     - 0.844
      - its own 32 samples
-     - 5.8
+     - 5.0
    * - ff
-     - 0.405
+     - 0.406
      - not run
      - not run
-     - 0.736
-     - the larger spread in mV, at tt
-     - 8.3
+     - 0.844
+     - the larger spread in mV, at ss
+     - 7.2
 
 Drift against 27 C and 1.8 V
 ----------------------------
@@ -139,81 +139,81 @@ reads as the drift of the trim step in mV.
      - Step change
    * - typical
      - -40 C, 1.62 V
-     - +0.31
-     - 1.35
-     - +2.75
-     - +0.17
-     - 1.44
-     - -3.15
-     - +4.6%
+     - +0.23
+     - 1.32
+     - -2.75
+     - +0.16
+     - 1.55
+     - +3.83
+     - +4.5%
    * - typical
      - -40 C, 1.98 V
-     - -0.39
-     - 1.45
-     - -2.75
-     - -0.27
-     - 1.16
-     - +2.54
-     - -4.1%
+     - -0.30
+     - 1.58
+     - -3.75
+     - -0.26
+     - 1.13
+     - -2.94
+     - -5.4%
    * - typical
      - 125 C, 1.62 V
-     - +0.52
-     - 2.09
-     - +4.75
-     - +0.39
-     - 1.53
-     - +3.49
-     - +13.8%
+     - +0.34
+     - 2.28
+     - +5.25
+     - +0.13
+     - 1.55
+     - -3.79
+     - +14.8%
    * - typical
      - 125 C, 1.98 V
-     - -0.28
-     - 0.55
-     - -1.25
-     - -0.26
-     - 0.71
-     - -1.38
-     - -0.1%
+     - -0.23
+     - 0.59
+     - -1.75
+     - -0.17
+     - 0.86
+     - -2.15
+     - +3.5%
    * - slow
      - -40 C, 1.62 V
-     - +1.50
-     - 1.71
+     - +1.53
+     - 1.74
      - +5.75
-     - +1.42
-     - 1.83
-     - +5.21
-     - +3.1%
+     - +1.38
+     - 1.96
+     - +5.59
+     - +4.3%
    * - slow
      - -40 C, 1.98 V
-     - -0.25
-     - 1.48
-     - -3.25
+     - -0.33
+     - 1.61
+     - -3.75
      - -0.15
-     - 1.11
-     - +2.45
-     - -8.6%
+     - 1.10
+     - -2.53
+     - -7.2%
    * - slow
      - 125 C, 1.62 V
-     - +0.16
-     - 2.20
-     - -4.75
-     - +0.01
-     - 1.53
-     - -3.74
-     - +15.3%
+     - +0.28
+     - 2.24
+     - +4.75
+     - -0.00
+     - 1.42
+     - -3.51
+     - +15.2%
    * - slow
      - 125 C, 1.98 V
-     - -0.44
-     - 0.78
+     - -0.39
+     - 0.76
      - -1.75
-     - -0.40
-     - 0.93
-     - -2.29
-     - +0.1%
+     - -0.29
+     - 1.06
+     - -2.69
+     - +1.7%
 
 Trim codes
 ----------
 
-At typical the trim codes ran from 13 to 20. At slow the trim codes ran from 12 to 20.
+At typical the trim codes ran from 12 to 20. At slow the trim codes ran from 12 to 21.
 
 .. list-table::
    :header-rows: 1
@@ -222,31 +222,34 @@ At typical the trim codes ran from 13 to 20. At slow the trim codes ran from 12 
      - Samples at typical
      - Samples at slow
    * - 12
-     - 0
-     - 1
+     - 2
+     - 3
    * - 13
+     - 1
+     - 0
+   * - 14
+     - 3
+     - 3
+   * - 15
+     - 5
+     - 5
+   * - 16
      - 3
      - 2
-   * - 14
-     - 0
-     - 2
-   * - 15
-     - 8
-     - 6
-   * - 16
-     - 4
-     - 4
    * - 17
-     - 9
+     - 8
      - 8
    * - 18
      - 7
      - 7
    * - 19
-     - 0
-     - 1
+     - 2
+     - 2
    * - 20
      - 1
+     - 1
+   * - 21
+     - 0
      - 1
 
 Trim with noise
