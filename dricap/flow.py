@@ -14,6 +14,17 @@ SLOW = "sky130_fd_sc_hd__ss_n40C_1v60.lib"
 FAST = "sky130_fd_sc_hd__ff_n40C_1v95.lib"
 WORK = ROOT / "build" / "flow"
 TIME_LIMIT = 1800
+# a make above this one (make -j3 test) hands its job server and output sync down in these; the
+# stock flow is not safe in parallel and raced its own floorplan step under them
+CALLER_MAKE = ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEFILES", "MAKEOVERRIDES", "GNUMAKEFLAGS")
+
+
+def flow_environment(environ):
+    """The environment for the flow's make: the caller's, with TMPDIR set and no make flags of
+    a make that runs this command."""
+    environment = {name: value for name, value in environ.items() if name not in CALLER_MAKE}
+    environment["TMPDIR"] = "/tmp"
+    return environment
 
 
 def run_flow(environment):
@@ -56,7 +67,7 @@ def violations():
 
 
 def main():
-    environment = dict(os.environ, TMPDIR="/tmp")
+    environment = flow_environment(os.environ)
     for name in ("FLOW_HOME", "PDK_ROOT"):
         if name not in environment:
             sys.exit(f"flow: {name} is not set")
