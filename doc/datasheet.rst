@@ -159,7 +159,7 @@ Each clock period makes one decision. In ph1 the integrator is reset, EXC is at 
 
 START, taken at a CLK fall, loads sel = 1000_0000. The next eight CLK falls take bits 7 to 0, and DONE rises with CODE at the eighth. A conversion takes eight periods (16 us) from the CLK fall that takes START. START is taken at the first CLK fall after it rises, so a conversion ends at most nine periods (18 us) after the request, within the 20 us conversion time.
 
-The conversion time is set by the clock alone, so it is the same at every corner. The supply current is the average over a conversion at 130.5 Cu, from the conversion bench in the whole sign-off run on 2026-12-23 at commit 47a0fa6 (extracted core).
+The conversion time is set by the clock alone, so it is the same at every corner. The supply current is the average over a conversion at 130.5 Cu, from the conversion bench in the whole sign-off run on 2026-12-23 at commit 1937acb (extracted core).
 
 .. list-table:: Conversion time and supply current
    :header-rows: 1
@@ -188,7 +188,7 @@ Input range
 
 A step is one array unit Cu, and the input range is 255.5 Cu, up to the top of code 255. The MIM capacitance of a part sets Cu, which the array's own simulation gives at each cap corner. The step is 25 fF at typical, so the 3.2 pF trim point and the 6.375 pF full scale hold at typical alone. At cap low the range ends at 5.40 pF, and a larger sensor reads 255. The transmitter's system calibration takes out the gain, and the sensor must be chosen for the cap-low range.
 
-.. list-table:: Input range from the simulated array, whole sign-off run at commit 47a0fa6 (array bench, schematic)
+.. list-table:: Input range from the simulated array, whole sign-off run at commit 1937acb (array bench, schematic)
    :header-rows: 1
 
    * - Cap corner
@@ -257,12 +257,12 @@ drv is set when ph2 rises and cleared about 25 ns after ph1 rises, so the plates
      - schematic
    * - Comparator decision time for 1 mV at its input
      - at most 50
-     - 0.41474
-     - 1.0208 (slow)
+     - 0.77196
+     - 1.6044 (slow)
      - ns
-     - extracted core
+     - whole sign-off run at commit 1937acb, extracted core
 
-The figures in this table are from the whole sign-off run on a clean clone on 2026-12-23 at commit 47a0fa6, at the typical, slow and fast corners. A signoff sim of the phases testbench on the schematic placed the sample edge 143 ns after ph1 falls and 107 ns before drv rises at typical, as recorded in the design notes (Comparator with a sampled reference).
+The figures in this table are from the whole sign-off run on a clean clone on 2026-12-24 at commit 1937acb, at the typical, slow and fast corners. A signoff sim of the phases testbench on the schematic placed the sample edge 143 ns after ph1 falls and 107 ns before drv rises at typical, as recorded in the design notes (Comparator with a sampled reference).
 
 The SAR changes state on the falling CLK edge only. START must be high at exactly one CLK fall, and the testbenches change it 400 ns away from a fall. A START that is still high at the fall after DONE rises begins a new conversion there. RST_N is asynchronous, and the testbenches release it 505 ns after the supply is applied. HOLD and TRIM[4:0] are static levels, held constant through each testbench run.
 
@@ -293,14 +293,14 @@ Without HOLD the search would end at the lowest code that decides 0, which leave
      - Run and source
    * - Range from code 0 to 31 at the comparator input
      - at least 8.4
-     - 9.2031 (slow) to 11.676
+     - 9.2070 (slow) to 11.875
      - mV
-     - whole sign-off run at commit 47a0fa6, extracted core
+     - whole sign-off run at commit 1937acb, extracted core
    * - Threshold shift with HOLD asserted, at codes 1, 16 and 30, in steps to the next code
      - 0.4 to 0.6
-     - 0.46875 to 0.5
+     - 0.4646 to 0.5
      - trim steps
-     - whole sign-off run at commit 47a0fa6, extracted core
+     - whole sign-off run at commit 1937acb, extracted core
    * - Trim step at the comparator input, 27 C and 1.8 V
      -
      - 0.341 (tt), 0.283 (ss), 0.406 (ff)
@@ -313,11 +313,11 @@ Without HOLD the search would end at the lowest code that decides 0, which leave
      - make trimstep at commit b77fd37, extracted core
    * - Trim codes over eight mismatch samples at typical
      -
-     - 15 to 18
+     - 15 to 19
      -
-     - whole sign-off run at commit 47a0fa6, extracted core
+     - whole sign-off run at commit 1937acb, extracted core
 
-The range limit of 8.4 mV is +-35 fF at 1.8 V. It covers the offset before trim (code 16), whose worst of the five offset conditions ran from -6.45 to 4.81 fF over the corners and the eight samples (whole sign-off run at commit 47a0fa6, extracted core). Offset over mismatch gives its spread in 32 samples at typical and at slow, and the trim's reach in sigma.
+The range limit of 8.4 mV is +-35 fF at 1.8 V. It covers the offset before trim (code 16), whose worst of the five offset conditions ran from -9.03 to 4.53 fF over the corners and the eight samples (whole sign-off run at commit 1937acb, extracted core). Offset over mismatch gives its spread in 32 samples at typical and at slow, and the trim's reach in sigma.
 
 Offset after trim against temperature
 -------------------------------------
@@ -353,7 +353,7 @@ The offset is the sensor capacitance at the 127/128 transition less 128 Cu, with
      - 16
      - 16
 
-The figures are from ``make offset-curve`` on 2026-12-23 at commit ddd8e3d, with spice/ and rtl/ unchanged against it. The run is the typical corner (tt with typical passives) without mismatch, simulated from the extracted layout of comparator_core and the schematics of the other blocks. Each supply ran in its own ngspice process, which trimmed at 27 C and 1.8 V for itself and then held the code. Both trims ended at code 16, and Cu was 25.06 fF. Each transition was bisected on the MSB decision to 0.5 fF, so a figure lies within 0.25 fF of its transition. The largest offset is -1.00 fF, at 125 C at both supplies. The curve was not run at the slow or fast corner or with mismatch, and it has not been run again since the comparator was resized, so it shows the first comparator. At -40 and 125 C those cases are covered by the offset testbench in sign-off and by the record Offset over mismatch.
+The figures are from ``make offset-curve`` on 2026-12-23 at commit ddd8e3d, with spice/ and rtl/ unchanged against it, an earlier design point: the comparator has since been resized and its cascode string shortened, and the curve has not been run again. The run is the typical corner (tt with typical passives) without mismatch, simulated from the extracted layout of comparator_core and the schematics of the other blocks. Each supply ran in its own ngspice process, which trimmed at 27 C and 1.8 V for itself and then held the code. Both trims ended at code 16, and Cu was 25.06 fF. Each transition was bisected on the MSB decision to 0.5 fF, so a figure lies within 0.25 fF of its transition. The largest offset is -1.00 fF, at 125 C at both supplies. The curve was not run at the slow or fast corner or with mismatch, and it has not been run again since the comparator was resized, so it shows the first comparator. At -40 and 125 C those cases are covered by the offset testbench in sign-off and by the record Offset over mismatch.
 
 Transfer and linearity
 ----------------------
@@ -392,14 +392,14 @@ The full linearity comes from the model of errors and noise, whose parameters ar
      - -0.079 to +0.039 LSB
      - -0.042 to +0.043 LSB
 
-The noise estimate of the integrator and preamp is 1.66 fF rms at typical (0.066 LSB), 1.86 fF at slow and 1.54 fF at fast, and the decision noise with the latch's own is 1.69, 1.90 and 1.56 fF (conversion bench, whole sign-off run at commit 47a0fa6). The model flips its decisions with the decision noise. A sensor that lies one noise sigma from a transition reads the neighbouring code in about 16% of conversions, and both codes lie within one step of it.
+The noise estimate of the integrator and preamp is 1.66 fF rms at typical (0.066 LSB), 1.86 fF at slow and 1.53 fF at fast, and the decision noise with the latch's own is 1.69, 1.90 and 1.56 fF (conversion bench, whole sign-off run at commit 1937acb). The model flips its decisions with the decision noise. A sensor that lies one noise sigma from a transition reads the neighbouring code in about 16% of conversions, and both codes lie within one step of it.
 
 Every row
 ---------
 
-The table holds every row of the specification and every row that the design adds, from the whole ``.ci/run`` on a clean clone on 2026-12-23 at commit 47a0fa6, which ended in SIGNOFF PASS. Typical is tt, 27 C, 1.8 V, slow is ss, -40 C, 1.62 V with res and cap high, and fast is ff, 125 C, 1.98 V with res and cap low. A blank cell is a corner at which the row is not run. The mismatch column gives the worst of the eight fixed-seed samples at typical. Every bench that holds the comparator simulates its core from the extracted layout, and the other blocks from their schematics. ``doc/plots/rows.py`` generated the table from that run's spec/values.csv.
+The table holds every row of the specification and every row that the design adds, from the whole ``.ci/run`` on a clean clone on 2026-12-24 at commit 1937acb, which ended in SIGNOFF PASS. Typical is tt, 27 C, 1.8 V, slow is ss, -40 C, 1.62 V with res and cap high, and fast is ff, 125 C, 1.98 V with res and cap low. A blank cell is a corner at which the row is not run. The mismatch column gives the worst of the eight fixed-seed samples at typical. Every bench that holds the comparator simulates its core from the extracted layout, and the other blocks from their schematics. ``doc/plots/rows.py`` generated the table from that run's spec/values.csv.
 
-.. list-table:: Every row, whole sign-off run at commit 47a0fa6
+.. list-table:: Every row, whole sign-off run at commit 1937acb
    :header-rows: 1
    :widths: 34 12 9 9 9 11 6 10
 
@@ -472,13 +472,13 @@ The table holds every row of the specification and every row that the design add
      -
      -
      -
-     - -6.45 (8)
+     - -9.03 (8)
      - fF
      - extracted core
    * - Integrator settling to 2.5 fF of charge, 255 units against the 128-unit bit
      - at most 600
      -
-     - 380.3
+     - 371
      -
      -
      - ns
@@ -487,15 +487,15 @@ The table holds every row of the specification and every row that the design add
      - at least 55
      - 98.8
      - 97.1
-     - 100.7
+     - 100.5
      -
      - deg
      - extracted core
    * - Comparator decision time for 1 mV at its input
      - at most 50
-     - 1.00381
-     - 1.60513
-     - 0.770648
+     - 1.00398
+     - 1.60437
+     - 0.771959
      -
      - ns
      - extracted core
@@ -509,7 +509,7 @@ The table holds every row of the specification and every row that the design add
      - schematic
    * - Input-referred noise of integrator and preamp, rms
      - at most 2.5
-     - 1.66141
+     - 1.66066
      -
      -
      -
@@ -581,9 +581,9 @@ The table holds every row of the specification and every row that the design add
      - schematic
    * - Trim range from code 0 to 31 at the comparator input, +-35 fF at 1.8 V
      - at least 8.4
-     - 10.5508
-     - 9.20313
-     - 11.6758
+     - 10.5586
+     - 9.20703
+     - 11.875
      -
      - mV
      - extracted core
@@ -591,31 +591,31 @@ The table holds every row of the specification and every row that the design add
      - 0.4 to 0.6
      - 0.482759
      - 0.5
-     - 0.46875
+     - 0.474747
      -
      -
      - extracted core
    * - Threshold shift in hold at trim code 1, in steps to code 2
      - 0.4 to 0.6
      - 0.482759
-     - 0.493333
-     - 0.46875
-     -
-     -
-     - extracted core
-   * - Threshold shift in hold at trim code 30, in steps to code 31
-     - 0.4 to 0.6
-     - 0.483146
      - 0.5
      - 0.469388
      -
      -
      - extracted core
+   * - Threshold shift in hold at trim code 30, in steps to code 31
+     - 0.4 to 0.6
+     - 0.477273
+     - 0.493506
+     - 0.464646
+     -
+     -
+     - extracted core
    * - Integrator loop phase margin at Cs = 0, in transfer
      - at least 55
-     - 88.7
+     - 88.6
      - 89
-     - 89.9
+     - 89.4
      -
      - deg
      - extracted core
@@ -623,7 +623,7 @@ The table holds every row of the specification and every row that the design add
      - at least 55
      - 90.8
      - 95
-     - 89.7
+     - 89.5
      -
      - deg
      - extracted core
@@ -643,4 +643,3 @@ The table holds every row of the specification and every row that the design add
      -
      - units
      - schematic
-

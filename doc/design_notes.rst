@@ -198,10 +198,47 @@ chgtol 1e-15, step 10 ns  0.234      0.094      0.063      same   5.1 to 5.2 s  
 
 The whole-macro decks now run at chgtol 1e-15 with the 2 ns maximum step. A conversion costs 44 s of CPU against 58 s. The CPU figures were taken with six runs sharing the machine.
 
+The resized comparator doubled the macro's simulation times, and the whole CI run at commit
+47a0fa6 took 37 min 23 s with other runs on the machine (25.5 min when it landed). Three things ran
+in turn that need not: the unit tests, the core's configuration and the macro's. The core's
+configuration ran the whole comparator bench, ten bisected thresholds at three corners (about six
+minutes a corner), only for the decision time; the macro's configuration ran the same bench again
+for its trim rows, and listed it after the offset bench, so its three runs waited behind the eight
+offset samples and started last.
+
+The comparator decks now share one fixture (benches/comparator_fixture.spice: the circuit and the
+transient of three decisions). benches/resolve.sp is the fixture alone and gives the decision time,
+gain, kickback and current in about 35 s; the core's configuration runs it. benches/comparator.sp
+adds the threshold search, and the macro's configuration runs it. ``make test`` runs the unit tests
+and both configurations side by side (``make -j3 --output-sync=target``), and the macro's
+configuration lists its longest benches first: the conversion bench, the comparator bench, then the
+offset bench and its samples.
+
+The first whole run side by side failed the three flow rows: the stock OpenROAD flow's make took
+the job server and output sync that ``make -j3`` hands down in MAKEFLAGS, ran its steps in parallel
+and raced its own floorplan step ("No rule to make target 2_1_floorplan.sdc"). dricap/flow.py now
+runs the flow's make without the make variables of its caller (tests/test_flow.py), and the flow
+passed when run under MAKEFLAGS of -j3.
+
+The whole run on a clean clone of commit 1937acb with an empty HOME, with nothing else on the
+machine, took 14 min 32 s on 8 cores: the core's configuration 34 s of spec check, the macro's
+861 s of spec check and 7 s of faults, and the unit tests 4 min 10 s beside them. Both
+configurations ended in SIGNOFF PASS.
+
 Comparator bench: a low decision below 0 V
 -------------------------------------------
 
 When the comparator bench was made to decide both ends of its threshold window before bisecting, it marked a failed measure by a negative decision. At the cold crossing of slow transistors and fast passives (make crossings) a low cmp read -6.3e-11 V, so every end counted as undecided and no trim figure was printed. A failed measure now leaves -1 in place of the last value, and only a decision below -0.5 V counts as one.
+
+Drift record: every cell unmeasured
+-----------------------------------
+
+The first drift record (commit 50326bc) printed "not measured" in every cell, while its two rows
+failed with figures. The table read each correction by a row name from signoff's spec/values.csv,
+but that file holds rows, not figures, and the bench printed its corrections under no row. The
+record's configuration now has a reported-only row for each correction, and a unit test holds
+every correction that the table reads to a row of the configuration with the figure that the bench
+prints. The record was run again at commit b77fd37.
 
 Offset contributions
 --------------------

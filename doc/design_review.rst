@@ -130,7 +130,7 @@ Cases 19 to 26 come from a reading of the signed-off design, with a sensitivity 
      - The comparator's raw offset has a sigma of 1.84 mV at its input, worst of five conditions, twice the planned 0.9 mV, so the 5-bit trim reaches only 2.4 to 3.3 sigma. About 1.3 mV of it is not explained by the comparator's devices.
      - fails offset after trim beyond about 3 sigma
      - The contribution study traced the whole spread to the preamp pair (68% of the variance), the latch input, nmos cross and trim pairs, and the loads, and found what the device sum missed: the held node's division of the input and nfet_01v8's geometry terms. The pair went to eight times its area, the latch pairs and loads to four times, the gain from 6.4 to 8.0, and the hold capacitor to 4 pF.
-     - make contributions (design notes, Offset contributions); make mismatch at typical and slow, with the raw sigma in mV and the reach in sigma at tt, ss and ff (Offset over mismatch): raw sigma 0.736 mV at tt and 0.734 mV at ss, reach 6.9, 5.8 and 8.3 sigma at tt, ss and ff, mean +- 3 sigma after trim -5.86 to +8.56 fF at typical and -7.84 to +10.75 fF at slow
+     - make contributions (design notes, Offset contributions); make mismatch at typical and slow, with the raw sigma in mV and the reach in sigma at tt, ss and ff (Offset over mismatch): at commit b77fd37 raw sigma 0.841 mV at tt and 0.844 mV at ss, reach 6.1, 5.0 and 7.2 sigma at tt, ss and ff, mean +- 3 sigma after trim -8.90 to +9.64 fF at typical and -7.53 to +11.00 fF at slow (0.736 and 0.734 mV at 50326bc, before the three-bar cascode string)
    * - 20
      - The production trim takes one decision a bit while the decision noise is 2.1 to 2.7 fF against a 2.9 fF step, so the residual spreads about 2.5 fF where a silent transient shows 0.96 fF.
      - fails offset after trim for about 1% of parts

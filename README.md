@@ -57,11 +57,11 @@ Runs too long for CI are make targets whose results are recorded in doc/:
 
 ## Results
 
-From the whole `.ci/run` on a clean clone of commit 47a0fa6 with an empty HOME on 2026-12-23, on 8 cores: 37 min 23 s in all, over the 25-minute aim and the specification's 30 minutes (listed in signoff/pending as ci-time). `signoff run signoff/comparator.toml` and `signoff run signoff/dricap.toml` both ended in SIGNOFF PASS. The spec check of the comparator took 409 s, that of the macro 1552 s and its three faults 6 s, and the unit tests 4 min 27 s. The longest runs were the conversion bench (15 to 18 min a corner, the slow one longest) and the offset bench's mismatch samples (7 to 11 min each); an offset run at a corner took about 7 min. Five offset mismatch runs of `make mismatch` ran beside it at the lowest priority. The commits after 47a0fa6 change only the documents and the pending list.
+From the whole `.ci/run` on a clean clone of commit 1937acb with an empty HOME on 2026-12-24, on 8 cores, with nothing else running: 14 min 32 s in all, within the 25-minute aim and the specification's 30 minutes. `make test` runs the unit tests and both sign-off configurations side by side. `signoff run signoff/comparator.toml` and `signoff run signoff/dricap.toml` both ended in SIGNOFF PASS. The spec check of the comparator took 34 s, that of the macro 861 s and its three faults 7 s, and the unit tests 4 min 10 s beside them. The commits after 1937acb change only the documents.
 
 Every analog figure is from ngspice at the typical (tt, 27 C, 1.8 V), slow (ss, -40 C, 1.62 V, res and cap high) and fast (ff, 125 C, 1.98 V, res and cap low) corners and, for the sampled offset rows, in eight fixed-seed mismatch samples at typical. The comparator core is simulated from its layout, extracted with capacitance only, in every bench that holds the comparator ("extracted core" below); the integrator, array, bias and phase generator are simulated from their schematics. The logic rows are from Icarus, with the model at typical as the SAR's front end, and from the routed SAR. The comparator configuration found no DRC error in Magic or KLayout, matched its layout to its schematic in netgen, and caught the planted layout fault. The macro's three faults were caught: the dead start-up path (startup), the SAR that keeps a rejected bit (logic bench), and the swapped select lines 3 and 4, which fail the array bench's weight row.
 
-At the three corners the array unit was 25.064, 29.466 and 21.122 fF, so the input range (255.5 units) was 6.40, 7.53 and 5.40 pF, and the macro drew 235.4, 151.2 and 386.6 uA on average during a conversion. The model's parameters, from the conversion bench's block simulations, gave the same five codes as the transistors at every corner; its offset after trim at the corners' own conditions was -0.37, +0.75 and 0.00 fF, its noise estimate 1.66, 1.86 and 1.54 fF, and its decision noise with the latch 1.69, 1.90 and 1.56 fF. The trim codes over the eight samples ran from 15 to 18.
+At the three corners the array unit was 25.064, 29.466 and 21.122 fF, so the input range (255.5 units) was 6.40, 7.53 and 5.40 pF, and the macro drew 235.4, 151.2 and 386.6 uA on average during a conversion. The model's parameters, from the conversion bench's block simulations, gave the same five codes as the transistors at every corner; its offset after trim at the corners' own conditions was -0.37, +1.00 and 0.00 fF, its noise estimate 1.66, 1.86 and 1.53 fF, and its decision noise with the latch 1.69, 1.90 and 1.56 fF. The trim codes over the eight samples ran from 15 to 19.
 
 Each row below gives its worst value over the corners and samples at which it runs, where that was, and the least and greatest values (doc/plots/rows.py --markdown generated the table from the run's spec/values.csv). The worst of a row with limits is the value nearest a limit; a reported-only row gives its largest magnitude.
 
@@ -73,13 +73,13 @@ Each row below gives its worst value over the corners and samples at which it ru
 | Model against transistors, worst difference in code error | at most 0.5 | 0 | LSB | typical | 0 | 0 | model against the extracted core |
 | Average supply current during a conversion | at most 280 | 235.4 | uA | typical | 235.4 | 235.4 | extracted core |
 | Offset after trim at 27 C and 1.8 V, worst of 27 C 1.8 V and the four extremes of -40/125 C and 1.62/1.98 V | -12.5 to 12.5 | -0.5 | fF | typical | -0.5 | -0.5 | extracted core |
-| Offset after trim in each mismatch sample, worst of the same five conditions | -12.5 to 12.5 | 4 | fF | typical sample 6 | -3.5 | 4 | extracted core |
-| Offset before trim (trim code 16), worst of the same five conditions, reported only (stretch) | reported | -6.45 | fF | typical sample 4 | -6.45 | 4.81 | extracted core |
-| Integrator settling to 2.5 fF of charge, 255 units against the 128-unit bit | at most 600 | 380.3 | ns | slow | 380.3 | 380.3 | extracted core |
-| Integrator loop phase margin at the settling feedback factor | at least 55 | 97.1 | deg | slow | 97.1 | 100.7 | extracted core |
-| Comparator decision time for 1 mV at its input | at most 50 | 1.60513 | ns | slow | 0.770648 | 1.60513 | extracted core |
+| Offset after trim in each mismatch sample, worst of the same five conditions | -12.5 to 12.5 | 4 | fF | typical sample 2 | -3 | 4 | extracted core |
+| Offset before trim (trim code 16), worst of the same five conditions, reported only (stretch) | reported | -9.03 | fF | typical sample 7 | -9.03 | 4.53 | extracted core |
+| Integrator settling to 2.5 fF of charge, 255 units against the 128-unit bit | at most 600 | 371 | ns | slow | 371 | 371 | extracted core |
+| Integrator loop phase margin at the settling feedback factor | at least 55 | 97.1 | deg | slow | 97.1 | 100.5 | extracted core |
+| Comparator decision time for 1 mV at its input | at most 50 | 1.60437 | ns | slow | 0.771959 | 1.60437 | extracted core |
 | Bias start-up from the start of a 10 us supply ramp | at most 20 | 9.14 | us | slow | 8 | 9.14 | schematic |
-| Input-referred noise of integrator and preamp, rms | at most 2.5 | 1.66141 | fF | typical | 1.66141 | 1.66141 | extracted core |
+| Input-referred noise of integrator and preamp, rms | at most 2.5 | 1.66066 | fF | typical | 1.66066 | 1.66066 | extracted core |
 | Self-checking logic bench, failed checks | at most 0 | 0 |  | typical | 0 | 0 | Icarus, model front end |
 | Self-checking logic bench, conversions checked | at least 256 | 457 |  | typical | 457 | 457 | Icarus, model front end |
 | Reset test, outputs unknown after reset | at most 0 | 0 |  | typical | 0 | 0 | Icarus, model front end |
@@ -88,16 +88,16 @@ Each row below gives its worst value over the corners and samples at which it ru
 | Routing and antenna violations of the routed logic | at most 0 | 0 |  | typical | 0 | 0 | routed logic |
 | Length of ph2, which must exceed the settling time | at least 600 | 715.113 | ns | slow | 715.113 | 776.497 | schematic |
 | Sample switch open before drv rises | at least 70 | 95.854 | ns | fast | 95.854 | 120.789 | schematic |
-| Trim range from code 0 to 31 at the comparator input, +-35 fF at 1.8 V | at least 8.4 | 9.20313 | mV | slow | 9.20313 | 11.6758 | extracted core |
-| Threshold shift in hold at trim code 16, in steps to code 17 | 0.4 to 0.6 | 0.46875 |  | fast | 0.46875 | 0.5 | extracted core |
-| Threshold shift in hold at trim code 1, in steps to code 2 | 0.4 to 0.6 | 0.46875 |  | fast | 0.46875 | 0.493333 | extracted core |
-| Threshold shift in hold at trim code 30, in steps to code 31 | 0.4 to 0.6 | 0.469388 |  | fast | 0.469388 | 0.5 | extracted core |
-| Integrator loop phase margin at Cs = 0, in transfer | at least 55 | 88.7 | deg | typical | 88.7 | 89.9 | extracted core |
-| Integrator loop phase margin in reset, through the reset switch | at least 55 | 89.7 | deg | fast | 89.7 | 95 | extracted core |
+| Trim range from code 0 to 31 at the comparator input, +-35 fF at 1.8 V | at least 8.4 | 9.20703 | mV | slow | 9.20703 | 11.875 | extracted core |
+| Threshold shift in hold at trim code 16, in steps to code 17 | 0.4 to 0.6 | 0.474747 |  | fast | 0.474747 | 0.5 | extracted core |
+| Threshold shift in hold at trim code 1, in steps to code 2 | 0.4 to 0.6 | 0.469388 |  | fast | 0.469388 | 0.5 | extracted core |
+| Threshold shift in hold at trim code 30, in steps to code 31 | 0.4 to 0.6 | 0.464646 |  | fast | 0.464646 | 0.493506 | extracted core |
+| Integrator loop phase margin at Cs = 0, in transfer | at least 55 | 88.6 | deg | typical | 88.6 | 89.4 | extracted core |
+| Integrator loop phase margin in reset, through the reset switch | at least 55 | 89.5 | deg | fast | 89.5 | 95 | extracted core |
 | Integrator output back at its reset value by the end of ph1 after a Cs = 0 transfer | at most 2.5 | 0.45 | fF | slow | 0 | 0.45 | extracted core |
 | Bank weights in units of Cu, worst \|w_k - 2^k\| over the eight banks | at most 0.5 | 0.0114 | units | fast | 0.0032 | 0.0114 | schematic |
 
-Runs kept outside CI are recorded in doc/: the crossings (every row passed signoff at the three crossings, doc/crossings.rst), the 32-sample offset record (after trim, sigma 4.25 fF and every sample within -11.87 to +7.37 fF, mean - 3 sigma -12.93 fF, an earlier design point), the trim step over temperature and supply (within +6.3%, +6.5% and +8.8% at tt, ss and ff) and the simulator settings tried for the whole-macro decks, in the design notes.
+Runs kept outside CI are recorded in doc/, failures too: the crossings (doc/crossings.rst, an earlier design point); the offset over mismatch at commit b77fd37, 32 samples each at typical and slow (doc/mismatch.rst: after trim, mean +- 3 sigma -8.90 to +9.64 fF at typical and -7.53 to +11.00 fF at slow; raw sigma 0.841 and 0.844 mV at the comparator input; the trim reaches 6.1, 5.0 and 7.2 sigma at tt, ss and ff); the trim correction at forced codes at commit b77fd37 (doc/drift.rst: it grows +13.6 to +14.5% at 125 C and 1.62 V, outside the +-10% budget and listed in signoff/pending); and the trim step over temperature and supply at commit b77fd37 (design notes: largest change +8.9%, +6.3% and +11.3% at tt, ss and ff, ff outside the +-10% budget and listed), with the simulator settings tried for the whole-macro decks.
 
 ## Layout of the repository
 
