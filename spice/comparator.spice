@@ -53,24 +53,24 @@ xrtrimm7 trimm7 trimm vss sky130_fd_pr__res_high_po w=0.69 l=41.25
 xctp trimp vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xctm trimm vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * common-mode sinks
-* 2.4 ua a side of bias current less 0.77 ua of a near-flat one, so the strings drop a little
-* more than the preamp loads when hot and less when cold; the trim pair's weight rises
-* steeply with its gates against the main pair's (about e per 100 mv), and this holds the
-* step within a few percent where equal drops left it 22% high at 125 c; a near-flat share
-* of 0.9 ua tilted the step 3% high at -40 c and 3% low at 125 c, and with the strings'
-* supply dependence put ff at -40 c and 1.62 v 11% high; 0.85 of it and 0.973 of the sinks
-* keep the drop at 27 c and move the gates 3 mv up at -40 c and 3 mv down at 125 c
-xmcp trimp ibias vss vss sky130_fd_pr__nfet_01v8 w=4.825 l=2 ad=1.399 as=1.399 pd=10.23 ps=10.23
-xmcm trimm ibias vss vss sky130_fd_pr__nfet_01v8 w=4.825 l=2 ad=1.399 as=1.399 pd=10.23 ps=10.23
-xfsp trimp flat_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.05 l=4 ad=1.465 as=1.465 pd=10.68 ps=10.68
-xfsm trimm flat_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.05 l=4 ad=1.465 as=1.465 pd=10.68 ps=10.68
-xfkp trimp flat vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=4 ad=0.3624 as=0.3624 pd=3.079 ps=3.079
-xfkm trimm flat vss vss sky130_fd_pr__nfet_01v8 w=1.25 l=4 ad=0.3624 as=0.3624 pd=3.079 ps=3.079
+* 2.3 ua a side of bias current less 0.6 ua of a near-flat one, so the strings drop a little
+* more than the preamp loads when hot and less when cold; the trim pair's weight rises with
+* its gates against the main pair's, and this holds the step within a few percent where equal
+* drops left it 22% high at 125 c; a near-flat share of 0.9 ua tilted the step high at -40 c,
+* and with the strings' supply dependence put ff at -40 c and 1.62 v 11% high; 0.65 of it and
+* 0.937 of the sinks keep the drop at 27 c and move the gates about 9 mv up at -40 c and 10 mv
+* down at 125 c, which moves the step about 1% for each 3 mv
+xmcp trimp ibias vss vss sky130_fd_pr__nfet_01v8 w=4.65 l=2 ad=1.349 as=1.349 pd=9.88 ps=9.88
+xmcm trimm ibias vss vss sky130_fd_pr__nfet_01v8 w=4.65 l=2 ad=1.349 as=1.349 pd=9.88 ps=9.88
+xfsp trimp flat_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.86 l=4 ad=1.119 as=1.119 pd=8.3 ps=8.3
+xfsm trimm flat_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.86 l=4 ad=1.119 as=1.119 pd=8.3 ps=8.3
+xfkp trimp flat vss vss sky130_fd_pr__nfet_01v8 w=0.955 l=4 ad=0.2769 as=0.2769 pd=2.49 ps=2.49
+xfkm trimm flat vss vss sky130_fd_pr__nfet_01v8 w=0.955 l=4 ad=0.2769 as=0.2769 pd=2.49 ps=2.49
 
 * near-flat current
 * the resistor takes the gate voltage of xmf1 over 1.1 mohm, which barely moves with
-* temperature at this current; the sources above take 1.26 times the mirror current and the
-* sinks 1.25 times xmf1's, so each string is fed their difference, about 1.25 times the resistor's
+* temperature at this current; the sources above take 0.965 times the mirror current and the
+* sinks 0.955 times xmf1's, so each string is fed their difference, about 0.96 times the resistor's
 xmx1 flat_mirror ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmx2 flat_mirror flat_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmx3 flat flat_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
