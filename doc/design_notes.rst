@@ -464,6 +464,46 @@ operating points, but moved the strings' drop against the loads' over temperatur
 temperature), so it was not run further. A mend needs the sinks' supply dependence cut while the
 near-flat share is refitted for temperature, or a bias current that does not follow the supply.
 
+Third attempt: the near-flat share, reverted
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The step at ff was +11.3% at -40 C and 1.62 V and +5.1% at 125 C and 1.62 V, so the supply part
+can be met by tilting the temperature part: a step a little lower when cold and higher when hot.
+The near-flat share sets that tilt. With less of it the strings' current is more nearly the bias
+current's, and the strings' drop follows the loads' more closely over temperature. The sinks are
+narrowed with it so that the drop at 27 C stays as it was (outp - trimp 47.3 mV at ff, 27 C,
+1.8 V). In the operating points of the schematic at ff, 0.85 of the share and 0.973 of the sinks
+moved the trim gates about 3 mV up at -40 C and 3 mV down at 125 C; ``make trimstep`` at commit
+1d54692 gave ff +10.3% at -40 C and 1.62 V (from +11.3%) and ss +7.3% at 125 C and 1.62 V (from
++6.0%), so the step moves about 1% for each 3 mV, about a third of what the earlier comment beside
+the sinks claimed. 0.65 of the share (sources w = 3.86, sinks w = 0.955) and 0.937 of the common-mode
+sinks (w = 4.65) keep the 27 C drop (47.6 mV) and move the gates about 9 mV up at -40 C and 10 mV
+down at 125 C, which balances ff when cold against ss when hot. ``make trimstep`` at commit
+ee7671d, on the extracted core, gave:
+
+==============  =====  =====  =====
+Condition       tt     ss     ff
+==============  =====  =====  =====
+27 C, 1.8 V     0.342  0.282  0.408
+-40 C, 1.62 V   0.362  0.290  0.441
+-40 C, 1.98 V   0.344  0.279  0.417
+125 C, 1.62 V   0.369  0.308  0.439
+125 C, 1.98 V   0.332  0.278  0.395
+Largest change  +8.1%  +9.2%  +8.2%
+==============  =====  =====  =====
+
+The comparator testbench then held the step within +-10% at every process, with 0.8 points to spare
+at ss, 125 C and 1.62 V, and the trim range (8.99 mV at ss, -40 C, 1.62 V with the slow passives)
+and HOLD's shift (0.465 to 0.500 of a step) stayed within their rows. The supply dependence itself
+was unchanged; the tilt spent the temperature budget on it. ``make drift`` at ee7671d then showed
+what the tilt costs in the macro: the correction at codes 2 and 30 grew +15.6 to +16.8% at 125 C
+and 1.62 V at tt, ss and ff, against +13.6 to +14.5% at b77fd37, while the cold conditions fell by 1
+to 3 points. The macro's correction is the figure that becomes offset after trim, and its worst
+condition is the hot one, so the tilt moved the proxy inside its budget by moving the offset's
+worst case further out. The change was reverted: the design stays at the sizes of b77fd37, and the
+trim step's budget stays missed at ff, -40 C and 1.62 V (+11.3%) after three recorded attempts.
+A whole .ci/run at ee7671d passed both configurations in 15 min 45 s before the revert.
+
 The record with forced far codes (``make drift``, Trim correction at far codes, at commit b77fd37)
 shows a larger growth in the macro. There the correction at codes 2 and 30 grows by +13.6 to
 +14.5% at 125 C and 1.62 V against 27 C and 1.8 V after scaling by the supply, at every process,

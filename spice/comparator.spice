@@ -53,24 +53,23 @@ xrtrimm7 trimm7 trimm vss sky130_fd_pr__res_high_po w=0.69 l=41.25
 xctp trimp vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xctm trimm vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * common-mode sinks
-* 2.3 ua a side of bias current less 0.6 ua of a near-flat one, so the strings drop a little
+* 2.5 ua a side of bias current less 0.9 ua of a near-flat one, so the strings drop a little
 * more than the preamp loads when hot and less when cold; the trim pair's weight rises with
-* its gates against the main pair's, and this holds the step within a few percent where equal
-* drops left it 22% high at 125 c; a near-flat share of 0.9 ua tilted the step high at -40 c,
-* and with the strings' supply dependence put ff at -40 c and 1.62 v 11% high; 0.65 of it and
-* 0.937 of the sinks keep the drop at 27 c and move the gates about 9 mv up at -40 c and 10 mv
-* down at 125 c, which moves the step about 1% for each 3 mv
-xmcp trimp ibias vss vss sky130_fd_pr__nfet_01v8 w=4.65 l=2 ad=1.349 as=1.349 pd=9.88 ps=9.88
-xmcm trimm ibias vss vss sky130_fd_pr__nfet_01v8 w=4.65 l=2 ad=1.349 as=1.349 pd=9.88 ps=9.88
-xfsp trimp flat_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.86 l=4 ad=1.119 as=1.119 pd=8.3 ps=8.3
-xfsm trimm flat_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.86 l=4 ad=1.119 as=1.119 pd=8.3 ps=8.3
-xfkp trimp flat vss vss sky130_fd_pr__nfet_01v8 w=0.955 l=4 ad=0.2769 as=0.2769 pd=2.49 ps=2.49
-xfkm trimm flat vss vss sky130_fd_pr__nfet_01v8 w=0.955 l=4 ad=0.2769 as=0.2769 pd=2.49 ps=2.49
+* its gates against the main pair's (the step by about 1% for each 3 mv), and this holds the
+* step within a few percent where equal drops left it 22% high at 125 c; a smaller share
+* tilts the step lower when cold and higher when hot, which raised the macro's correction
+* drift at 125 c and 1.62 v, so the share stays at 0.9 ua
+xmcp trimp ibias vss vss sky130_fd_pr__nfet_01v8 w=4.96 l=2 ad=1.438 as=1.438 pd=10.5 ps=10.5
+xmcm trimm ibias vss vss sky130_fd_pr__nfet_01v8 w=4.96 l=2 ad=1.438 as=1.438 pd=10.5 ps=10.5
+xfsp trimp flat_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.94 l=4 ad=1.723 as=1.723 pd=12.46 ps=12.46
+xfsm trimm flat_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.94 l=4 ad=1.723 as=1.723 pd=12.46 ps=12.46
+xfkp trimp flat vss vss sky130_fd_pr__nfet_01v8 w=1.47 l=4 ad=0.426 as=0.426 pd=3.52 ps=3.52
+xfkm trimm flat vss vss sky130_fd_pr__nfet_01v8 w=1.47 l=4 ad=0.426 as=0.426 pd=3.52 ps=3.52
 
 * near-flat current
 * the resistor takes the gate voltage of xmf1 over 1.1 mohm, which barely moves with
-* temperature at this current; the sources above take 0.965 times the mirror current and the
-* sinks 0.955 times xmf1's, so each string is fed their difference, about 0.96 times the resistor's
+* temperature at this current; the sources above take 1.49 times the mirror current and the
+* sinks 1.47 times xmf1's, so each string is fed their difference, 1.47 times the resistor's
 xmx1 flat_mirror ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmx2 flat_mirror flat_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmx3 flat flat_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
