@@ -210,9 +210,12 @@ The comparator decks now share one fixture (benches/comparator_fixture.spice: th
 transient of three decisions). benches/resolve.sp is the fixture alone and gives the decision time,
 gain, kickback and current in about 35 s; the core's configuration runs it. benches/comparator.sp
 adds the threshold search, and the macro's configuration runs it. ``make test`` runs the unit tests
-and both configurations side by side (``make -j3 --output-sync=target``), and the macro's
-configuration lists its longest benches first: the conversion bench, the comparator bench, then the
-offset bench and its samples.
+and both configurations side by side (``make -j3 --output-sync=target``). The macro's configuration
+now lists the comparator bench after the conversion bench, but that does not set the order of the
+runs: in the run at b12bb72 signoff started the comparator bench's three corners after the
+conversion bench had ended (at about 9 minutes) and they ran to the end (about 5.5 minutes each),
+so the comparator bench is the tail of the run and the conversion bench its longest single run
+(8.5 to 10 minutes a corner).
 
 The first whole run side by side failed the three flow rows: the stock OpenROAD flow's make took
 the job server and output sync that ``make -j3`` hands down in MAKEFLAGS, ran its steps in parallel
