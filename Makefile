@@ -79,8 +79,10 @@ pytest: build
 # the two configurations and the unit tests share the cores: signoff runs a configuration's
 # benches eight at a time, and the comparator's and the tests' work fills the cores that the
 # macro's longest benches leave free; each target's output is printed whole when it ends
+SIGNOFF_RUNS = signoff-comparator signoff-dricap
+
 signoff: build core
-	@$(MAKE) --no-print-directory -j2 --output-sync=target signoff-comparator signoff-dricap
+	@$(MAKE) --no-print-directory -j2 --output-sync=target $(SIGNOFF_RUNS)
 
 signoff-comparator:
 	signoff run signoff/comparator.toml
@@ -89,7 +91,7 @@ signoff-dricap:
 	signoff run signoff/dricap.toml
 
 test: build core
-	@$(MAKE) --no-print-directory -j3 --output-sync=target pytest signoff-comparator signoff-dricap
+	@$(MAKE) --no-print-directory -j3 --output-sync=target pytest $(SIGNOFF_RUNS)
 
 clean:
 	rm -rf build

@@ -113,8 +113,9 @@ def deck_text(path, root=ROOT):
     lines = []
     for line in Path(path).read_text().splitlines():
         found = re.match(r"\s*\.include\s+(\S+)\s*$", line, re.IGNORECASE)
-        if found and found.group(1).strip("\"'").startswith("benches/"):
-            included = root / found.group(1).strip("\"'")
+        name = found.group(1).strip("\"'") if found else ""
+        if name.startswith("benches/"):
+            included = root / name
             if not included.is_file():
                 raise ValueError(f"{path} includes {included}, which does not exist")
             lines.extend(included.read_text().splitlines())

@@ -21,13 +21,13 @@ def _replace(body, old, new):
     return body.replace(old, new)
 
 
-def _run_copy(tmp_path, changes=(), every_code=False, steps=1, entries=None, deck=BENCH):
+def _run_copy(tmp_path, changes=(), every_code=False, steps=1, entries=None, source=BENCH):
     """A comparator deck at tt, 27 C and 1.8 V, with its fixture in place, after each (old, new)
     replacement in changes; the comparator deck with steps bisection steps a threshold."""
     corner = setup.from_arguments("tt", 27.0, 1.8, tmp_path)
-    body = setup.deck_text(deck).split("\n", 1)[1]
+    body = setup.deck_text(source).split("\n", 1)[1]
     body = re.sub(r"(?m)^\.include .*$", "", body)
-    if deck == BENCH:
+    if source == BENCH:
         body = _replace(body, "repeat 13", f"repeat {steps}")
         if not every_code:
             body = _replace(body, "foreach entry 0 31 1 2 101 16 17 116 30 130", "foreach entry 16")
@@ -62,18 +62,18 @@ def test_threshold_outside_the_window_is_not_measured(tmp_path):
 
 
 def test_missing_output_probe_leaves_resolve_unmeasured(tmp_path):
-    figures = _run_copy(tmp_path, [("v(cmp)", "v(cmp_absent)")], deck=RESOLVE)
+    figures = _run_copy(tmp_path, [("v(cmp)", "v(cmp_absent)")], source=RESOLVE)
     assert "resolve_ns" not in figures
     assert "preamp_gain" in figures
 
 
 def test_missing_preamp_probe_leaves_gain_unmeasured(tmp_path):
-    figures = _run_copy(tmp_path, [("v(xdut.outp)", "v(xdut.absent)")], deck=RESOLVE)
+    figures = _run_copy(tmp_path, [("v(xdut.outp)", "v(xdut.absent)")], source=RESOLVE)
     assert "preamp_gain" not in figures
     assert "resolve_ns" in figures
 
 
 def test_reversed_supply_meter_leaves_current_unmeasured(tmp_path):
-    figures = _run_copy(tmp_path, [("vmeter vdd vdd_comparator 0", "vmeter vdd_comparator vdd 0")], deck=RESOLVE)
+    figures = _run_copy(tmp_path, [("vmeter vdd vdd_comparator 0", "vmeter vdd_comparator vdd 0")], source=RESOLVE)
     assert "idd_ua" not in figures
     assert "resolve_ns" in figures
