@@ -227,8 +227,8 @@ The whole run on a clean clone of commit 1937acb with an empty HOME, with nothin
 machine, took 14 min 32 s on 8 cores: the core's configuration 34 s of spec check, the macro's
 861 s of spec check and 7 s of faults, and the unit tests 4 min 10 s beside them. Both
 configurations ended in SIGNOFF PASS.
-A whole run at commit b12bb72, with the same circuits, took 15 min 12 s and gave the same figure in
-every row.
+Whole runs at commits b12bb72 and a4bc691, with the same circuits, took 15 min 12 s and 15 min 58 s
+and gave the same figure in every row.
 
 Comparator bench: a low decision below 0 V
 -------------------------------------------

@@ -57,7 +57,7 @@ Runs too long for CI are make targets whose results are recorded in doc/:
 
 ## Results
 
-From the whole `.ci/run` on a clean clone of commit 1937acb with an empty HOME on 2026-12-24, on 8 cores, with nothing else running: 14 min 32 s in all, within the 25-minute aim and the specification's 30 minutes. `make test` runs the unit tests and both sign-off configurations side by side. `signoff run signoff/comparator.toml` and `signoff run signoff/dricap.toml` both ended in SIGNOFF PASS. The spec check of the comparator took 34 s, that of the macro 861 s and its three faults 7 s, and the unit tests 4 min 10 s beside them. After 1937acb the trim strings' near-flat share was made smaller and then restored (design notes, Trim step over temperature and supply), so the circuits are as they were at 1937acb; the other commits change the documents and the pending list. A whole `.ci/run` on a clean clone of commit b12bb72 gave the same figures in every row, both configurations SIGNOFF PASS, in 15 min 12 s.
+From the whole `.ci/run` on a clean clone of commit 1937acb with an empty HOME on 2026-12-24, on 8 cores, with nothing else running: 14 min 32 s in all, within the 25-minute aim and the specification's 30 minutes. `make test` runs the unit tests and both sign-off configurations side by side. `signoff run signoff/comparator.toml` and `signoff run signoff/dricap.toml` both ended in SIGNOFF PASS. The spec check of the comparator took 34 s, that of the macro 861 s and its three faults 7 s, and the unit tests 4 min 10 s beside them. After 1937acb the trim strings' near-flat share was made smaller and then restored (design notes, Trim step over temperature and supply), so the circuits are as they were at 1937acb; the other commits change the documents and the pending list. Whole `.ci/run`s on clean clones of commits b12bb72 and a4bc691 gave the same figures in every row, both configurations SIGNOFF PASS, in 15 min 12 s and 15 min 58 s.
 
 Every analog figure is from ngspice at the typical (tt, 27 C, 1.8 V), slow (ss, -40 C, 1.62 V, res and cap high) and fast (ff, 125 C, 1.98 V, res and cap low) corners and, for the sampled offset rows, in eight fixed-seed mismatch samples at typical. The comparator core is simulated from its layout, extracted with capacitance only, in every bench that holds the comparator ("extracted core" below); the integrator, array, bias and phase generator are simulated from their schematics. The logic rows are from Icarus, with the model at typical as the SAR's front end, and from the routed SAR. The comparator configuration found no DRC error in Magic or KLayout, matched its layout to its schematic in netgen, and caught the planted layout fault. The macro's three faults were caught: the dead start-up path (startup), the SAR that keeps a rejected bit (logic bench), and the swapped select lines 3 and 4, which fail the array bench's weight row.
 
