@@ -2,13 +2,15 @@ CORNER ?= tt
 TEMP ?= 27
 VDD ?= 1.8
 CS ?= 3.2p
+CS2 ?= 0
+DIFF ?= 0
 TRIM ?=
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 
 export TMPDIR := /tmp
 
-.PHONY: all build run trim model sar flow core crossings mismatch trimstep drift contributions noisy-trim trim-model tolerances offset-curve plots test pytest signoff signoff-comparator signoff-dricap clean
+.PHONY: all build run trim model sar flow core crossings mismatch mismatch-diff trimstep drift contributions noisy-trim trim-model tolerances offset-curve plots test pytest signoff signoff-comparator signoff-dricap clean
 
 all: build
 
@@ -20,9 +22,9 @@ build/sar_cosim.vvp: rtl/sar.sv rtl/sar_cosim.sv
 
 # arguments are checked before anything is built, drawn or extracted
 run:
-	@$(PYTHON) -m dricap.cli check run '--corner=$(CORNER)' '--temp=$(TEMP)' '--vdd=$(VDD)' '--cs=$(CS)' '--trim=$(TRIM)'
+	@$(PYTHON) -m dricap.cli check run '--corner=$(CORNER)' '--temp=$(TEMP)' '--vdd=$(VDD)' '--cs=$(CS)' '--cs2=$(CS2)' '--diff=$(DIFF)' '--trim=$(TRIM)'
 	@$(MAKE) --no-print-directory build core
-	@$(PYTHON) -m dricap.cli run '--corner=$(CORNER)' '--temp=$(TEMP)' '--vdd=$(VDD)' '--cs=$(CS)' '--trim=$(TRIM)'
+	@$(PYTHON) -m dricap.cli run '--corner=$(CORNER)' '--temp=$(TEMP)' '--vdd=$(VDD)' '--cs=$(CS)' '--cs2=$(CS2)' '--diff=$(DIFF)' '--trim=$(TRIM)'
 
 trim:
 	@$(PYTHON) -m dricap.cli check trim '--corner=$(CORNER)'
@@ -47,6 +49,9 @@ crossings: build
 
 mismatch: build
 	$(PYTHON) -m dricap.mismatch
+
+mismatch-diff: build core
+	$(PYTHON) -m dricap.mismatchdiff
 
 trimstep:
 	$(PYTHON) -m dricap.trimstep

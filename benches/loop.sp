@@ -3,6 +3,8 @@ Dricap integrator loop gain
 .include spice/comparator.spice
 .param cu = {sw_cap_mim_ca*(3.39+sw_cap_mim_dw*1e6)**2}
 .param csensor = {255*cu}
+.param csensor2 = 0
+.param differential = 0
 .param phase1 = 0
 .param transfer = 1
 
@@ -26,6 +28,9 @@ rsample_b sample_b_source sample_b 500
 vdrv drv_source 0 {transfer*vdd}
 rdrv drv_source drv 500
 
+* single mode until the diff case
+vdiff diff 0 {differential*vdd}
+
 * code 1000_0000 through 2 kohm
 vsel sel_high 0 {vdd}
 rsel7 sel_high sel7 2k
@@ -39,6 +44,7 @@ rsel0 sel0 0 2k
 
 * sensor
 csensor exc sense {csensor}
+csensor2 excn sense {csensor2}
 rsensor sense sns 1k
 cparasitic sense 0 2p
 
@@ -47,7 +53,7 @@ cparasitic sense 0 2p
 lbias vint sns 1e9
 
 xintegrator vdd 0 vref sns vint ph1 ph1_b ibias_int integrator
-xarray vdd 0 sns exc drv sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0 array
+xarray vdd 0 sns exc excn drv diff sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0 array
 
 * comparator in precharge at trim code 16, its sample switch closed only in reset
 xcomparator vdd 0 vint sample sample_b 0 0 vdd 0 0 0 0 cmp ibias_cmp comparator
@@ -88,6 +94,20 @@ let t = h/(1-h)
 let gain_db = db(t)
 let phase_deg = cph(t)*180/pi
 wrdata loop_reset.dat gain_db phase_deg
+
+* diff mode in transfer, both halves of the pair at 6.4 pF
+alterparam phase1 = 0
+alterparam transfer = 1
+alterparam csensor = 6.4p
+alterparam csensor2 = 6.4p
+alterparam differential = 1
+reset
+ac dec 20 100 300meg
+let h = v(sns)/v(vref)
+let t = h/(1-h)
+let gain_db = db(t)
+let phase_deg = cph(t)*180/pi
+wrdata loop_diff.dat gain_db phase_deg
 .endc
 
 .end

@@ -28,6 +28,9 @@ rsample sample_source sample 500
 vsample_b sample_b_source 0 {(1-phase1)*vdd}
 rsample_b sample_b_source sample_b 500
 
+* single mode
+vdiff diff 0 0
+
 * code 1000_0000 through 2 kohm
 vsel sel_high 0 {vdd}
 rsel7 sel_high sel7 2k
@@ -49,7 +52,7 @@ cparasitic sense 0 2p
 lbias vint sns 1e9
 
 xintegrator vdd 0 vref sns vint ph1 ph1_b ibias_int integrator
-xarray vdd 0 sns exc drv sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0 array
+xarray vdd 0 sns exc excn drv diff sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0 array
 
 * comparator in precharge at trim code 16, its preamp loaded by the latch
 xcomparator vdd 0 vint sample sample_b 0 0 vdd 0 0 0 0 cmp ibias_cmp comparator

@@ -24,16 +24,36 @@ module sar_tb;
   real    stimulus_ff[];
   integer expected[];
 
+  logic   differential = 1'b0;
+  real    msb_ff;
+  real    excn_ratio;
+  real    diff_settling;
+  real    diff_offset_ff;
+  real    first_ff;
+  real    second_ff;
+  integer diff_count;
+  real    diff_first_ff[];
+  real    diff_second_ff[];
+  integer diff_expected[];
+
   sar dut (.*);
 
   always #(PERIOD / 2) clk = ~clk;
 
-  // model front end, the decision equation of dricap/model.py without noise
+  // model front end, the decision equations of dricap/model.py without noise
   function automatic logic decide(input logic [7:0] trial);
     real array_ff;
+    real msb_term_ff;
     array_ff = 0.0;
-    for (int k = 0; k < 8; k++) if (trial[k] === 1'b1) array_ff += bank_ff[k];
-    return (sensor_ff - array_ff) * (1.0 - settling) - offset_ff > 0.0;
+    for (int k = 0; k < 7; k++) if (trial[k] === 1'b1) array_ff += bank_ff[k];
+    if (!differential) begin
+      if (trial[7] === 1'b1) array_ff += bank_ff[7];
+      return (sensor_ff - array_ff) * (1.0 - settling) - offset_ff > 0.0;
+    end
+    // bank 7 is driven inverted in DIFF mode, so it moves its charge while sel7 is low
+    msb_term_ff = trial[7] === 1'b0 ? msb_ff : 0.0;
+    return (first_ff - excn_ratio * second_ff + msb_term_ff - array_ff) * (1.0 - diff_settling)
+           - diff_offset_ff > 0.0;
   endfunction
 
   always @(posedge clk) #50 cmp = decide(sel);
@@ -42,7 +62,9 @@ module sar_tb;
     string  path;
     integer file;
     real    value_ff;
+    real    other_ff;
     integer value_code;
+    string  rest;
     if (!$value$plusargs("stimuli=%s", path)) $fatal(1, "no +stimuli= file given");
     file = $fopen(path, "r");
     if (file == 0) $fatal(1, "cannot open %s", path);
@@ -60,6 +82,26 @@ module sar_tb;
       stimulus_ff[i] = value_ff;
       expected[i] = value_code;
     end
+
+    // DIFF section
+    if ($fscanf(file, "%f", msb_ff) != 1 || !(msb_ff > 0.0)) $fatal(1, "%s: DIFF bank 7 charge unreadable", path);
+    if ($fscanf(file, "%f", excn_ratio) != 1) $fatal(1, "%s: EXCN ratio unreadable", path);
+    if ($fscanf(file, "%f", diff_settling) != 1 || !(diff_settling > -1.0 && diff_settling < 1.0))
+      $fatal(1, "%s: DIFF settling unreadable", path);
+    if ($fscanf(file, "%f", diff_offset_ff) != 1) $fatal(1, "%s: DIFF offset unreadable", path);
+    if ($fscanf(file, "%d", diff_count) != 1 || diff_count < 256) $fatal(1, "%s: too few DIFF stimuli", path);
+    diff_first_ff = new[diff_count];
+    diff_second_ff = new[diff_count];
+    diff_expected = new[diff_count];
+    for (int i = 0; i < diff_count; i++) begin
+      if ($fscanf(file, "%f %f %d", value_ff, other_ff, value_code) != 3 || value_ff < 0.0 || other_ff < 0.0
+          || value_code < 0 || value_code > 255)
+        $fatal(1, "%s: DIFF stimulus %0d unreadable", path, i);
+      diff_first_ff[i] = value_ff;
+      diff_second_ff[i] = other_ff;
+      diff_expected[i] = value_code;
+    end
+    if ($fscanf(file, "%s", rest) == 1) $fatal(1, "%s: text after the DIFF stimuli", path);
     $fclose(file);
   endtask
 
@@ -70,31 +112,41 @@ module sar_tb;
     end
   endtask
 
-  task automatic convert(input integer index);
-    logic [7:0] want;
-    sensor_ff = stimulus_ff[index];
-    want = expected[index];
+  task automatic approximate(input logic [7:0] want, input string label);
     @(posedge clk);
     start = 1'b1;
     @(negedge clk);
     #10 start = 1'b0;
     if (done !== 1'b0 || sel !== 8'h80) begin
       failures = failures + 1;
-      $display("start of %g fF: sel %h done %b", sensor_ff, sel, done);
+      $display("start of %s: sel %h done %b", label, sel, done);
     end
     repeat (8) @(negedge clk);
     #10;
     conversions = conversions + 1;
     if (done !== 1'b1 || code !== want) begin
       failures = failures + 1;
-      $display("sensor %g fF read %0d, model %0d, done %b", sensor_ff, code, want, done);
+      $display("%s read %0d, model %0d, done %b", label, code, want, done);
     end
     @(negedge clk);
     #10;
     if (code !== want || done !== 1'b1) begin
       failures = failures + 1;
-      $display("result of %g fF not held", sensor_ff);
+      $display("result of %s not held", label);
     end
+  endtask
+
+  task automatic convert(input integer index);
+    differential = 1'b0;
+    sensor_ff = stimulus_ff[index];
+    approximate(expected[index], $sformatf("sensor %g fF", sensor_ff));
+  endtask
+
+  task automatic convert_diff(input integer index);
+    differential = 1'b1;
+    first_ff = diff_first_ff[index];
+    second_ff = diff_second_ff[index];
+    approximate(diff_expected[index], $sformatf("DIFF pair %g, %g fF", first_ff, second_ff));
   endtask
 
   initial begin
@@ -127,6 +179,8 @@ module sar_tb;
     if (sel !== 8'h00 || done !== 1'b0) failures = failures + 1;
     #300 rst_n = 1'b1;
     convert(77);
+
+    for (integer index = 0; index < diff_count; index = index + 1) convert_diff(index);
 
     $display("failures = %0d", failures);
     $display("conversions = %0d", conversions);

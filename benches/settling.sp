@@ -3,6 +3,7 @@ Dricap integrator settling
 .include spice/comparator.spice
 .param cu = {sw_cap_mim_ca*(3.39+sw_cap_mim_dw*1e6)**2}
 .param csensor = {255*cu}
+.param differential = 0
 .param reset_again = 10u
 .csparam cu_ff = {cu*1e15}
 .csparam vdd_v = {vdd}
@@ -29,6 +30,9 @@ rsample_b sample_b_source sample_b 500
 vdrv drv_source 0 pwl(0 0 1000n 0 1002n {vdd} {reset_again+10n} {vdd} {reset_again+12n} 0)
 rdrv drv_source drv 500
 
+* single mode until the diff case
+vdiff diff 0 {differential*vdd}
+
 * code 1000_0000 through 2 kohm
 vsel sel_high 0 {vdd}
 rsel7 sel_high sel7 2k
@@ -42,11 +46,14 @@ rsel0 sel0 0 2k
 
 * sensor
 csensor exc sense {csensor}
+* c2 scales with differential and takes no alterparam of its own, because ngspice
+* evaluates an altered expression in cu before cu itself and stops
+csensor2 excn sense {differential*(6.4p - 127*cu)}
 rsensor sense sns 1k
 cparasitic sense 0 2p
 
 xintegrator vdd 0 vref sns vint ph1 ph1_b ibias_int integrator
-xarray vdd 0 sns exc drv sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0 array
+xarray vdd 0 sns exc excn drv diff sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0 array
 
 * comparator in precharge at trim code 16
 xcomparator vdd 0 vint sample sample_b 0 0 vdd 0 0 0 0 cmp ibias_cmp comparator
@@ -69,6 +76,14 @@ alterparam reset_again = 2000n
 reset
 tran 1n 3u
 wrdata recovery.dat v(vint) v(ph1)
+
+* bridged pair 127 units apart, bank 7 held at vdd
+alterparam csensor = 6.4p
+alterparam differential = 1
+alterparam reset_again = 10u
+reset
+tran 1n 6u
+wrdata settling_diff.dat v(vint) v(drv)
 .endc
 
 .end

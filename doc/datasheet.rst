@@ -13,7 +13,7 @@ Block diagram
     CLK ----> phases --ph1, ph1_b-------------> integrator --vint--> comparator --cmp--> SAR --> CODE[7:0], DONE
     HOLD ---> phases --sample, strobe---------------------------> comparator
               phases --drv--> array <--sel[7:0]--------------------------------------- SAR
-                              array --EXC--> sensor --SNS--> integrator
+    DIFF ---------------------> array --EXC, EXCN--> sensor or pair --SNS--> integrator
     TRIM[4:0], HOLD --------------------------------------------> comparator
     START, RST_N, CLK ------------------------------------------------------------> SAR
     VREF -------------------------------------> integrator
@@ -27,7 +27,7 @@ Block diagram
    * - integrator
      - Folded-cascode OTA with an nfet_01v8_lvt input pair, Cf of 600 units (15 pF at typical), reset switch with a half-size dummy on SNS, VREF decoupling
    * - array
-     - 255 units of cap_mim_m3_1 in banks of 1 to 128, each bank driven by AND(sel, drv) so that its plate rests at VSS in ph1, and the EXC driver
+     - 255 units of cap_mim_m3_1 in banks of 1 to 128, each bank driven by AND(sel, drv) so that its plate rests at VSS in ph1, the EXC and EXCN drivers, and bank 7's mode select, which drives it by NAND(drv, NOT sel7) while DIFF is high
    * - comparator
      - Drawn core (preamp with a common-centroid input pair and resistive loads, sample switch with a half-size dummy, StrongARM latch with the trim pair) and a wrapper with the 4 pF hold capacitor, trim strings and trim DAC, SR latch and buffers
    * - bias
@@ -72,10 +72,18 @@ The analog front end is the SPICE subcircuit ``afe`` and the logic is the System
      - exc
      - output
      - Sensor drive plate, switched between VDD and VSS. It is at VDD in ph1 and at VSS in ph2 of a transfer.
+   * - EXCN
+     - excn
+     - output
+     - Drive plate of a bridged pair's second capacitor C2. With DIFF high it is at VSS in ph1 and at VDD in ph2 of a transfer, opposite to EXC. With DIFF low it stays at VSS.
    * - SNS
      - sns
      - input
-     - Sensor sense plate, the integrator's summing node, held at VREF
+     - Sensor sense plate, the integrator's summing node, held at VREF. In DIFF mode it takes the pair's common electrode.
+   * - DIFF
+     - diff
+     - input
+     - Mode, static. Low for one sensor on EXC, high for a bridged pair on EXC and EXCN. It may change only while no conversion runs, one CLK period or more before START.
    * - HOLD
      - hold
      - input
@@ -101,7 +109,7 @@ The analog front end is the SPICE subcircuit ``afe`` and the logic is the System
      - output
      - High from the end of a conversion until the CLK fall that takes the next START
 
-In the testbenches each SAR output reaches the array through 2 kOhm with 2 ns edges, as a standard cell would drive it, and each trim and hold input is driven through 1 kOhm.
+In the testbenches each SAR output reaches the array through 2 kOhm with 2 ns edges, as a standard cell would drive it, and each trim, hold and mode input is driven through 1 kOhm.
 
 Operating conditions
 --------------------

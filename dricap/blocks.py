@@ -75,9 +75,22 @@ def drv_to_strobe(setup, temperature, supply):
     return value
 
 
+def unsettled(path, supply, strobe_delay):
+    """Fraction of the step in one settling record still unsettled at strobe_delay after drv rises."""
+    time, vint, drive = measure.read_columns(path, 3)
+    start = measure.rising_crossing(time, drive, supply / 2)
+    return measure.residual(time, vint, start, start + strobe_delay)
+
+
+def settling_residuals(setup, temperature, supply, strobe_delay):
+    """Fractions of the largest transfer still unsettled at the strobe in single and in diff mode,
+    both from one run of the settling bench."""
+    folder, _ = run_deck(setup, "settling.sp", temperature, supply)
+    return (unsettled(folder / "settling.dat", supply, strobe_delay),
+            unsettled(folder / "settling_diff.dat", supply, strobe_delay))
+
+
 def settling(setup, temperature, supply, strobe_delay):
     """Fraction of the largest transfer still unsettled at the strobe, from the settling bench."""
     folder, _ = run_deck(setup, "settling.sp", temperature, supply)
-    time, vint, drive = measure.read_columns(folder / "settling.dat", 3)
-    start = measure.rising_crossing(time, drive, supply / 2)
-    return measure.residual(time, vint, start, start + strobe_delay)
+    return unsettled(folder / "settling.dat", supply, strobe_delay)

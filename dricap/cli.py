@@ -36,7 +36,8 @@ def number(text, what):
         raise ValueError(f"{what} {text!r} is not a number") from None
 
 
-OPTIONS = {"corner": "tt", "temp": "27", "vdd": "1.8", "cs": "3.2p", "trim": "", "folder": "build/run"}
+OPTIONS = {"corner": "tt", "temp": "27", "vdd": "1.8", "cs": "3.2p", "cs2": "0", "diff": "0", "trim": "",
+           "folder": "build/run"}
 
 
 def joined(argv):
@@ -55,11 +56,21 @@ def joined(argv):
     return words
 
 
+def mode(text):
+    if text.strip() not in ("0", "1"):
+        raise ValueError(f"diff {text!r} is not 0 (one sensor) or 1 (a bridged pair)")
+    return text.strip() == "1"
+
+
 def conditions(arguments):
-    """Temperature, supply, sensor and fixed trim code, each checked as a run would check it."""
+    """Temperature, supply, sensors, mode and fixed trim code, each checked as a run would check it."""
     temperature = number(arguments.temp, "temperature")
     supply = number(arguments.vdd, "supply")
     sensor = capacitance(arguments.cs)
+    second = capacitance(arguments.cs2)
+    diff = mode(arguments.diff)
+    if second and not diff:
+        raise ValueError("cs2 is the bridged pair's second capacitor, on EXCN, and needs diff=1")
     fixed = trim_code(arguments.trim) if arguments.trim else None
     if arguments.corner not in setups.CORNERS:
         raise ValueError(f"corner {arguments.corner!r} is not one of {', '.join(setups.CORNERS)}")
@@ -69,7 +80,7 @@ def conditions(arguments):
     low, high = setups.SUPPLY_RANGE
     if not low <= supply <= high:
         raise ValueError(f"supply {supply:g} V lies outside {low:g} to {high:g} V")
-    return temperature, supply, sensor, fixed
+    return temperature, supply, (sensor, second, diff), fixed
 
 
 def trial_line(code, high, total):
@@ -111,7 +122,7 @@ def main(argv=None):
         print(f"dricap: {error}", file=sys.stderr)
         return 2
     try:
-        temperature, supply, sensor, fixed = conditions(arguments)
+        temperature, supply, (sensor, second, diff), fixed = conditions(arguments)
         if checking:
             return 0
         setup = setups.from_arguments(arguments.corner, temperature, supply, arguments.folder)
@@ -124,7 +135,7 @@ def main(argv=None):
             return 0
         macro = Macro(setup)
         code = fixed if fixed is not None else trim.trim(macro)
-        reading, _ = macro.convert(sensor, code, temperature, supply)
+        reading, _ = macro.convert(sensor, code, temperature, supply, second=second, diff=diff)
     except (SimulationError, ValueError) as error:
         print(f"dricap {arguments.command}: {error}", file=sys.stderr)
         return 2

@@ -51,11 +51,11 @@ def fit(macro, setup, unit, code):
     step = trim_step(macro, unit, code, edge)
     noise, decision = blocks.noise(setup, setup.temperature, setup.supply)
     delay = blocks.drv_to_strobe(setup, setup.temperature, setup.supply)
-    residual = blocks.settling(setup, setup.temperature, setup.supply, delay)
+    residual, residual_diff = blocks.settling_residuals(setup, setup.temperature, setup.supply, delay)
     return model.Parameters(
         corner=setup.name, unit_ff=unit * 1e15, weights=[float(w) for w in weights],
         offset_ff=offset, trim_code=code, trim_step_ff=step, noise_ff=noise, decision_noise_ff=decision,
-        settling=residual,
+        settling=residual, diff_settling=residual_diff,
         source=f"conversion bench, {setup.name}, {setup.temperature:g} C, {setup.supply:g} V")
 
 

@@ -36,7 +36,7 @@ def _bench(setup, temperature, supply, stimulus, save, stop):
 {setup.netlist}
 .include {ROOT / 'spice' / 'comparator.spice'}
 .include {ROOT / 'spice' / 'afe.spice'}
-.param cs=3.2p trim4=0 trim3=0 trim2=0 trim1=0 trim0=0 hold=0
+.param cs=3.2p cs2=0 trim4=0 trim3=0 trim2=0 trim1=0 trim0=0 hold=0
 
 vdd vdd 0 {{vdd}}
 
@@ -48,10 +48,13 @@ rreference reference_source vref 10k
 
 * sensor model
 csensor exc sensor_plate {{cs}}
+csensor2 excn sensor_plate {{cs2}}
 rsensor sensor_plate sns 1k
 cparasitic sensor_plate 0 2p
 
 * trim and mode pins
+vdiff diff_source 0 0
+rdiff diff_source diff 1k
 vtrim4 trim4_source 0 {{trim4}}
 vtrim3 trim3_source 0 {{trim3}}
 vtrim2 trim2_source 0 {{trim2}}
@@ -65,7 +68,7 @@ rtrim0 trim0_source trim0 1k
 vhold hold_source 0 {{hold}}
 rhold hold_source hold 1k
 
-xafe vdd 0 clk vref exc sns hold trim4 trim3 trim2 trim1 trim0
+xafe vdd 0 clk vref exc excn sns diff hold trim4 trim3 trim2 trim1 trim0
 + sel7 sel6 sel5 sel4 sel3 sel2 sel1 sel0 cmp afe
 
 {stimulus}
@@ -163,14 +166,20 @@ class Macro:
         """Logic level of a node at one time."""
         return int(float(np.interp(at, time, self._node(name))) > supply / 2)
 
-    def _sources(self, capacitance, trim, supply, hold):
-        """Values of the sensor capacitor and of the trim and hold sources, by device."""
+    def _sources(self, capacitance, trim, supply, hold, second=0.0, diff=False):
+        """Values of the sensor capacitors and of the trim, hold and mode sources, by device.
+
+        capacitance is the sensor on EXC (C1 of a bridged pair), second the pair's C2 on EXCN.
+        """
+        if second < 0 or capacitance < 0:
+            raise ValueError(f"a sensor capacitance is negative: {capacitance:g}, {second:g} F")
         levels = _trim_levels(trim, supply)
-        values = {"csensor": capacitance, "vhold dc": supply if hold else 0.0}
+        values = {"csensor": capacitance, "csensor2": second, "vhold dc": supply if hold else 0.0,
+                  "vdiff dc": supply if diff else 0.0}
         values.update({f"vtrim{bit} dc": level for bit, level in zip((4, 3, 2, 1, 0), levels)})
         return values
 
-    def decide(self, capacitance, trim, temperature, supply, hold=False):
+    def decide(self, capacitance, trim, temperature, supply, hold=False, second=0.0, diff=False):
         """Decision on the MSB trial (or on zero charge when hold) after the first transfer.
 
         START is taken at the first CLK fall, so the SAR sets sel = 1000_0000
@@ -181,7 +190,7 @@ class Macro:
             stimulus = _sar_stimulus(supply, START_REQUEST)
             self._load(_bench(self.setup, temperature, supply, stimulus, "v(cmp) v(sel7)",
                               DECISION_READ + 50e-9), key)
-        values = self._sources(capacitance, trim, supply, hold)
+        values = self._sources(capacitance, trim, supply, hold, second, diff)
 
         def read(time):
             if not self._level(time, "sel7", DECISION_TRANSFER, supply):
@@ -192,14 +201,14 @@ class Macro:
             return int(level > supply / 2)
         return self._forked(values, read)
 
-    def convert(self, capacitance, trim, temperature, supply):
+    def convert(self, capacitance, trim, temperature, supply, second=0.0, diff=False):
         """One conversion closed by the SAR; returns the code and the average supply current."""
         key = f"convert_{temperature:g}_{supply:g}"
         if self.loaded != key:
             save = "v(done) i(vdd) " + " ".join(f"v({name})" for name in CODE_NODES)
             stimulus = _sar_stimulus(supply, START_REQUEST)
             self._load(_bench(self.setup, temperature, supply, stimulus, save, CONVERSION_READ + 50e-9), key)
-        values = self._sources(capacitance, trim, supply, False)
+        values = self._sources(capacitance, trim, supply, False, second, diff)
 
         def read(time):
             if not self._level(time, "done", CONVERSION_READ, supply):
@@ -234,7 +243,8 @@ class Macro:
 vdd vdd 0 {{vdd}}
 vsense sns 0 {{vdd/2}}
 {drive}
-xarray vdd 0 sns exc drv {selects} array
+vdiff diff 0 0
+xarray vdd 0 sns exc excn drv diff {selects} array
 .save i(vsense)
 .tran 1n {stop:g}
 .end
@@ -257,6 +267,40 @@ xarray vdd 0 sns exc drv {selects} array
             raise SimulationError(f"array unit {unit:g} F is not a MIM unit")
         return unit
 
+    def pair_drive(self, temperature, supply):
+        """DIFF mode's drive: bank 7's inverted charge on sns, and EXC's and EXCN's into equal
+        loads of 1 kohm and 6.4 pF; see pair_figures."""
+        window = PAIR_WINDOW
+        drive = f"""vdrive drv 0 pulse(0 {{vdd}} 200n 0.5n 0.5n 250n {window:g})
+vmode diff 0 pwl(0 {{vdd}} {window - 50e-9:g} {{vdd}} {window - 48e-9:g} 0)
+rexc_load exc exc_load 1k
+cexc_load exc_load exc_held {PAIR_LOAD:g}
+vexc_held exc_held 0 {{vdd/2}}
+rexcn_load excn excn_load 1k
+cexcn_load excn_load excn_held {PAIR_LOAD:g}
+vexcn_held excn_held 0 {{vdd/2}}"""
+        text = f"""* dricap array pair
+{self.setup.header}.temp {temperature:g}
+.param vdd={supply:g}
+{self.setup.netlist}
+vdd vdd 0 {{vdd}}
+vsense sns 0 {{vdd/2}}
+{drive}
+xarray vdd 0 sns exc excn drv diff {" ".join(["0"] * SEL_BITS)} array
+.save i(vsense) i(vexc_held) i(vexcn_held) v(exc) v(excn) v(drv)
+.tran 0.1n {2 * window:g} 0 0.2n
+.end
+"""
+        self._load(text, "pair")
+        self._run()
+        self.loaded = None
+        time = self.spice.vector("time")
+        currents = [self._branch(source) for source in ("vsense", "vexc_held", "vexcn_held")]
+        plates = [self._node(name) for name in ("exc", "excn")]
+        drive = self._node("drv")
+        self.spice.command("remcirc")
+        return pair_figures(time, currents, plates, drive, supply, window)
+
     def bank_capacitances(self, temperature, supply):
         """Capacitance that each bank moves onto sns, banks 0 to 7: one bank selected in each
         of eight drv pulses, its charge integrated over the rising edge."""
@@ -271,6 +315,43 @@ xarray vdd 0 sns exc drv {selects} array
         time, current = self._array_current(temperature, supply, "banks", "\n".join(drive), selects,
                                             SEL_BITS * window)
         return bank_charges(time, current, window, 150e-9, 400e-9) / supply
+
+
+PAIR_LOAD = 6.4e-12
+PAIR_WINDOW = 600e-9
+
+
+def _window_charge(time, current, begin, end):
+    inside = (time >= begin) & (time <= end)
+    if inside.sum() < 3:
+        raise SimulationError(f"the record holds nothing from {begin:g} to {end:g} s")
+    return float(np.trapezoid(current[inside], time[inside]))
+
+
+def pair_figures(time, currents, plates, drive, supply, window=PAIR_WINDOW):
+    """Charges and edges of the differential drive from the pair record.
+
+    currents holds the current into sns, and into the held ends of EXC's and
+    EXCN's loads, each positive for a plate that rises.  The first window runs
+    with DIFF high and the second with DIFF low, every select line low.
+    Returns bank 7's charge, EXC's and EXCN's with DIFF high and EXCN's with
+    DIFF low, in coulombs, and the worst delay of an EXCN edge from EXC's.
+    """
+    sense, exc, excn = currents
+    charges = [_window_charge(time, current, 150e-9, 400e-9) for current in (sense, exc, excn)]
+    idle = _window_charge(time, excn, window + 150e-9, window + 400e-9)
+
+    # excn crosses in either direction, so a polarity slip still shows its delay; each plate's
+    # crossing is looked for from 50 ns before drv's, so an early one counts too
+    rise = measure.rising_crossing(time, drive, supply / 2)
+    fall = measure.falling_crossing(time, drive, supply / 2, after=rise)
+    if fall > window:
+        raise SimulationError("drv did not fall inside the first window")
+    skews = []
+    for edge in (rise, fall):
+        exc_edge, excn_edge = (measure.crossing(time, plate, supply / 2, after=edge - 50e-9) for plate in plates)
+        skews.append(abs(excn_edge - exc_edge))
+    return charges[0], charges[1], charges[2], idle, max(skews)
 
 
 def bank_charges(time, current, window, begin, end):

@@ -19,6 +19,8 @@ def read_columns(path, columns):
         raise ValueError(f"{path} has a line that is not numeric") from None
     if data.ndim != 2 or data.shape[1] != columns:
         raise ValueError(f"{path} has {data.shape[1] if data.ndim == 2 else 0} columns, not {columns}")
+    if not np.isfinite(data).all():
+        raise ValueError(f"{path} holds a value that is not finite")
     return data.T
 
 
@@ -44,6 +46,19 @@ def rising_crossing(time, signal, level, after=-np.inf):
 
 def falling_crossing(time, signal, level, after=-np.inf):
     return rising_crossing(time, -signal, -level, after)
+
+
+def crossing(time, signal, level, after=-np.inf):
+    """First time after 'after' at which signal passes level in either direction."""
+    found = []
+    for finder in (rising_crossing, falling_crossing):
+        try:
+            found.append(finder(time, signal, level, after))
+        except ValueError:
+            pass
+    if not found:
+        raise ValueError(f"no crossing of {level:g}")
+    return min(found)
 
 
 def settling_time(time, signal, start, band):

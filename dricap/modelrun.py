@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from dricap import conversion, model, search, setup as setups, trim
+from dricap import conversion, differential, model, search, setup as setups, trim
 from dricap.macro import Macro
 from dricap.ngspice import SimulationError
 from dricap.setup import ROOT
@@ -78,9 +78,14 @@ def main(argv=None):
         code = trim.trim(macro)
         codes, current = conversion.conversions(macro, setup, unit, code)
         parameters = conversion.fit(macro, setup, unit, code)
+        diff_codes, _ = differential.conversions(macro, setup, unit, code)
+        parameters = differential.extend(macro, setup, unit, code, parameters)
         parameters.source = f"make model CORNER={arguments.corner} TEMP={arguments.temp:g} VDD={arguments.vdd:g}, {source}"
         lines = conversion.model_lines(parameters, codes, setup)
+        lines += differential.model_lines(parameters, diff_codes, unit, setup)
         result = model.linearity(parameters, setup.temperature, setup.supply)
+        common = differential.PAIR_UNITS / 2 * parameters.unit_ff
+        diff_result = model.diff_linearity(parameters, setup.temperature, setup.supply, common)
         samples = array_samples(macro, setup, parameters, arguments.samples)
     except (SimulationError, ValueError) as error:
         print(f"make model: {error}", file=sys.stderr)
@@ -105,6 +110,15 @@ def main(argv=None):
     inl, inl_code = worst(result["inl"])
     print(f"nominal array: dnl worst {dnl:+.3f} LSB at code {dnl_code}, inl worst {inl:+.3f} LSB at transition {inl_code}, "
           f"offset {result['offset_lsb']:+.3f} LSB, gain error {result['gain_error'] * 100:+.3f} %")
+    dnl, dnl_code = worst(diff_result["dnl"])
+    inl, inl_code = worst(diff_result["inl"])
+    print(f"differential transistor codes {' '.join(str(c) for c in diff_codes)} at "
+          f"{', '.join(f'{units:+g}' for units in differential.DIFFERENCE_UNITS)} Cu, C1 + C2 = "
+          f"{differential.PAIR_UNITS} Cu")
+    print(f"differential, nominal array: dnl worst {dnl:+.3f} LSB at code {dnl_code}, inl worst {inl:+.3f} LSB "
+          f"at transition {inl_code}, offset {diff_result['offset_lsb']:+.3f} LSB, "
+          f"gain error {diff_result['gain_error'] * 100:+.3f} %")
+    (folder / f"{run}_diff_linearity.txt").write_text("\n".join(linearity_table(diff_result)) + "\n")
     print(f"{len(samples)} mismatch samples of the array (seeds 1 to {len(samples)}):")
     for seed, sample in enumerate(samples, start=1):
         dnl, dnl_code = worst(sample["dnl"])

@@ -23,15 +23,20 @@ def logged_value(folder, name):
     return float(found[-1])
 
 
+def settled_after(folder, record, vdd, band):
+    """Settling time of vint from the rise of drv, in s, from one record of the settling deck."""
+    time, vint, drive = measure.read_columns(os.path.join(folder, record), 3)
+    start = measure.rising_crossing(time, drive, vdd / 2)
+    return measure.settling_time(time, vint, start, band)
+
+
 def settling(folder):
     unit = logged_value(folder, "cu_ff") * 1e-15
     vdd = logged_value(folder, "vdd_v")
     feedback = CF_UNITS * unit
     band = SETTLING_CHARGE_FF * 1e-15 * vdd / feedback
 
-    time, vint, drive = measure.read_columns(os.path.join(folder, "settling.dat"), 3)
-    start = measure.rising_crossing(time, drive, vdd / 2)
-    print(f"settling_ns = {measure.settling_time(time, vint, start, band) * 1e9:.1f}")
+    print(f"settling_ns = {settled_after(folder, 'settling.dat', vdd, band) * 1e9:.1f}")
 
     time, vint, reset = measure.read_columns(os.path.join(folder, "recovery.dat"), 3)
     first_end = measure.falling_crossing(time, reset, vdd / 2)
@@ -41,9 +46,11 @@ def settling(folder):
     after = measure.value_at(time, vint, second_end - 5e-9)
     print(f"recovery_ff = {abs(after - before) * feedback / vdd * 1e15:.2f}")
 
+    print(f"settling_diff_ns = {settled_after(folder, 'settling_diff.dat', vdd, band) * 1e9:.1f}")
+
 
 def loop(folder):
-    names = {"settle": "phase_margin_deg", "cs0": "pm_cs0_deg", "reset": "pm_reset_deg"}
+    names = {"settle": "phase_margin_deg", "cs0": "pm_cs0_deg", "reset": "pm_reset_deg", "diff": "pm_diff_deg"}
     for case, figure in names.items():
         frequency, gain, phase = measure.read_columns(os.path.join(folder, f"loop_{case}.dat"), 3)
         margin, crossing = measure.phase_margin(frequency, gain, phase)

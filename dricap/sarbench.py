@@ -1,4 +1,4 @@
-"""Logic bench: the SAR in Icarus against the model's front end at typical, and its reset test."""
+"""Logic bench: the SAR in Icarus against the model's front end at typical, in both modes, and its reset test."""
 
 import argparse
 import math
@@ -25,6 +25,12 @@ SEED = 1
 NEAR = 200
 SPREAD_FF = 1.0
 
+# DIFF stimuli
+NEAR_DIFF = 100
+CENTRE_COMMON_FF = 3200.0
+COMMON_FF = np.linspace(500.0, 6000.0, 12)
+SENSOR_MAX_FF = 6400.0
+
 # the bench recomputes each decision in its own real arithmetic, so every
 # stimulus keeps this much charge from a decision threshold to avoid a tie
 # that Verilog and Python could break differently
@@ -45,6 +51,13 @@ def load(path=PARAMETERS):
     if not all(isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
                for value in numbers):
         raise ValueError(f"{path} holds a unit, weight, settling or offset that is not a finite number")
+
+    missing = parameters.diff_missing()
+    if missing:
+        raise ValueError(f"{path} lacks the DIFF mode's {', '.join(missing)}, "
+                         "so the DIFF conversions cannot be checked")
+    if key not in parameters.diff_offset_ff:
+        raise ValueError(f"{path} holds no DIFF offset at {key}")
     return parameters
 
 
@@ -83,8 +96,62 @@ def stimuli(parameters):
     return sensor, model.convert(parameters, sensor, TEMPERATURE, SUPPLY)
 
 
-def write(parameters, sensor_ff, codes, path=TABLE):
-    """Plain text for $fscanf: bank charges, settling residual, offset, count, then sensor and code."""
+def diff_margins(parameters, c1_ff, c2_ff):
+    """Smallest |charge| over the decisions of each noiseless DIFF conversion, in fF."""
+    found, _ = model.diff_margins(parameters, c1_ff, c2_ff, TEMPERATURE, SUPPLY)
+    return np.abs(found).min(axis=0)
+
+
+def clear_diff(parameters, c1_ff, c2_ff):
+    """Pairs moved up in C1 - C2 in steps of 3 guards, at the same C1 + C2, until clear of every decision."""
+    c1_ff, c2_ff = np.array(c1_ff, dtype=float), np.array(c2_ff, dtype=float)
+    for _ in range(20):
+        close = diff_margins(parameters, c1_ff, c2_ff) < GUARD_FF
+        if not close.any():
+            return c1_ff, c2_ff
+        c1_ff[close] += 1.5 * GUARD_FF
+        c2_ff[close] -= 1.5 * GUARD_FF
+    raise ValueError("cannot place a DIFF stimulus clear of the model's transitions")
+
+
+def diff_stimuli(parameters):
+    """C1 and C2 in fF and the model's DIFF codes: every code's centre in C1 - C2, then pairs near transitions."""
+    difference = (np.arange(model.CODES) - model.MIDSCALE + 0.5) * parameters.unit_ff
+    first, second = clear_diff(parameters, CENTRE_COMMON_FF + difference / 2, CENTRE_COMMON_FF - difference / 2)
+
+    rng = np.random.default_rng(SEED)
+    edges = [model.diff_transitions(parameters, TEMPERATURE, SUPPLY, common) for common in COMMON_FF]
+    near = []
+    while len(near) < NEAR_DIFF:
+        index = rng.integers(len(COMMON_FF))
+        common = COMMON_FF[index]
+        reach = 2 * min(common, SENSOR_MAX_FF - common) - 2 * SPREAD_FF
+        reachable = edges[index][np.abs(edges[index]) < reach]
+        if not reachable.size:
+            raise ValueError(f"no DIFF transition lies within reach of C1 + C2 = {2 * common:g} fF")
+        edge = rng.choice(reachable)
+        distance = rng.uniform(2 * GUARD_FF, SPREAD_FF) * rng.choice((-1.0, 1.0))
+        pair = common + (edge + distance) / 2, common - (edge + distance) / 2
+        if diff_margins(parameters, *pair) >= GUARD_FF:
+            near.append(pair)
+
+    first = np.concatenate((first, [pair[0] for pair in near]))
+    second = np.concatenate((second, [pair[1] for pair in near]))
+    if not (np.all((first >= 0) & (first <= SENSOR_MAX_FF)) and np.all((second >= 0) & (second <= SENSOR_MAX_FF))):
+        raise ValueError(f"a DIFF stimulus lies outside 0 to {SENSOR_MAX_FF:g} fF")
+    return first, second, model.convert_diff(parameters, first, second, TEMPERATURE, SUPPLY)
+
+
+def write(parameters, single, differential, path=TABLE):
+    """Plain text for $fscanf.
+
+    The single-mode section holds the bank charges, settling residual, offset,
+    count, then a sensor value and code a line.  The DIFF section follows with
+    bank 7's inverted charge, EXCN's ratio, settling residual, offset, count,
+    then C1, C2 and code a line.
+    """
+    sensor_ff, codes = single
+    first_ff, second_ff, diff_codes = differential
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     banks = [w * parameters.unit_ff for w in parameters.weights]
@@ -93,6 +160,13 @@ def write(parameters, sensor_ff, codes, path=TABLE):
              f"{parameters.offset(TEMPERATURE, SUPPLY):.17g}",
              str(len(sensor_ff))]
     lines += [f"{value:.17g} {int(code)}" for value, code in zip(sensor_ff, codes)]
+
+    lines += [f"{parameters.msb_inverted * parameters.unit_ff:.17g}",
+              f"{parameters.excn_ratio:.17g}",
+              f"{parameters.diff_settling:.17g}",
+              f"{parameters.diff_offset(TEMPERATURE, SUPPLY):.17g}",
+              str(len(first_ff))]
+    lines += [f"{first:.17g} {second:.17g} {int(code)}" for first, second, code in zip(first_ff, second_ff, diff_codes)]
     path.write_text("\n".join(lines) + "\n")
     return path
 
@@ -132,8 +206,9 @@ def main(arguments=None):
 
     try:
         parameters = load(options.parameters)
-        sensor, codes = stimuli(parameters)
-        table = write(parameters, sensor, codes, TABLE)
+        single = stimuli(parameters)
+        differential = diff_stimuli(parameters)
+        table = write(parameters, single, differential, TABLE)
         found, other = simulate(table)
     except (ValueError, RuntimeError, OSError) as error:
         sys.exit(f"sar bench: {error}")
@@ -142,8 +217,9 @@ def main(arguments=None):
         print(line.replace("=", ":"))
 
     # one more conversion follows the mid-conversion reset
-    if found["conversions"] != len(sensor) + 1:
-        sys.exit(f"sar bench checked {found['conversions']} conversions of {len(sensor) + 1}")
+    expected = len(single[0]) + 1 + len(differential[0])
+    if found["conversions"] != expected:
+        sys.exit(f"sar bench checked {found['conversions']} conversions of {expected}")
     for name in FIGURES:
         print(f"{name} = {found[name]}")
 

@@ -85,3 +85,39 @@ def test_noise_refuses_a_missing_or_inconsistent_figure(monkeypatch, text):
     monkeypatch.setattr(blocks, "run_deck", lambda *arguments: (None, text))
     with pytest.raises(SimulationError):
         blocks.noise(None, 27, 1.8)
+
+
+
+def write_record(path, start, tau, height, supply=1.62, rising=True):
+    time = np.linspace(0, 6e-6, 60001)
+    drive = np.clip((time - start) / 2e-9 + 0.5, 0, 1) * supply
+    if not rising:
+        drive = supply - drive
+    vint = 0.81 + np.where(time < start, 0.0, height * (1 - np.exp(-(time - start) / tau)))
+    rows = [" ".join(f"{value:.9e}" for value in row) for row in np.column_stack([time, vint, drive])]
+    path.write_text("time v(vint) v(drv)\n" + "\n".join(rows) + "\n")
+
+
+def test_settling_residuals_read_each_record(tmp_path, monkeypatch):
+    write_record(tmp_path / "settling.dat", 1.0e-6, 50e-9, 0.3)
+    write_record(tmp_path / "settling_diff.dat", 1.2e-6, 70e-9, -0.3)
+    monkeypatch.setattr(blocks, "run_deck", lambda *arguments: (tmp_path, ""))
+    single, diff = blocks.settling_residuals(None, -40, 1.62, 300e-9)
+    assert single == pytest.approx(np.exp(-6), rel=1e-3)
+    assert diff == pytest.approx(np.exp(-300 / 70), rel=1e-3)
+    assert blocks.settling(None, -40, 1.62, 300e-9) == single
+
+
+@pytest.mark.parametrize("fault", ["missing", "garbled", "falling_drive"])
+def test_settling_residuals_need_the_diff_record(tmp_path, monkeypatch, fault):
+    write_record(tmp_path / "settling.dat", 1.0e-6, 50e-9, 0.3)
+    path = tmp_path / "settling_diff.dat"
+    write_record(path, 1.2e-6, 70e-9, -0.3, rising=fault != "falling_drive")
+    if fault == "missing":
+        path.unlink()
+    elif fault == "garbled":
+        path.write_text(path.read_text()[:200000] + " v(vint)\n")
+    monkeypatch.setattr(blocks, "run_deck", lambda *arguments: (tmp_path, ""))
+    with pytest.raises(ValueError):
+        blocks.settling_residuals(None, -40, 1.62, 300e-9)
+    assert blocks.settling(None, -40, 1.62, 300e-9) == pytest.approx(np.exp(-6), rel=1e-3)

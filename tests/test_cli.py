@@ -28,6 +28,10 @@ def test_capacitance_refused(text):
     (["run", "--vdd", "3.3"], "supply"),
     (["run", "--cs", "20p"], "capacitance"),
     (["run", "--trim", "32"], "trim"),
+    (["run", "--diff", "2"], "diff"),
+    (["run", "--diff", "yes"], "diff"),
+    (["run", "--cs2", "1p"], "needs diff=1"),
+    (["run", "--diff", "1", "--cs2", "9p"], "capacitance"),
 ])
 def test_bad_arguments_give_one_line(arguments, message, capsys, tmp_path):
     assert cli.main(arguments + ["--folder", str(tmp_path)]) == 2
@@ -110,7 +114,8 @@ class FakeMacro:
         self.decisions.append((temperature, supply, hold))
         return int(code < 19)
 
-    def convert(self, capacitance, code, temperature, supply):
+    def convert(self, capacitance, code, temperature, supply, second=0.0, diff=False):
+        assert (second, diff) == (0.0, False)
         self.conversions.append((capacitance, code, temperature, supply))
         return 128, 200e-6
 
@@ -244,3 +249,23 @@ def test_check_of_good_arguments_makes_nothing(capsys, tmp_path, monkeypatch):
 def test_check_needs_a_command(capsys):
     assert cli.main(["check"]) == 2
     assert len(capsys.readouterr().err.strip().splitlines()) == 1
+
+
+def test_make_run_passes_the_pair_and_its_mode(monkeypatch, capsys, tmp_path):
+    calls = []
+
+    class Pair:
+        def __init__(self, setup):
+            pass
+
+        def convert(self, capacitance, code, temperature, supply, second=0.0, diff=False):
+            calls.append((capacitance, code, second, diff))
+            return 131, 240e-6
+    monkeypatch.setattr(cli, "Macro", Pair)
+    assert cli.main(["run", "--cs", "3.3p", "--cs2", "3.1p", "--diff", "1", "--trim", "17",
+                     "--folder", str(tmp_path)]) == 0
+    assert calls == [(pytest.approx(3.3e-12), 17, pytest.approx(3.1e-12), True)]
+    assert capsys.readouterr().out.splitlines() == ["trim code 17", "131"]
+    calls.clear()
+    assert cli.main(["run", "--cs", "3.3p", "--trim", "17", "--folder", str(tmp_path)]) == 0
+    assert calls == [(pytest.approx(3.3e-12), 17, 0.0, False)]

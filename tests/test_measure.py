@@ -176,3 +176,22 @@ def test_read_columns(tmp_path):
         measure.read_columns(garbled, 2)
     with pytest.raises(ValueError):
         measure.read_columns(tmp_path / "missing.dat", 2)
+
+
+def test_crossing_takes_the_first_in_either_direction():
+    time = np.linspace(0, 10, 1001)
+    falling_first = np.where(time < 3, 1.0, np.where(time < 6, 0.0, 1.0))
+    rising_first = 1.0 - falling_first
+    assert measure.crossing(time, falling_first, 0.5) == pytest.approx(2.995, abs=0.01)
+    assert measure.crossing(time, rising_first, 0.5) == pytest.approx(2.995, abs=0.01)
+    assert measure.crossing(time, rising_first, 0.5, after=4) == pytest.approx(5.995, abs=0.01)
+    with pytest.raises(ValueError):
+        measure.crossing(time, np.ones_like(time), 0.5)
+
+
+@pytest.mark.parametrize("value", ["nan", "inf", "-inf"])
+def test_read_columns_refuses_a_value_that_is_not_finite(tmp_path, value):
+    path = tmp_path / "record.dat"
+    path.write_text(f"time v(vint)\n0 0.9\n1e-9 {value}\n2e-9 0.9\n")
+    with pytest.raises(ValueError, match="not finite"):
+        measure.read_columns(path, 2)

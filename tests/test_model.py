@@ -168,3 +168,223 @@ def test_mismatch_header_and_worst():
         modelrun.mismatch_header("* tt\n.option seed=1\n", 2)
     assert modelrun.worst(np.array([0.1, -0.3, 0.2])) == (-0.3, 2)
     assert modelrun.worst(np.array([0.3, -0.1, -0.2])) == (0.3, 1)
+
+
+# DIFF mode
+
+CASES = ROOT / "tests" / "cases" / "model_diff"
+COMMON = 3200.0
+
+
+def diff_parameters(weights=BINARY, msb=128.0, excn=1.0, offset=0.0, settling=0.0, **extra):
+    return parameters(weights, msb_inverted=msb, excn_ratio=excn, diff_settling=settling,
+                      diff_offset_ff={"27,1.8": offset, "125,1.98": offset + 3.0}, **extra)
+
+
+def pairs(difference_lsb, common=COMMON):
+    difference = np.asarray(difference_lsb, dtype=float) * UNIT
+    return common + difference / 2, common - difference / 2
+
+
+def test_ideal_diff_reads_every_code_at_its_centre_and_mirrors_with_the_pair_swapped():
+    first, second = pairs(np.arange(256) - 127.5)
+    codes = model.convert_diff(diff_parameters(), first, second, 27, 1.8)
+    assert list(codes) == list(range(256))
+    assert list(model.convert_diff(diff_parameters(), second, first, 27, 1.8)) == list(range(255, -1, -1))
+
+
+@pytest.mark.parametrize("difference, code", [(0.1, 128), (-0.1, 127), (-64.5, 63), (-127.9, 0), (-128.5, 0),
+                                              (127.9, 255), (200.0, 255), (63.2, 191)])
+def test_diff_codes_at_known_differences(difference, code):
+    assert model.convert_diff(diff_parameters(), *pairs(difference), 27, 1.8) == code
+
+
+def test_bank_seven_moves_its_charge_while_its_trial_bit_is_low():
+    values = diff_parameters(offset=1.0, settling=0.5)
+    first, second = pairs(10.0)
+    assert model.diff_charge(values, first, second, 0b1000_0000, 27, 1.8) == pytest.approx(0.5 * 10 * UNIT - 1.0)
+    assert model.diff_charge(values, first, second, 0b0100_0000, 27, 1.8) == pytest.approx(0.5 * 74 * UNIT - 1.0)
+    assert model.diff_charge(values, first, second, 0b1000_0100, 27, 1.8) == pytest.approx(0.5 * 6 * UNIT - 1.0)
+    assert model.diff_charge(values, first, second, 0, 27, 1.8, noise_ff=2.0) == pytest.approx(0.5 * 138 * UNIT + 1.0)
+
+
+def test_excn_ratio_weighs_the_second_capacitor():
+    # c1 - e c2 at 3000 fF each: 60 fF at e = 0.98, 6000 fF with a slipped polarity
+    assert model.convert_diff(diff_parameters(excn=0.98), 3000.0, 3000.0, 27, 1.8) == 130
+    assert model.convert_diff(diff_parameters(excn=1.02), 3000.0, 3000.0, 27, 1.8) == 125
+    assert model.convert_diff(diff_parameters(excn=-1.0), 3000.0, 3000.0, 27, 1.8) == 255
+
+    first, second = pairs(np.arange(256) - 127.5)
+    slipped = model.convert_diff(diff_parameters(excn=-1.0), first, second, 27, 1.8)
+    assert np.count_nonzero(np.abs(slipped - np.arange(256)) > 8) > 200
+
+
+def bank_seven_when_high(first, second):
+    code = np.zeros(len(first), dtype=int)
+    for bit in reversed(range(8)):
+        trial = code | (1 << bit)
+        charge = first - second + 128 * UNIT * ((trial >> 7) & 1) - (trial & 0x7f) * UNIT
+        code = np.where(charge > 0, trial, code)
+    return code
+
+
+def test_bank_seven_driven_on_the_wrong_level_reads_other_codes():
+    first, second = pairs(np.arange(256) - 127.5)
+    right = model.convert_diff(diff_parameters(), first, second, 27, 1.8)
+    wrong = bank_seven_when_high(first, second)
+    assert np.count_nonzero(right != wrong) > 200
+
+
+def test_diff_transitions_sit_at_whole_units_below_each_code():
+    edges = model.diff_transitions(diff_parameters(), 27, 1.8, COMMON)
+    assert np.allclose(edges, (np.arange(1, 256) - 128) * UNIT, atol=1e-9)
+    for code in (1, 128, 200, 255):
+        edge = edges[code - 1]
+        assert model.convert_diff(diff_parameters(), *pairs((edge + 0.01) / UNIT), 27, 1.8) == code
+        assert model.convert_diff(diff_parameters(), *pairs((edge - 0.01) / UNIT), 27, 1.8) == code - 1
+
+
+def test_diff_offset_settling_and_excn_ratio_move_the_transitions():
+    steps = (np.arange(1, 256) - 128) * UNIT
+    assert np.allclose(model.diff_transitions(diff_parameters(offset=5.0), 27, 1.8, COMMON), steps + 5.0, atol=1e-9)
+    assert np.allclose(model.diff_transitions(diff_parameters(offset=-5.0), 27, 1.8, COMMON), steps - 5.0, atol=1e-9)
+    assert np.allclose(model.diff_transitions(diff_parameters(offset=5.0, settling=0.5), 27, 1.8, COMMON),
+                       steps + 10.0, atol=1e-9)
+
+    # c1 - e c2 = c (1 - e) + x (1 + e)/2 at a common mode c
+    for common in (500.0, 3200.0, 6000.0):
+        edges = model.diff_transitions(diff_parameters(excn=0.98), 27, 1.8, common)
+        assert np.allclose(edges, (steps - common * 0.02) / 0.99, atol=1e-9)
+
+
+def test_diff_transitions_need_a_code_that_rises_with_the_difference():
+    for excn in (-1.0, -1.5):
+        with pytest.raises(ValueError, match="does not rise"):
+            model.diff_transitions(diff_parameters(excn=excn), 27, 1.8, COMMON)
+
+
+def test_diff_linearity_of_an_ideal_and_a_narrow_or_offset_bank_seven():
+    flat = model.diff_linearity(diff_parameters(), 27, 1.8, COMMON)
+    assert np.max(np.abs(flat["dnl"])) < 0.01 and np.max(np.abs(flat["inl"])) < 0.01
+    assert flat["offset_lsb"] == pytest.approx(0.0, abs=1e-9)
+    assert flat["gain_error"] == pytest.approx(0.0, abs=1e-9)
+    assert flat["step_ff"] == pytest.approx(UNIT)
+
+    # bank 7 short by a unit: code 127 is missing and every lower code moves up a step
+    narrow = model.diff_linearity(diff_parameters(msb=127.0), 27, 1.8, COMMON)
+    assert narrow["dnl"][126] == pytest.approx(-1.0, abs=0.02)
+    assert np.max(np.abs(np.delete(narrow["dnl"], 126))) < 0.02
+    assert narrow["offset_lsb"] == pytest.approx(1.0, abs=1e-9)
+    wide = model.diff_linearity(diff_parameters(msb=129.0), 27, 1.8, COMMON)
+    assert wide["dnl"][126] == pytest.approx(1.0, abs=0.02)
+    assert wide["offset_lsb"] == pytest.approx(-1.0, abs=1e-9)
+
+    assert model.diff_linearity(diff_parameters(offset=5.0), 27, 1.8, COMMON)["offset_lsb"] == pytest.approx(0.2)
+    assert model.diff_linearity(diff_parameters(excn=0.98), 27, 1.8, 0.0)["gain_error"] == pytest.approx(1 / 0.99 - 1)
+
+
+def test_diff_margins_give_each_decision_msb_first():
+    found, codes = model.diff_margins(diff_parameters(offset=1.0), *pairs([0.3, -0.3]), 27, 1.8)
+    assert list(codes) == [128, 127]
+    assert found[:, 0] == pytest.approx([0.3 * UNIT - 1.0, -63.7 * UNIT - 1.0, -31.7 * UNIT - 1.0, -15.7 * UNIT - 1.0,
+                                         -7.7 * UNIT - 1.0, -3.7 * UNIT - 1.0, -1.7 * UNIT - 1.0, -0.7 * UNIT - 1.0])
+    assert found[0, 1] == pytest.approx(-0.3 * UNIT - 1.0)
+    assert found[1, 1] == pytest.approx(63.7 * UNIT - 1.0)
+    assert found[7, 1] == pytest.approx(0.7 * UNIT - 1.0)
+
+
+def test_diff_agreement_is_the_worst_difference_in_either_order():
+    first, second = pairs([-107.6, -52.7, 2.5])
+    for order in (slice(None), slice(None, None, -1)):
+        one, two = first[order], second[order]
+        codes = np.array([20, 75, 130])[order]
+        assert model.agreement_diff(diff_parameters(), one, two, codes, 27, 1.8)[0] == 0.0
+        for theirs, worst in (([20, 77, 130], 2.0), ([19, 75, 131], 1.0), ([21, 75, 128], 2.0)):
+            found, mine = model.agreement_diff(diff_parameters(), one, two, np.array(theirs)[order], 27, 1.8)
+            assert found == worst and list(mine) == list(codes)
+    with pytest.raises(ValueError, match="2 transistor codes for 3 pairs"):
+        model.agreement_diff(diff_parameters(), first, second, [20, 75], 27, 1.8)
+
+
+def test_diff_noise_is_seeded_and_spreads_the_decisions():
+    noisy = diff_parameters(noise_ff=1.0, decision_noise_ff=5.0)
+    first = np.full(2000, COMMON)
+    once = model.convert_diff(noisy, first, COMMON, 27, 1.8, np.random.default_rng(3))
+    again = model.convert_diff(noisy, first, COMMON, 27, 1.8, np.random.default_rng(3))
+    assert once.shape == (2000,) and np.array_equal(once, again)
+    assert 0.3 < np.mean(once >= 128) < 0.7
+    assert np.all(model.convert_diff(noisy, first + 4 * UNIT, COMMON, 27, 1.8, np.random.default_rng(3)) >= 128)
+
+
+def test_diff_offset_at_the_condition_and_code():
+    values = diff_parameters(offset=-1.0, trim_code=12, trim_step_ff=2.5)
+    assert values.diff_offset(125, 1.98) == pytest.approx(2.0)
+    assert values.diff_offset(27, 1.8, code=14) == pytest.approx(4.0)
+    assert values.diff_offset(27, 1.8, code=11) == pytest.approx(-3.5)
+    with pytest.raises(ValueError, match="no DIFF offset measured at -40,1.62"):
+        values.diff_offset(-40, 1.62)
+
+
+@pytest.mark.parametrize("call", [
+    lambda values: values.diff_offset(27, 1.8),
+    lambda values: model.diff_charge(values, COMMON, COMMON, 128, 27, 1.8),
+    lambda values: model.convert_diff(values, COMMON, COMMON, 27, 1.8),
+    lambda values: model.agreement_diff(values, [COMMON], [COMMON], [128], 27, 1.8),
+    lambda values: model.diff_transitions(values, 27, 1.8, COMMON),
+    lambda values: model.diff_linearity(values, 27, 1.8, COMMON),
+    lambda values: model.diff_margins(values, COMMON, COMMON, 27, 1.8),
+])
+def test_diff_functions_refuse_parameters_without_the_mode(call):
+    assert not parameters().has_diff()
+    with pytest.raises(ValueError, match="msb_inverted, excn_ratio, diff_offset_ff, diff_settling"):
+        call(parameters())
+    partial = diff_parameters()
+    partial.excn_ratio = None
+    assert not partial.has_diff() and partial.diff_missing() == ["excn_ratio"]
+    with pytest.raises(ValueError, match="DIFF mode's excn_ratio$"):
+        call(partial)
+
+
+def test_single_and_diff_parameters_files_load():
+    single = model.Parameters.load(CASES / "single.json")
+    assert not single.has_diff() and single.msb_inverted is None and single.diff_offset_ff is None
+    both = model.Parameters.load(CASES / "diff.json")
+    assert both.has_diff() and both.diff_missing() == []
+    assert both.msb_inverted == 127.6 and both.excn_ratio == 0.985 and both.diff_offset(27, 1.8) == 3.7
+
+
+def test_diff_parameters_round_trip_and_a_single_mode_dump_writes_none(tmp_path):
+    path = tmp_path / "model.json"
+    diff_parameters(msb=127.5, excn=0.99, offset=-2.0, settling=0.01).dump(path)
+    assert model.Parameters.load(path) == diff_parameters(msb=127.5, excn=0.99, offset=-2.0, settling=0.01)
+    parameters().dump(path)
+    assert not set(json.loads(path.read_text())) & set(model.DIFF_FIELDS)
+    assert model.Parameters.load(path) == parameters()
+
+
+def test_an_unknown_field_is_still_refused(tmp_path):
+    data = json.loads((CASES / "diff.json").read_text())
+    data["diff_offset"] = data.pop("diff_offset_ff")
+    path = tmp_path / "model.json"
+    path.write_text(json.dumps(data))
+    with pytest.raises(ValueError, match="unknown model parameters diff_offset$"):
+        model.Parameters.load(path)
+
+
+@pytest.mark.parametrize("name, value", [
+    ("msb_inverted", 0.0), ("msb_inverted", -128.0), ("msb_inverted", float("inf")), ("msb_inverted", float("nan")),
+    ("msb_inverted", "128"), ("msb_inverted", True), ("excn_ratio", float("nan")), ("excn_ratio", float("-inf")),
+    ("excn_ratio", "1"), ("diff_settling", 1.0), ("diff_settling", -1.0), ("diff_settling", float("nan")),
+    ("diff_offset_ff", [1.0]), ("diff_offset_ff", {"27,1.8": "x"}), ("diff_offset_ff", {"27,1.8": None}),
+    ("diff_offset_ff", 1.0)])
+def test_garbled_diff_parameters_are_refused(tmp_path, name, value):
+    mode = dict(msb_inverted=128.0, excn_ratio=1.0, diff_settling=0.0, diff_offset_ff={"27,1.8": 0.0})
+    mode[name] = value
+    with pytest.raises(ValueError):
+        parameters(**mode)
+    data = json.loads((CASES / "diff.json").read_text())
+    data[name] = value
+    path = tmp_path / "model.json"
+    path.write_text(json.dumps(data, allow_nan=True))
+    with pytest.raises(ValueError):
+        model.Parameters.load(path)

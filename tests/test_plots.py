@@ -26,10 +26,13 @@ def png_size(path):
     return struct.unpack(">II", header[16:24])
 
 
-def parameters(path, source="made-up parameters"):
+def parameters(path, source="made-up parameters", diff=True):
+    mode = {}
+    if diff:
+        mode = dict(msb_inverted=127.7, excn_ratio=0.995, diff_offset_ff={"27,1.8": 3.1}, diff_settling=0.003)
     model.Parameters(corner="tt", unit_ff=UNIT_FF, weights=[1.01, 1.98, 4.03, 7.96, 16.05, 31.9, 64.1, 127.8],
                      offset_ff={"27,1.8": 0.6}, trim_code=18, trim_step_ff=2.2, noise_ff=2.1, decision_noise_ff=2.2,
-                     settling=0.001, source=source).dump(path)
+                     settling=0.001, source=source, **mode).dump(path)
     spread = {"seeds": 4, "dnl_min": [-0.02] * 254, "dnl_max": [0.02] * 254, "inl_min": [-0.01] * 255,
               "inl_max": [0.01] * 255}
     path.with_name(path.stem + "_samples.json").write_text(json.dumps(spread))
@@ -45,12 +48,51 @@ def result(path, error=None):
     offset_curve.write(path, offset_curve.record(parts, "ddd8e3d", [], "2026-12-23"))
 
 
-def test_transfer_writes_both_plots(tmp_path):
+def test_transfer_writes_every_plot(tmp_path):
     parameters(tmp_path / "model.json")
     done = run("transfer.py", "--model", str(tmp_path / "model.json"), "--out", str(tmp_path))
     assert done.returncode == 0, done.stderr
     assert png_size(tmp_path / "transfer.png") == (600, 400)
     assert png_size(tmp_path / "linearity.png") == (600, 400)
+    assert png_size(tmp_path / "transfer_diff.png") == (600, 400)
+
+
+def transfer_module():
+    spec = importlib.util.spec_from_file_location("transfer", ROOT / "doc" / "plots" / "transfer.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_diff_transfer_curve_against_its_ideal_line(tmp_path, monkeypatch):
+    transfer = transfer_module()
+    saved = []
+    monkeypatch.setattr(transfer, "save", lambda figure, path, text: saved.append((figure, path, text)))
+    parameters(tmp_path / "model.json", source="make model CORNER=tt, test run")
+    values = model.Parameters.load(tmp_path / "model.json")
+    text = transfer.caption(values, 27.0, 1.8)
+    transfer.transfer_diff(values, 27.0, 1.8, tmp_path / "transfer_diff.png", text)
+    figure, path, caption = saved[0]
+    assert path == tmp_path / "transfer_diff.png" and caption.endswith("from make model CORNER=tt, test run")
+    steps, ideal = figure.axes[0].get_lines()
+    difference = steps.get_xdata() * 1e3
+    assert difference[0] == pytest.approx(-128.5 * UNIT_FF) and difference[-1] == pytest.approx(128.5 * UNIT_FF)
+    assert list(steps.get_ydata()) == list(model.convert_diff(values, 3200.0 + difference / 2, 3200.0 - difference / 2,
+                                                              27.0, 1.8))
+    middle = len(difference) // 2
+    assert difference[middle] == pytest.approx(0.0, abs=1e-9) and ideal.get_ydata()[middle] == pytest.approx(127.5)
+    assert ideal.get_ydata()[middle + 1000] - ideal.get_ydata()[middle] == pytest.approx(
+        (difference[middle + 1000] - difference[middle]) / UNIT_FF)
+    assert ideal.get_ydata()[0] == 0 and ideal.get_ydata()[-1] == 255
+    assert "C1 + C2 = 6.4 pF" in figure.axes[0].get_title()
+
+
+def test_transfer_fails_without_the_diff_parameters(tmp_path):
+    parameters(tmp_path / "model.json", diff=False)
+    done = run("transfer.py", "--model", str(tmp_path / "model.json"), "--out", str(tmp_path))
+    assert done.returncode != 0
+    assert "msb_inverted, excn_ratio, diff_offset_ff, diff_settling" in done.stderr
+    assert not list(tmp_path.glob("*.png"))
 
 
 def test_transfer_fails_without_the_samples(tmp_path):
@@ -99,6 +141,15 @@ def test_transfer_needs_an_offset_at_the_condition(tmp_path):
     done = run("transfer.py", "--model", str(tmp_path / "model.json"), "--out", str(tmp_path), "--temp", "125")
     assert done.returncode != 0
     assert "no offset measured at 125,1.8" in done.stderr
+
+    path = tmp_path / "model.json"
+    content = json.loads(path.read_text())
+    content["offset_ff"]["125,1.8"] = 1.0
+    path.write_text(json.dumps(content))
+    done = run("transfer.py", "--model", str(path), "--out", str(tmp_path), "--temp", "125")
+    assert done.returncode != 0
+    assert "no DIFF offset measured at 125,1.8" in done.stderr
+    assert not list(tmp_path.glob("*.png"))
 
 
 def test_offset_plot(tmp_path):

@@ -1,4 +1,4 @@
-"""Transfer curve and linearity of every code from the model, as PNGs for the datasheet."""
+"""Transfer curves in both modes and the linearity of every code from the model, as PNGs for the datasheet."""
 
 import argparse
 import json
@@ -12,6 +12,7 @@ from dricap import model
 
 SIZE = (6, 4)
 DPI = 100
+DIFF_COMMON_FF = 3200.0
 
 
 def caption(parameters, temperature, supply):
@@ -37,6 +38,28 @@ def transfer(parameters, temperature, supply, path, text):
     axes.grid(linewidth=0.3)
     axes.legend(loc="upper left", fontsize=8)
     axes.set_title(f"Transfer curve, Cu = {unit:.2f} fF", fontsize=10)
+    save(figure, path, text)
+
+
+def transfer_diff(parameters, temperature, supply, path, text):
+    unit = parameters.unit_ff
+    reach = (model.MIDSCALE + 0.5) * unit
+    difference = np.linspace(-reach, reach, 20001)
+    codes = model.convert_diff(parameters, DIFF_COMMON_FF + difference / 2, DIFF_COMMON_FF - difference / 2,
+                               temperature, supply)
+    figure = Figure(figsize=SIZE, dpi=DPI)
+    axes = figure.subplots()
+    axes.step(difference * 1e-3, codes, where="post", linewidth=1, label="model")
+    axes.plot(difference * 1e-3, np.clip(model.MIDSCALE + difference / unit - 0.5, 0, model.CODES - 1), linewidth=0.6,
+              linestyle="--", color="grey", label="ideal, 128 + (C1 - C2)/Cu - 1/2")
+    axes.set_xlabel("C1 - C2 (pF)")
+    axes.set_ylabel("Code")
+    axes.set_xlim(-reach * 1e-3, reach * 1e-3)
+    axes.set_ylim(0, model.CODES)
+    axes.grid(linewidth=0.3)
+    axes.legend(loc="upper left", fontsize=8)
+    axes.set_title(f"DIFF transfer curve at C1 + C2 = {2 * DIFF_COMMON_FF * 1e-3:g} pF, Cu = {unit:.2f} fF",
+                   fontsize=10)
     save(figure, path, text)
 
 
@@ -96,6 +119,9 @@ def main():
         if not Path(arguments.model).exists():
             raise ValueError(f"no model parameters at {arguments.model}; make model writes them")
         parameters = model.Parameters.load(arguments.model)
+        # both modes at the condition before any plot is drawn
+        parameters.offset(arguments.temp, arguments.vdd)
+        parameters.diff_offset(arguments.temp, arguments.vdd)
         text = caption(parameters, arguments.temp, arguments.vdd)
         if not folder.is_dir():
             raise ValueError(f"no folder {folder}")
@@ -103,9 +129,10 @@ def main():
         samples = arguments.samples or str(Path(arguments.model).with_name(Path(arguments.model).stem + "_samples.json"))
         envelope = read_envelope(samples)
         linearity(parameters, arguments.temp, arguments.vdd, folder / "linearity.png", text, envelope)
+        transfer_diff(parameters, arguments.temp, arguments.vdd, folder / "transfer_diff.png", text)
     except ValueError as error:
         sys.exit(f"transfer: {error}")
-    print(f"transfer: wrote {folder / 'transfer.png'} and {folder / 'linearity.png'}")
+    print(f"transfer: wrote {folder / 'transfer.png'}, {folder / 'linearity.png'} and {folder / 'transfer_diff.png'}")
 
 
 if __name__ == "__main__":

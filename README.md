@@ -9,8 +9,8 @@ The comparator compares vint with its own reset level, which a sample switch hol
 ```
  CLK ---> phases --ph1, ph1_b------------> integrator --vint--> comparator --cmp--> SAR (logic) --> CODE[7:0], DONE
  HOLD --> phases --sample, strobe-------------------------------^   ^ TRIM[4:0], HOLD        |
-          phases --drv--> array --EXC--> sensor --SNS--> integrator                         |
-                          array <--sel[7:0]-------------------------------------------------+
+          phases --drv--> array --EXC, EXCN--> sensor or pair --SNS--> integrator           |
+ DIFF ------------------> array <--sel[7:0]-------------------------------------------------+
  VREF (bench, via 10 kOhm) --> integrator
  bias --ibias--> integrator, comparator
 ```
