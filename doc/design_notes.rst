@@ -536,3 +536,42 @@ Error line made signoff drop every figure of the bench, the locked one included.
 longer, and each measure runs only where its crossing exists. The estimate is three to five times
 below the architecture's 1.3 mV at the latch input, and it errs high, because the latch keeps
 averaging after the window.
+
+Differential mode
+-----------------
+
+EXCN is a NAND of drv and DIFF followed by an inverter of EXC's size (8 and 16 um), so it rises
+with drv while DIFF is high and stays at VSS while it is low. The NAND's 1.68 um devices keep its
+delay to a few hundred picoseconds, and the array bench puts EXCN's edges 0.14 to 0.19 ns from
+EXC's at the three corners, each into 1 kOhm and 6.4 pF. Bank 7 keeps its output stage and gains a
+second gate path, NOR(sel7, NOT drv), beside the single mode's NAND(sel7, drv). A pair of pass gates
+that DIFF sets picks one of the two. DIFF is static, so the pass gates need no speed, and with drv
+low the DIFF path holds the plate at VDD whatever sel7 does. The array bench reads bank 7's inverted
+charge as 127.996 units at typical against 128.002 for its single-mode charge.
+
+The first netlist of the mode select named each pass gate's pins in the order drain, source, gate,
+where the kit's devices take drain, gate, source, body. Bank 7 then never moved, and the array
+bench stopped on a unit capacitance of 12.5 fF, which its check refuses as no MIM unit. The pins
+were put in the kit's order.
+
+The benches hold C2 at 0 F in single mode. ngspice takes a 0 F capacitor, but it changes the
+simulator's time steps, and the settling records differ from those without it by up to 85 uV on
+fast edges at typical and by under 1 nV once settled. Every settling and loop figure was the same
+to its last printed digit at typical and slow.
+
+The settling bench's DIFF case (C1 = 6.4 pF, C2 = 6.4 pF - 127 Cu) settles in 390 ns at slow,
+against about 530 ns by the architecture's estimate. The estimate took the feedback factor at
+C1 = C2 = 6.4 pF (0.38), which the loop case confirms with a crossing 3.80 MHz against 4.76 MHz in
+single mode. A full-scale step leaves C2 at only 2.66 pF at slow, so the factor in the settling
+case is about 0.48 against 0.50 in single mode, and the time grows about in that ratio.
+
+At fast (125 C) vint settles with a tail whose time constant is about 160 ns, in single mode too:
+the settling bench gives 579 ns in single mode and 627 ns in the DIFF case, against 371 and 390 ns
+at slow. The locked settling row is set at slow, and the DIFF row is set there too. The strobe
+comes 776 ns after drv at fast, so the project row diff_strobe_error holds the DIFF step's
+unsettled charge at the strobe within 2.5 fF at every corner. The cause of the tail was not traced.
+
+At slow, -40 C and 1.62 V, the DIFF offset grows with the pair's common capacitance: +2.0 fF at
+C1 = C2 = 3.2 pF (differential offset bench) and +3.25 fF at 3.77 pF (the model's q_d in the
+differential bench), against +0.5 fF for the single mode at that condition. At 27 C and 1.8 V the
+common-mode shift from 0.5 to 6 pF is 0 to 0.5 fF at every corner. The cause was not traced.

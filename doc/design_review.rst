@@ -115,7 +115,7 @@ Cases 11 to 15 come from a review of the planned trim on the latch and of the dr
      - The noise bench freezes the held node with a DC-only path in transfer, and adds the noise of the held reset level and of the reset switch on Cf as powers. Its figure is an estimate and says so.
      - noise bench at typical (locked row), and at the crossings
 
-Cases 19 to 26 come from a reading of the signed-off design, with a sensitivity deck for each comparator device, the benches' measurements and documents, and the logs of a whole CI run. Cases 27 to 31 come from a reading of the planned offset, CI and differential changes. Cases 19 to 22, 27 and 30 belong to the comparator's next change and case 31 to the differential mode, and each stays on the pending list under its own key until it is built.
+Cases 19 to 26 come from a reading of the signed-off design, with a sensitivity deck for each comparator device, the benches' measurements and documents, and the logs of a whole CI run. Cases 27 to 31 come from a reading of the planned offset, CI and differential changes. Case 21 stays on the pending list under its own key.
 
 .. list-table::
    :header-rows: 1
@@ -169,13 +169,13 @@ Cases 19 to 26 come from a reading of the signed-off design, with a sensitivity 
    * - 27
      - Adding the latch noise to the locked noise figure would fail the noise row, and a separate offset bank for the differential mode would load SNS in single mode too.
      - fails the locked noise row
-     - The locked figure stays the integrator's and preamp's. The noise testbench prints the latch's own noise and the total decision noise as figures of their own, and the model and the trim analysis use the total. The differential mode is to drive bank 7 inverted in place of a separate bank.
-     - noise testbench (noise_ff, latch_ff, decision_ff); tests/test_model.py and tests/test_blocks.py; the differential mode stays pending (differential-mode)
+     - The locked figure stays the integrator's and preamp's. The noise testbench prints the latch's own noise and the total decision noise as figures of their own, and the model and the trim analysis use the total. The differential mode drives bank 7 by NAND(drv, NOT sel7) through a static mode select in place of a separate bank, so nothing is added to SNS.
+     - noise testbench (noise_ff, latch_ff, decision_ff); the array bench's w7_inverted in row diff_drive; settling, loop and noise rows in single mode in the whole run
    * - 28
      - Five HOLD conversions a trial in every bench, and the differential conversions inside the conversion bench, would push the critical path of CI past its aim.
      - misses the CI aim
-     - The benches trim with one decision a trial, which equals any majority in a silent transient. The differential conversions will be bench points of their own.
-     - the trim search in dricap/search.py; the whole .ci/run timed
+     - The benches trim with one decision a trial, which equals any majority in a silent transient. The differential conversions are a bench of their own (differential), and the differential offset and common mode another (diff_offset), so the conversion bench does not grow and the three run beside each other.
+     - the trim search in dricap/search.py; the whole .ci/run timed, with its longest bench, in the README's results
    * - 29
      - A search with a fixed count of decisions inside a predicted bracket returns a value inside that bracket whatever the truth, so a sample at -13 fF searched in +-4 fF around its residual would read -5.5 fF and pass.
      - a locked row can pass with a wrong figure
@@ -189,5 +189,5 @@ Cases 19 to 26 come from a reading of the signed-off design, with a sensitivity 
    * - 31
      - Differential rows written in pF fail at cap low, where the range is -2.70 to +2.69 pF.
      - a project row fails as written
-     - Open. The differential rows will set sensor differences in units of Cu.
-     - pending (differential-mode)
+     - The differential benches set every pair in units of Cu at the corner (differences of -119.7 to +119.9 Cu at C1 + C2 = 256 Cu), and the datasheet gives the range at each cap corner from the differential bench's Cu.
+     - row diff_code_error at every corner; tests/test_differential.py (every bench pair within 0 to 6.4 pF at the three cap corners)

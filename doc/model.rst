@@ -47,6 +47,39 @@ No parameter is typed in or fitted to the transistor codes. Each comes from a bl
 
 ngspice devices are silent in transient, so the transistor conversions carry no noise. The model is compared with them at n = 0, and model_error_lsb is the worst difference in code error over the five sensor values. The noise gives the probability that a decision of the noiseless conversion flips, which ``make model`` prints for the five values.
 
+Differential mode
+-----------------
+
+With DIFF high the model reads a bridged pair, C1 on EXC and C2 on EXCN. Bank 7 moves its charge while its trial bit is low and stays still while it is high, so a decision keeps its trial bit when
+
+.. math::
+
+   \left[\Big(C_1 - e\,C_2 + w_{7i}(1 - b_7) C_u - \sum_{k<7} w_k b_k C_u\Big)(1 - r_d) - q_d(T, V) + n\right] V_{DD} > 0
+
+The ideal code is floor(128 + (C1 - C2)/Cu), and a code error is taken against 128 Cu + C1 - C2. The lower banks' weights, Cu, the trim code and the noise are the single mode's. The mode adds four parameters, each from a block run of the differential bench at its corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 22 62
+
+   * - Parameter
+     - Printed as
+     - Block simulation
+   * - w_7i
+     - w7_inverted
+     - The array with DIFF high and every select line low, sns held at VDD/2. Bank 7's charge as its plate falls with drv, over VDD·Cu.
+   * - e
+     - excn_ratio
+     - The same run, with EXC and EXCN each driving 1 kOhm and 6.4 pF into a held node. EXCN's charge over the opposite of EXC's, 1 for a right drive and -1 for EXCN in phase with EXC.
+   * - q_d
+     - diff_offset_ff
+     - The first decision at the trimmed code with DIFF high, bisected on C1 - C2 to 0.5 fF at C1 + C2 = 256 Cu and at the corner's own conditions.
+   * - r_d
+     - diff_settling_residual
+     - The settling bench's DIFF case (C1 = 6.4 pF, C2 = 6.4 pF - 127 Cu, the same 127 Cu step as single mode at the lowest feedback factor that the step allows), read at the strobe as r is.
+
+The differential bench prints the model's codes at the five differences and model_error_lsb, the worst difference in code error against the transistor codes, which the project row diff_model_agreement holds within 0.5 step at every corner. ``make model`` also runs the five differential conversions and gives the mode's linearity over every code at C1 + C2 = 256 Cu.
+
 Transistors against the model
 -----------------------------
 

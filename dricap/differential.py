@@ -14,6 +14,7 @@ DIFFERENCE_UNITS = (-119.7, -60.3, 0.5, 60.7, 119.9)
 PAIR_UNITS = 256
 CURRENT_UNITS = 0.5
 FULL_SCALE_UNITS = 128
+SETTLING_UNITS = 127
 
 
 def pair(difference, common):
@@ -82,7 +83,8 @@ def model_lines(parameters, codes, unit, setup):
     lines = [f"w7_inverted = {parameters.msb_inverted:.4f}",
              f"excn_ratio = {parameters.excn_ratio:.5f}",
              f"diff_offset_ff = {parameters.diff_offset(setup.temperature, setup.supply):.2f}",
-             f"diff_settling_residual = {parameters.diff_settling:.2e}"]
+             f"diff_settling_residual = {parameters.diff_settling:.2e}",
+             f"diff_strobe_error_ff = {abs(parameters.diff_settling) * SETTLING_UNITS * parameters.unit_ff:.3f}"]
     lines += [f"{name('model_code', units)} = {reading}" for units, reading in zip(DIFFERENCE_UNITS, predicted)]
     lines.append(f"model_error_lsb = {difference:.3f}")
     return lines

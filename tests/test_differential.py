@@ -95,3 +95,37 @@ def test_transition_beyond_the_limit_prints_nothing():
     macro.edge = 2e-12
     with pytest.raises(ValueError):
         differential.transition(macro, 16, 27.0, 1.8, 3.2e-12)
+
+
+class Setup:
+    temperature, supply = 27.0, 1.8
+
+
+def test_model_lines_of_the_hand_written_parameters():
+    from dricap import model
+    from dricap.setup import ROOT
+    parameters = model.Parameters.load(ROOT / "tests" / "cases" / "model_diff" / "diff.json")
+    unit = parameters.unit_ff * 1e-15
+    first, second = zip(*(differential.pair(units * unit, 128 * unit) for units in differential.DIFFERENCE_UNITS))
+    codes = [int(code) for code in model.convert_diff(parameters, [value * 1e15 for value in first],
+                                                      [value * 1e15 for value in second], 27.0, 1.8)]
+    found = figures_of(differential.model_lines(parameters, codes, unit, Setup()))
+    assert found["w7_inverted"] == pytest.approx(127.6)
+    assert found["excn_ratio"] == pytest.approx(0.985)
+    assert found["diff_offset_ff"] == pytest.approx(3.7)
+    # 0.004 of the 127-unit step at 25.06 fF
+    assert found["diff_strobe_error_ff"] == pytest.approx(12.73, abs=0.01)
+    assert found["model_error_lsb"] == 0
+    assert [found[differential.name("model_code", units)] for units in differential.DIFFERENCE_UNITS] == codes
+
+    shifted = list(codes)
+    shifted[2] += 2
+    assert figures_of(differential.model_lines(parameters, shifted, unit, Setup()))["model_error_lsb"] == 2
+
+
+def test_model_lines_need_the_mode():
+    from dricap import model
+    from dricap.setup import ROOT
+    parameters = model.Parameters.load(ROOT / "tests" / "cases" / "model_diff" / "single.json")
+    with pytest.raises(ValueError):
+        differential.model_lines(parameters, [8, 67, 128, 188, 247], 25e-15, Setup())

@@ -6,6 +6,8 @@ In each 2 us clock period the sensor and the selected part of the array are swit
 
 The comparator compares vint with its own reset level, which a sample switch holds on 4 pF about 150 ns after ph1 falls, so the integrator's offset and the reset switch's injection cancel and the trim corrects only the comparator's own offset. The 5-bit trim is an auxiliary input pair in the StrongARM latch. While HOLD is high the plates stay still and the threshold rises by half a trim step, so the production trim, a successive approximation that decides each trial by a count over the zero-charge decisions of five conversions, rounds to the nearest code.
 
+With DIFF high the macro reads a bridged pair of sensor capacitors, C1 on EXC and C2 on EXCN with their common electrode on SNS. EXCN then rises with drv, opposite to EXC, and bank 7 is driven inverted, so the code is floor(128 + (C1 - C2)/Cu) over -128 to +127.5 Cu. Nothing is added to SNS, and with DIFF low EXCN stays at VSS and the macro works as before.
+
 ```
  CLK ---> phases --ph1, ph1_b------------> integrator --vint--> comparator --cmp--> SAR (logic) --> CODE[7:0], DONE
  HOLD --> phases --sample, strobe-------------------------------^   ^ TRIM[4:0], HOLD        |
@@ -30,7 +32,7 @@ make run        # one conversion at tt, 27 C, 1.8 V with a 3.2 pF sensor; prints
 make test       # builds the SAR and the core, then runs the unit tests and both sign-off configurations side by side
 ```
 
-`make run` takes `CORNER` (tt, ss, ff, or the skewed sf and fs with typical passives), `TEMP`, `VDD`, `CS` and `TRIM`, and checks them before it builds anything. Without `TRIM` it first trims at 27 C and 1.8 V for that process, as production does. It simulates the extracted comparator core once `make core` has made it, and the schematic before. `make trim` runs the production trim, each trial decided by a count over five HOLD conversions, prints each trial's count, the trim code and the residual offset at the 127/128 transition, and fails if the 40 decisions of a trial disagree. `make model` (with `CORNER`, `TEMP` and `VDD`) runs the block simulations that give the model its parameters, the trim and the five transistor conversions, and prints the model's code error against the transistors and its linearity over every code. `make sar` runs the logic bench, whose front end is the model at typical, and `make flow` the SAR through the stock OpenROAD flow.
+`make run` takes `CORNER` (tt, ss, ff, or the skewed sf and fs with typical passives), `TEMP`, `VDD`, `CS` and `TRIM`, and checks them before it builds anything. `DIFF=1` with `CS2` converts a bridged pair, `CS` on EXC and `CS2` on EXCN (for example `make run DIFF=1 CS=3.3p CS2=3.1p`). Without `TRIM` it first trims at 27 C and 1.8 V for that process, as production does. It simulates the extracted comparator core once `make core` has made it, and the schematic before. `make trim` runs the production trim, each trial decided by a count over five HOLD conversions, prints each trial's count, the trim code and the residual offset at the 127/128 transition, and fails if the 40 decisions of a trial disagree. `make model` (with `CORNER`, `TEMP` and `VDD`) runs the block simulations that give the model its parameters, the trim and the five transistor conversions, and prints the model's code error against the transistors and its linearity over every code. `make sar` runs the logic bench, whose front end is the model at typical, and `make flow` the SAR through the stock OpenROAD flow.
 
 Runs too long for CI are make targets whose results are recorded in doc/:
 
@@ -39,14 +41,15 @@ Runs too long for CI are make targets whose results are recorded in doc/:
 | `make core` | draws the comparator core and extracts it | doc/comparator_core.png |
 | `make crossings` | each block's shortest bench at the three crossings of process, passives, temperature and supply (benches/crossings.toml) | doc/crossings.rst |
 | `make mismatch` | the offset bench on 32 fixed-seed mismatch samples at typical and 32 at slow, and the comparator bench at 27 C 1.8 V at tt, ss and ff for the trim's reach in sigma | doc/mismatch.rst |
+| `make mismatch-diff` | the differential offset bench on 32 fixed-seed mismatch samples at typical | doc/mismatch.rst (Differential mode) |
 | `make drift` | the offset bench's transition at forced trim codes 2, 16 and 30 at the five offset conditions, at tt, ss and ff (benches/drift.toml) | doc/drift.rst |
 | `make contributions` | the comparator's threshold at code 16 over mismatch with one device group varying at a time, and each device's weight (about 80 minutes on 3 cores) | doc/design_notes.rst (Offset contributions) |
 | `make noisy-trim` | the trim of one part at typical with seeded noise at the comparator input, 16 seeds, single decisions against the count of 40 | doc/mismatch.rst (Trim with noise) |
 | `make trim-model` | a script model of the trim search with decision noise, single decisions against the count | printed |
 | `make trimstep` | the comparator bench at 27 C 1.8 V and the four extremes, at tt, ss and ff (benches/trimstep.toml) | doc/design_notes.rst |
 | `make tolerances` | trim, the five offset transitions to 2/128 fF and the five conversions at tt, ss and ff under each simulator setting tried for the whole-macro decks | doc/design_notes.rst (CI time) |
-| `make model` | the block simulations, trim and conversions of the conversion bench at one corner, then the model's linearity over 256 codes, nominal and in 32 mismatch samples of the array (about 13 minutes) | doc/model.rst; `benches/model_typical.json` is the typical run's parameters file |
-| `make plots` | the datasheet's plots from the model's typical run and the offset curve | doc/transfer.png, doc/linearity.png, doc/offset_vs_temperature.png |
+| `make model` | the block simulations, trim and conversions of the conversion and differential benches at one corner, then the model's linearity over 256 codes in both modes, nominal and (single mode) in 32 mismatch samples of the array (about 25 minutes) | doc/model.rst; `benches/model_typical.json` is the typical run's parameters file |
+| `make plots` | the datasheet's plots from the model's typical run and the offset curve | doc/transfer.png, doc/transfer_diff.png, doc/linearity.png, doc/offset_vs_temperature.png |
 | `make offset-curve` | trim at 27 C 1.8 V at tt, then the offset at the 127/128 transition at -40, 0, 27, 85 and 125 C, at 1.62 and 1.98 V in two processes | doc/datasheet.rst, doc/offset_vs_temperature.png |
 
 `make crossings`, `make mismatch`, `make drift`, `make trimstep` and `make tolerances` take `CORES` to limit how many runs go at once.
