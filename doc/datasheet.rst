@@ -366,17 +366,17 @@ The figures are from ``make offset-curve`` on 2026-12-23 at commit ddd8e3d, with
 Transfer and linearity
 ----------------------
 
-The full linearity comes from the model of errors and noise, whose parameters are measured by block simulations at each corner and whose codes agree with the five transistor conversions at every corner. The typical row below is from ``make model CORNER=tt`` on 2026-12-23 at commit 50326bc, on the resized comparator, and the slow and fast rows from ``make model`` at commit 902b226, before the comparator was resized (extracted core in both). The array is the same in both, and the typical row gave the same figures at both commits. The linearity band is that of 32 fixed-seed mismatch samples of the array's MIM units.
+The full linearity comes from the model of errors and noise, whose parameters are measured by block simulations at each corner and whose codes agree with the five transistor conversions at every corner. The rows below are from ``make model`` at the three corners on 2026-12-24 at commit 6dc341e (extracted core). The linearity band is that of 32 fixed-seed mismatch samples of the array's MIM units.
 
 .. figure:: transfer.png
 
-   Transfer curve from the model at tt, 27 C, 1.8 V, trim code 16.
+   Transfer curve from the model at tt, 27 C, 1.8 V, trim code 16, make model at commit 6dc341e.
 
 .. figure:: linearity.png
 
-   DNL and INL from the model at tt, 27 C, 1.8 V, nominal array and 32 mismatch samples of it.
+   DNL and INL from the model at tt, 27 C, 1.8 V, nominal array and 32 mismatch samples of it, make model at commit 6dc341e.
 
-.. list-table:: Linearity from the model, make model on 2026-12-23 at commits 50326bc (tt) and 902b226 (ss, ff)
+.. list-table:: Linearity from the model, make model on 2026-12-24 at commit 6dc341e
    :header-rows: 1
 
    * - Corner
@@ -387,18 +387,18 @@ The full linearity comes from the model of errors and noise, whose parameters ar
    * - tt, 27 C, 1.8 V
      - +0.005 LSB
      - +0.004 LSB
-     - -0.041 to +0.071 LSB
-     - -0.035 to +0.037 LSB
+     - -0.055 to +0.068 LSB
+     - -0.038 to +0.040 LSB
    * - ss, -40 C, 1.62 V
      - -0.007 LSB
-     - -0.007 LSB
-     - -0.047 to +0.067 LSB
-     - -0.033 to +0.034 LSB
+     - -0.008 LSB
+     - -0.054 to +0.071 LSB
+     - -0.038 to +0.037 LSB
    * - ff, 125 C, 1.98 V
-     - -0.022 LSB
-     - +0.014 LSB
-     - -0.079 to +0.039 LSB
-     - -0.042 to +0.043 LSB
+     - -0.017 LSB
+     - +0.013 LSB
+     - -0.075 to +0.046 LSB
+     - -0.042 to +0.044 LSB
 
 The noise estimate of the integrator and preamp is 1.66 fF rms at typical (0.066 LSB), 1.86 fF at slow and 1.53 fF at fast, and the decision noise with the latch's own is 1.69, 1.90 and 1.56 fF (conversion bench, whole sign-off run at commit 1937acb). The model flips its decisions with the decision noise. A sensor that lies one noise sigma from a transition reads the neighbouring code in about 16% of conversions, and both codes lie within one step of it.
 

@@ -85,9 +85,9 @@ Transistors against the model
 
 ``make model CORNER=... TEMP=... VDD=...`` runs the conversion bench's trim, conversions and block simulations from the command line, then the linearity. The linearity is given for the nominal array and for 32 fixed-seed mismatch samples of it (MIM mismatch of every unit, seeds 1 to 32), each sample with its own bank weights and Cu and with the nominal offset, noise and settling.
 
-The three runs below were made on 2026-12-23 with the code of commit 902b226, with the comparator core extracted from its layout and the other blocks from their schematics. Each took about 13 minutes on one thread. They predate the resized comparator, whose typical run (``make model CORNER=tt`` at commit 50326bc, benches/model_typical.json) gave the same codes and linearity with an offset of -0.37 fF, a step of 2.52 fF, noise_ff 1.66 fF and decision_noise_ff 1.69 fF.
+The three runs below were made on 2026-12-24 with the code of commit 6dc341e, with the comparator core extracted from its layout and the other blocks from their schematics. Each took 22 to 35 minutes on one thread with other runs on the machine. The typical run's parameters file is benches/model_typical.json.
 
-.. list-table:: make model at the three corners, extracted core
+.. list-table:: make model at the three corners, extracted core, commit 6dc341e
    :header-rows: 1
    :widths: 34 22 22 22
 
@@ -101,36 +101,40 @@ The three runs below were made on 2026-12-23 with the code of commit 902b226, wi
      - 21.122
    * - w0, w1, w2, w3
      - 0.9993, 2.0002, 3.9998, 7.9996
-     - 1.0016, 2.0014, 4.0006, 8.0006
-     - 0.9999, 1.9993, 4.0000, 8.0036
+     - 1.0016, 2.0014, 4.0006, 8.0005
+     - 0.9996, 1.9991, 3.9997, 8.0032
    * - w4, w5, w6, w7
-     - 15.9993, 31.9990, 64.0023, 128.0032
-     - 15.9999, 31.9969, 63.9940, 127.9971
-     - 16.0060, 32.0017, 64.0114, 127.9995
+     - 15.9993, 31.9989, 64.0020, 128.0020
+     - 15.9999, 31.9968, 63.9937, 127.9994
+     - 16.0055, 32.0009, 64.0107, 128.0017
    * - Trim code
      - 16
      - 16
      - 16
    * - q_os at 27 C 1.8 V (fF)
-     - -0.44
-     - -0.19
-     - 0.19
+     - -0.37
+     - -0.13
+     - 0.37
    * - q_os at the corner's conditions (fF)
-     - -0.44
-     - -0.25
-     - -0.44
+     - -0.37
+     - 0.75
+     - 0.00
    * - Trim step (fF)
-     - 2.59
-     - 2.53
+     - 2.52
+     - 2.27
      - 2.52
    * - Noise, estimate (fF rms)
-     - 2.10
-     - 2.33
-     - 1.97
+     - 1.66
+     - 1.86
+     - 1.54
+   * - Decision noise with the latch (fF rms)
+     - 1.69
+     - 1.90
+     - 1.56
    * - Settling residual r
-     - 3.5e-6
-     - 2.0e-6
-     - 7.5e-5
+     - 7.04e-06
+     - 4.44e-06
+     - 3.20e-04
    * - Transistor codes at 20.1, 75.3, 130.5, 185.7, 239.9 Cu
      - 20 75 130 185 239
      - 20 75 130 185 239
@@ -148,33 +152,70 @@ The three runs below were made on 2026-12-23 with the code of commit 902b226, wi
      - 0.000
      - 0.000
    * - Supply current during a conversion (uA)
-     - 235.2
-     - 151.1
-     - 386.5
+     - 235.4
+     - 151.2
+     - 389.9
    * - DNL, nominal array (LSB)
      - +0.005
      - -0.007
-     - -0.022
+     - -0.017
    * - INL, nominal array (LSB)
      - +0.004
-     - -0.007
-     - +0.014
+     - -0.008
+     - +0.013
    * - DNL over 32 array samples (LSB)
-     - -0.041 to +0.071
-     - -0.047 to +0.067
-     - -0.079 to +0.039
+     - -0.055 to +0.068
+     - -0.054 to +0.071
+     - -0.075 to +0.046
    * - INL over 32 array samples (LSB)
-     - -0.035 to +0.037
-     - -0.033 to +0.034
-     - -0.042 to +0.043
+     - -0.038 to +0.040
+     - -0.038 to +0.037
+     - -0.042 to +0.044
    * - Likeliest noise flip at 20.1 and 239.9 Cu
-     - 7.9%, 15.2%
-     - 8.6%, 15.8%
-     - 11.0%, 14.8%
+     - 4.3%, 9.8%
+     - 12.5%, 3.7%
+     - 10.0%, 5.4%
+   * - w7 inverted (DIFF)
+     - 127.9962
+     - 127.9996
+     - 127.9937
+   * - e, EXCN over EXC (DIFF)
+     - 0.99999
+     - 0.99996
+     - 1.00000
+   * - q_d at the corner's conditions, C1 + C2 = 256 Cu (fF)
+     - -0.25
+     - 3.25
+     - -0.25
+   * - Settling residual r_d (DIFF)
+     - 8.13e-06
+     - 4.84e-06
+     - 4.12e-04
+   * - DIFF transistor codes at -119.7, -60.3, +0.5, +60.7, +119.9 Cu
+     - 8 67 128 188 247
+     - 8 67 128 188 247
+     - 8 67 128 188 247
+   * - DIFF model codes
+     - 8 67 128 188 247
+     - 8 67 128 188 247
+     - 8 67 128 188 247
+   * - DIFF model_error_lsb (limit 0.5)
+     - 0.000
+     - 0.000
+     - 0.000
+   * - DIFF DNL, nominal array (LSB)
+     - +0.005
+     - -0.007
+     - -0.025
+   * - DIFF INL, nominal array (LSB)
+     - +0.004
+     - -0.008
+     - +0.015
 
-The model meets model_agreement with no difference at any of the five values at every corner. The agreement is not sensitive, because the sensor values lie 0.1 to 0.5 Cu from a transition and the offset after trim is under 0.5 fF. Noise is the largest error that the transistor runs do not show: at 20.1 and 239.9 Cu the input lies 2.5 fF from a transition, about one noise sigma, so a real part reads the neighbouring code in up to 16% of conversions there. Both neighbouring codes lie within one step of the input.
 
-The MSB transition (code 127) is the worst code in most mismatch samples, as expected for a binary array. At ff the seven lower banks together move 127.02 Cu against bank 7's 128.00, which shows as the -0.022 LSB DNL of the nominal array at code 127. The cause of that 0.02 Cu was not investigated, because it is a twentieth of the DNL that MIM mismatch gives.
+The model meets model_agreement with no difference at any of the five values at every corner, and diff_model_agreement likewise at the five differences. The agreement is not sensitive, because the sensor values lie 0.1 to 0.5 Cu from a transition and the offset after trim is under 0.5 fF. Noise is the largest error that the transistor runs do not show: at 20.1 and 239.9 Cu the input lies 2.5 fF from a transition, about one noise sigma, so a real part reads the neighbouring code in up to 16% of conversions there. Both neighbouring codes lie within one step of the input.
+
+The MSB transition (code 127) is the worst code in most mismatch samples, as expected for a binary array. At ff the seven lower banks together move 127.02 Cu against bank 7's 128.00, which shows as the -0.017 LSB DNL of the nominal array at code 127 (-0.025 LSB in DIFF mode, where bank 7's inverted charge is 127.99 units). The cause of that 0.02 Cu was not investigated, because it is a twentieth of the DNL that MIM mismatch gives.
 
 These runs use the parameters of each corner's nominal transistors. The offset after trim in mismatch samples, which the model does not draw, is recorded in the mismatch record and checked by the offset bench's eight samples in sign-off.
 
@@ -206,4 +247,4 @@ The fault array_select_swap (tests/faults/array_select_swap.patch) swaps sel3 an
 Logic bench
 -----------
 
-The SAR's Icarus testbench (``make sar``) drives cmp from the model at typical. ``benches/model_typical.json`` is the parameters file written by ``make model CORNER=tt`` in the run above, as its source field says. ``dricap/sarbench.py`` reads it and writes the bank charges, the offset at 27 C 1.8 V, the settling residual and a list of stimuli with the model's code for each into build/sar/. The stimuli are the centre of every code and 200 fixed-seed values within 1 fF of a transition, each kept at least 0.01 fF of charge from every decision threshold so that Verilog's and Python's arithmetic cannot break a tie differently. The testbench decides each trial from the sel lines as the model does and checks every conversion against the model's code. With the model at typical it checked 457 conversions with no failure and no unknown output. In the same whole run the planted fault sar_keeps_rejected_bit made the bench report 912 failed checks, so logic_bench failed as it must.
+The SAR's Icarus testbench (``make sar``) drives cmp from the model at typical. ``benches/model_typical.json`` is the parameters file written by ``make model CORNER=tt`` in the run above, as its source field says. ``dricap/sarbench.py`` reads it and writes the bank charges, the offset at 27 C 1.8 V, the settling residual and a list of stimuli with the model's code for each into build/sar/. The stimuli are the centre of every code and 200 fixed-seed values within 1 fF of a transition, each kept at least 0.01 fF of charge from every decision threshold so that Verilog's and Python's arithmetic cannot break a tie differently. A second section of the file holds the differential mode's parameters (bank 7's inverted charge, e, r_d and q_d at 27 C 1.8 V) and pairs of C1 and C2 with the model's code: the centre of every code in C1 - C2 at C1 + C2 = 6.4 pF, and 100 fixed-seed pairs within 1 fF of a transition at common modes from 0.5 to 6 pF, kept clear of the thresholds in the same way. A parameters file without the mode stops the bench. The testbench decides each trial from the sel lines as the model does, with the differential equation in the second section, and checks every conversion against the model's code. With the model at typical (make sar at commit 6dc341e's parameters) it checked 813 conversions, 457 in single mode and 356 in DIFF mode, with no failure and no unknown output. In the whole run at commit 1937acb, before the differential mode, the planted fault sar_keeps_rejected_bit made the bench report 912 failed checks, so logic_bench failed as it must.

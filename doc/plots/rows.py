@@ -17,7 +17,8 @@ CONFIGURATIONS = ("signoff/dricap.limits.toml", "signoff/dricap.toml")
 SOURCES = {"conversion": "extracted core", "offset": "extracted core", "settling": "extracted core",
            "loop": "extracted core", "comparator": "extracted core", "noise": "extracted core",
            "startup": "schematic", "phases": "schematic", "sar": "Icarus, model front end",
-           "flow": "routed logic", "array": "schematic"}
+           "flow": "routed logic", "array": "schematic", "differential": "extracted core",
+           "diff_offset": "extracted core"}
 
 
 def rows(paths):
@@ -100,7 +101,7 @@ def render(specs, table, run):
 def source_of(row, found):
     if not found:
         return "not measured"
-    if row["name"] == "model_agreement":
+    if row["name"] in ("model_agreement", "diff_model_agreement"):
         return "model against the extracted core"
     return SOURCES.get(row["figure"].split(".")[0]) or ", ".join(sorted({netlist for _, netlist in found.values()}))
 
