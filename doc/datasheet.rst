@@ -147,6 +147,16 @@ Operating conditions
      -
      - 255.5 Cu
      - F
+   * - Each capacitor of a bridged pair, C1 and C2 (DIFF high)
+     - 0
+     -
+     - 6.4
+     - pF
+   * - Difference of a bridged pair, C1 - C2 (DIFF high)
+     - -128 Cu
+     -
+     - 127.5 Cu
+     - F
    * - Sensor parasitic capacitance to ground, sense side
      -
      - 2
@@ -272,7 +282,7 @@ drv is set when ph2 rises and cleared about 25 ns after ph1 rises, so the plates
 
 The figures in this table are from the whole sign-off run on a clean clone on 2026-12-24 at commit 1937acb, at the typical, slow and fast corners. A signoff sim of the phases testbench on the schematic placed the sample edge 143 ns after ph1 falls and 107 ns before drv rises at typical, as recorded in the design notes (Comparator with a sampled reference).
 
-The SAR changes state on the falling CLK edge only. START must be high at exactly one CLK fall, and the testbenches change it 400 ns away from a fall. A START that is still high at the fall after DONE rises begins a new conversion there. RST_N is asynchronous, and the testbenches release it 505 ns after the supply is applied. HOLD and TRIM[4:0] are static levels, held constant through each testbench run.
+The SAR changes state on the falling CLK edge only. START must be high at exactly one CLK fall, and the testbenches change it 400 ns away from a fall. A START that is still high at the fall after DONE rises begins a new conversion there. RST_N is asynchronous, and the testbenches release it 505 ns after the supply is applied. HOLD, TRIM[4:0] and DIFF are static levels, held constant through each testbench run. DIFF may change only while no conversion runs, one CLK period or more before START.
 
 Trim
 ----

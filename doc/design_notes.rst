@@ -571,7 +571,20 @@ at slow. The locked settling row is set at slow, and the DIFF row is set there t
 comes 776 ns after drv at fast, so the project row diff_strobe_error holds the DIFF step's
 unsettled charge at the strobe within 2.5 fF at every corner. The cause of the tail was not traced.
 
-At slow, -40 C and 1.62 V, the DIFF offset grows with the pair's common capacitance: +2.0 fF at
-C1 = C2 = 3.2 pF (differential offset bench) and +3.25 fF at 3.77 pF (the model's q_d in the
-differential bench), against +0.5 fF for the single mode at that condition. At 27 C and 1.8 V the
-common-mode shift from 0.5 to 6 pF is 0 to 0.5 fF at every corner. The cause was not traced.
+The first differential offset benches found the DIFF offset at slow, -40 C and 1.62 V growing with
+the pair's common capacitance: -0.13 fF at C1 = C2 = 0.5 pF, +2.25 fF at 3.2 pF and +9.38 fF at
+6 pF (one ngspice process, trim code 16), against a shift under 0.5 fF at 27 C and 1.8 V. Tighter
+tolerances (reltol 1e-5, chgtol 1e-16) gave the same +9.38 fF, so it was not the simulator. A
+transient of the first decision at 6 pF showed vint still 2.5 mV above its final reset level
+50 ns before ph1 fell, and the held reference 0.7 mV away from vint at the strobe, against 0.02 mV
+at 0.5 pF. The reset switch (nfet_01v8_lvt, w=4) has about 0.1 V of overdrive at that corner with
+vint at mid-supply, and with two 6 pF capacitors, the sensor's 2 pF and the array on sns, the
+reset level settled with a tail of a few hundred nanoseconds that the sample switch, weak at that
+corner too, followed late. The first decision of a conversion sees it after ph1 takes back the
+previous transfer's charge, so the offset moved with whatever sat on sns. The reset switch was
+made four times wider (w=16, dummy w=8, 0.2 kOhm at typical), which took the difference at the
+strobe from 0.70 to 0.13 mV (about 1.4 fF). The differential offset bench then gave a common-mode
+shift of 1.75 fF at slow, -40 C and 1.62 V (-0.88 fF at 0.5 pF, -2.63 fF at 6 pF) and 0.5 fF at
+fast, 125 C and 1.98 V. The common-mode row is now measured at each corner's own temperature and
+supply and holds at every corner. At slow the single-mode settling (371.1 ns), the reset phase
+margin (92.2 degrees) and the noise (1.83 fF) stayed within their rows.

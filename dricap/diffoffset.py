@@ -1,5 +1,6 @@
 """Differential offset bench: trim once at 27 C and 1.8 V, then the 127/128 transition in C1 - C2
-at five conditions, the single mode's beside it at 27 C and 1.8 V, and the common-mode shift."""
+at five conditions, the single mode's beside it at 27 C and 1.8 V, and the common-mode shift at
+the corner's own temperature and supply."""
 
 import sys
 
@@ -21,10 +22,9 @@ def offsets(macro, code):
     return found
 
 
-def common_mode(macro, code, guess):
-    """Transitions in C1 - C2 at 27 C and 1.8 V with C1 = C2 near 0.5 pF and near 6 pF."""
-    return [differential.transition(macro, code, trim.TRIM_TEMPERATURE, trim.TRIM_SUPPLY, common, guess,
-                                    step=1e-15, resolution=0.25e-15)
+def common_mode(macro, code, temperature, supply, guess):
+    """Transitions in C1 - C2 at one condition with C1 = C2 near 0.5 pF and near 6 pF."""
+    return [differential.transition(macro, code, temperature, supply, common, guess, step=1e-15, resolution=0.25e-15)
             for common in (COMMON_LOW, COMMON_HIGH)]
 
 
@@ -64,7 +64,10 @@ def main():
         single = trim.transition(macro, code, unit, trim.TRIM_TEMPERATURE, trim.TRIM_SUPPLY) - 128 * unit
         print("\n".join(mode_lines(trimmed[0], single)), flush=True)
 
-        low, high = common_mode(macro, code, trimmed[0])
+        # at the corner's own condition, where the reset's settling is slowest
+        guess = trimmed[offset.CONDITIONS.index((setup.temperature, setup.supply))] \
+            if (setup.temperature, setup.supply) in offset.CONDITIONS else trimmed[0]
+        low, high = common_mode(macro, code, setup.temperature, setup.supply, guess)
         print("\n".join(common_lines(low, high)))
     except (SimulationError, ValueError) as error:
         sys.exit(f"diff_offset: {error}")

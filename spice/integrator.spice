@@ -53,9 +53,10 @@ xm10 sinkr mirror vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.5
 xcf sns vint sky130_fd_pr__cap_mim_m3_1 w=3.39 l=3.39 m=600 mult=600
 
 * reset switch and dummy
-* 0.8 kohm at typical
-xsw sns ph1 vint vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdum sns ph1_b sns vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 0.2 kohm at typical; at ss, -40 c and 1.62 v the switch has little overdrive at mid-supply,
+* and w=4 left a reset tail with two 6 pf pair capacitors on sns that the sampled level missed
+xsw sns ph1 vint vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xdum sns ph1_b sns vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * reference decoupling
 * 5 pf, so the kick from the two input pairs decays with the 10 kohm source in 50 ns
