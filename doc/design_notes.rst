@@ -230,6 +230,18 @@ configurations ended in SIGNOFF PASS.
 Whole runs at commits b12bb72 and a4bc691, with the same circuits, took 15 min 12 s and 15 min 58 s
 and gave the same figure in every row.
 
+The first whole run with the differential mode (commit 7f7c0de) passed both configurations but
+took 38 min 41 s. signoff queues the benches in the order of the rows that read them, the locked
+rows first, so the differential benches started 20 minutes in, behind the eight offset samples and
+the comparator bench's threshold search, and the differential bench then spent 7 to 9 minutes of
+its own on the conversion bench's model fit, mostly the noise deck (4.5 to 7 minutes at typical
+and fast). The macro's configuration now runs the fixture alone (benches/resolve.sp) as its
+comparator bench for the locked decision-time row and the threshold search as a bench of its own,
+comparator_trim, and lists the differential rows first among its own rows. The differential
+bench's model takes only what the mode's agreement uses (the bank weights, bank 7's inverted
+charge, EXCN's ratio, q_d and r_d) and leaves the single mode's offset, trim step and noise to the
+conversion bench.
+
 Comparator bench: a low decision below 0 V
 -------------------------------------------
 

@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from dricap import conversion, model, search, setup as setups, trim
+from dricap import blocks, model, search, setup as setups, trim
 from dricap.macro import Macro
 from dricap.ngspice import SimulationError
 
@@ -60,19 +60,32 @@ def transition(macro, code, temperature, supply, common, guess=0.0, step=2e-15, 
     return search.transition_at(decide, guess, step, resolution, trim.SEARCH_LIMIT)
 
 
-def extend(macro, setup, unit, code, parameters):
-    """The conversion bench's model, whose settling run gives the differential residual too,
-    with the differential drive and offset from their own block runs."""
+def diff_figures(macro, setup, unit, code):
+    """The mode's own parameters from their block runs: bank 7's inverted charge and EXCN's
+    ratio from the pair drive, and q_d at C1 + C2 = 256 Cu at the corner's conditions."""
     bank7, exc, excn, _, _ = macro.pair_drive(setup.temperature, setup.supply)
     offset = transition(macro, code, setup.temperature, setup.supply, PAIR_UNITS / 2 * unit)
-    return dataclasses.replace(
-        parameters, msb_inverted=-bank7 / (setup.supply * unit), excn_ratio=excn / -exc,
-        diff_offset_ff={model.condition(setup.temperature, setup.supply): offset * 1e15},
-        source=parameters.source.replace("conversion bench", "differential bench"))
+    return {"msb_inverted": -bank7 / (setup.supply * unit), "excn_ratio": excn / -exc,
+            "diff_offset_ff": {model.condition(setup.temperature, setup.supply): offset * 1e15}}
+
+
+def extend(macro, setup, unit, code, parameters):
+    """The conversion bench's model, whose settling run gives the differential residual too,
+    with the mode's own parameters added."""
+    return dataclasses.replace(parameters, **diff_figures(macro, setup, unit, code))
 
 
 def fit(macro, setup, unit, code):
-    return extend(macro, setup, unit, code, conversion.fit(macro, setup, unit, code))
+    """The model for the mode alone. The single mode's offset, trim step and noise are the
+    conversion bench's work and the agreement uses none of them, so they stay unmeasured."""
+    weights = macro.bank_capacitances(setup.temperature, setup.supply) / unit
+    delay = blocks.drv_to_strobe(setup, setup.temperature, setup.supply)
+    residual, residual_diff = blocks.settling_residuals(setup, setup.temperature, setup.supply, delay)
+    return model.Parameters(
+        corner=setup.name, unit_ff=unit * 1e15, weights=[float(w) for w in weights], offset_ff={},
+        trim_code=code, trim_step_ff=None, noise_ff=None, decision_noise_ff=None, settling=residual,
+        diff_settling=residual_diff, source=f"differential bench, {setup.name}, {setup.temperature:g} C, "
+        f"{setup.supply:g} V", **diff_figures(macro, setup, unit, code))
 
 
 def model_lines(parameters, codes, unit, setup):

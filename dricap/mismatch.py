@@ -422,7 +422,7 @@ def main():
                                str(SAMPLES)], OUT)
         values = crossings.read_values(crossings.ROOT / OUT / "spec" / "values.csv")
         records = {corner: read_samples(values, SAMPLES, corner) for corner in CORNERS}
-        crossings.run_signoff(["sim", STEP_CONFIG, "comparator", "--corner", ",".join(STEP_CORNERS.values()),
+        crossings.run_signoff(["sim", STEP_CONFIG, "comparator_trim", "--corner", ",".join(STEP_CORNERS.values()),
                                "--samples", "0"], STEP_OUT)
         steps = read_steps(crossings.read_values(crossings.ROOT / STEP_OUT / "spec" / "values.csv"))
         for corner, (samples, _, _) in records.items():

@@ -48,6 +48,7 @@ class Parameters:
     weights: list       # w_0 .. w_7 in units of Cu
     offset_ff: dict     # "T,V" -> q_os after trim
     trim_code: int
+    # None where a run did not measure it, as the differential bench's fit leaves them
     trim_step_ff: float
     noise_ff: float           # integrator and preamp, the locked figure
     decision_noise_ff: float  # with the latch's own, the noise that flips decisions
@@ -65,12 +66,19 @@ class Parameters:
             raise ValueError(f"need {BITS} bank weights, got {len(self.weights)}")
         if not self.unit_ff > 0:
             raise ValueError("the unit capacitance must be positive")
-        if self.noise_ff < 0:
-            raise ValueError("noise must not be negative")
-        # the total holds the locked figure, so it cannot be the smaller beyond rounding
-        if not self.decision_noise_ff >= self.noise_ff - 0.01:
-            raise ValueError(f"decision noise {self.decision_noise_ff!r} fF is below the integrator "
-                             f"and preamp's {self.noise_ff!r} fF")
+        for name in ("trim_step_ff", "noise_ff", "decision_noise_ff"):
+            value = getattr(self, name)
+            if value is not None and not _finite(value):
+                raise ValueError(f"{name} {value!r} is not a finite number")
+        if (self.noise_ff is None) != (self.decision_noise_ff is None):
+            raise ValueError("the noise and the decision noise come from one run, so both or neither are given")
+        if self.noise_ff is not None:
+            if self.noise_ff < 0:
+                raise ValueError("noise must not be negative")
+            # the total holds the locked figure, so it cannot be the smaller beyond rounding
+            if not self.decision_noise_ff >= self.noise_ff - 0.01:
+                raise ValueError(f"decision noise {self.decision_noise_ff!r} fF is below the integrator "
+                                 f"and preamp's {self.noise_ff!r} fF")
         if not -1 < self.settling < 1:
             raise ValueError(f"settling residual {self.settling!r} is not a fraction")
 
@@ -97,8 +105,11 @@ class Parameters:
         key = condition(temperature, supply)
         if key not in table:
             raise ValueError(f"the model has no {name} measured at {key}")
-        shift = 0 if code is None else (code - self.trim_code) * self.trim_step_ff
-        return table[key] + shift
+        if code is None or code == self.trim_code:
+            return table[key]
+        if self.trim_step_ff is None:
+            raise ValueError(f"the model has no trim step, so no {name} at code {code}")
+        return table[key] + (code - self.trim_code) * self.trim_step_ff
 
     def diff_missing(self):
         """Names of the DIFF mode parameters that were not given."""
@@ -153,6 +164,8 @@ def _approximate(decision, shape, rng=None, noise_ff=0.0):
     """Charge at each decision, MSB first, and the codes; decision(trial, noise) gives the charge."""
     code = np.zeros(shape, dtype=int)
     found = []
+    if rng is not None and noise_ff is None:
+        raise ValueError("the model has no decision noise to draw from")
     for bit in reversed(range(BITS)):
         trial = code | (1 << bit)
         noise = 0.0 if rng is None else rng.normal(0.0, noise_ff, shape)
@@ -254,6 +267,8 @@ def margins(parameters, sensor_ff, temperature, supply):
 
 def code_spread(parameters, sensor_ff, temperature, supply):
     """Probability that the noise flips each decision of the noiseless conversion."""
+    if parameters.decision_noise_ff is None:
+        raise ValueError("the model has no decision noise")
     found, _ = margins(parameters, sensor_ff, temperature, supply)
     if parameters.decision_noise_ff == 0:
         return np.zeros(found.shape)

@@ -28,8 +28,8 @@ def test_configuration_holds_every_row_at_three_crossings(config):
     assert set(rows) == NAMES
     for row in rows.values():
         assert "corners" not in row and "samples" not in row and not row.get("stretch")
-    assert {bench["name"] for bench in config["bench"]} == {"settling", "loop", "comparator", "startup",
-                                                             "noise", "phases", "array"}
+    assert {bench["name"] for bench in config["bench"]} == {"settling", "loop", "comparator", "comparator_trim",
+                                                             "startup", "noise", "phases", "array"}
     assert "include" not in config
 
 

@@ -247,7 +247,7 @@ def fake_run(values, steps="steps.csv"):
             assert arguments[3:] == ["--corner", "typical,slow", "--samples", "4"]
             shutil.copy(CASES / values, out / "spec" / "values.csv")
         else:
-            assert arguments == ["sim", mismatch.STEP_CONFIG, "comparator", "--corner",
+            assert arguments == ["sim", mismatch.STEP_CONFIG, "comparator_trim", "--corner",
                                  "tt_27c_1p8v,ss_27c_1p8v,ff_27c_1p8v", "--samples", "0"]
             shutil.copy(CASES / steps, out / "spec" / "values.csv")
         return 0

@@ -388,3 +388,35 @@ def test_garbled_diff_parameters_are_refused(tmp_path, name, value):
     path.write_text(json.dumps(data, allow_nan=True))
     with pytest.raises(ValueError):
         model.Parameters.load(path)
+
+
+def test_a_fit_of_the_mode_alone_leaves_single_mode_figures_unmeasured(tmp_path):
+    import dataclasses as dc
+    full = model.Parameters.load(ROOT / "tests" / "cases" / "model_diff" / "diff.json")
+    alone = dc.replace(full, offset_ff={}, trim_step_ff=None, noise_ff=None, decision_noise_ff=None)
+    path = tmp_path / "alone.json"
+    alone.dump(path)
+    again = model.Parameters.load(path)
+    assert again.noise_ff is None and again.trim_step_ff is None and again.offset_ff == {}
+
+    first, second = np.array([3300.0, 3100.0]), np.array([3100.0, 3300.0])
+    assert (model.convert_diff(again, first, second, 27.0, 1.8) ==
+            model.convert_diff(full, first, second, 27.0, 1.8)).all()
+    assert again.diff_offset(27.0, 1.8, code=full.trim_code) == full.diff_offset(27.0, 1.8)
+    with pytest.raises(ValueError, match="trim step"):
+        again.diff_offset(27.0, 1.8, code=full.trim_code + 1)
+    with pytest.raises(ValueError, match="noise"):
+        model.convert_diff(again, first, second, 27.0, 1.8, rng=np.random.default_rng(1))
+    with pytest.raises(ValueError, match="no offset"):
+        model.convert(again, [3200.0], 27.0, 1.8)
+    with pytest.raises(ValueError, match="noise"):
+        model.code_spread(again, [3200.0], 27.0, 1.8)
+
+
+@pytest.mark.parametrize("change", [dict(noise_ff=None), dict(decision_noise_ff=None), dict(trim_step_ff=float("nan")),
+                                    dict(noise_ff="1.7")])
+def test_unmeasured_noise_comes_as_a_pair_and_a_given_figure_is_a_number(change):
+    import dataclasses as dc
+    full = model.Parameters.load(ROOT / "tests" / "cases" / "model_diff" / "diff.json")
+    with pytest.raises(ValueError):
+        dc.replace(full, **change)

@@ -21,8 +21,8 @@ def test_fifteen_runs_with_the_signoff_passives(config):
     assert passives == {"tt": "typical", "ss": "high", "ff": "low"}
     assert names["ss", -40.0, 1.62] == "ss_m40c_1p62v"
     crossings.check_same_circuit(config, crossings.load(crossings.SIGNOFF_CONFIG), trimstep.CONFIG)
-    assert [bench["name"] for bench in config["bench"]] == ["comparator"]
-    assert [row["figure"] for row in config["spec"]] == ["comparator.trim_step_mv", "comparator.trim_range_mv"]
+    assert [bench["name"] for bench in config["bench"]] == ["comparator_trim"]
+    assert [row["figure"] for row in config["spec"]] == ["comparator_trim.trim_step_mv", "comparator_trim.trim_range_mv"]
 
 
 def test_a_missing_or_doubled_condition_is_refused(config):

@@ -15,7 +15,8 @@ CONFIGURATIONS = ("signoff/dricap.limits.toml", "signoff/dricap.toml")
 # signoff's netlist column says schematic unless every cell is extracted, so the source
 # is named from the bench: these benches hold the comparator, whose core is extracted
 SOURCES = {"conversion": "extracted core", "offset": "extracted core", "settling": "extracted core",
-           "loop": "extracted core", "comparator": "extracted core", "noise": "extracted core",
+           "loop": "extracted core", "comparator": "extracted core",
+           "comparator_trim": "extracted core", "noise": "extracted core",
            "startup": "schematic", "phases": "schematic", "sar": "Icarus, model front end",
            "flow": "routed logic", "array": "schematic", "differential": "extracted core",
            "diff_offset": "extracted core"}
