@@ -177,7 +177,7 @@ Each clock period makes one decision. In ph1 the integrator is reset, EXC is at 
 
 START, taken at a CLK fall, loads sel = 1000_0000. The next eight CLK falls take bits 7 to 0, and DONE rises with CODE at the eighth. A conversion takes eight periods (16 us) from the CLK fall that takes START. START is taken at the first CLK fall after it rises, so a conversion ends at most nine periods (18 us) after the request, within the 20 us conversion time.
 
-The conversion time is set by the clock alone, so it is the same at every corner. The supply current is the average over a conversion at 130.5 Cu, from the conversion bench in the whole sign-off run on 2026-12-23 at commit 1937acb (extracted core).
+The conversion time is set by the clock alone, so it is the same at every corner. The supply current is the average over a conversion at 130.5 Cu, from the conversion bench in the whole sign-off run on 2026-12-24 at commit 2619350 (extracted core).
 
 .. list-table:: Conversion time and supply current
    :header-rows: 1
@@ -192,11 +192,11 @@ The conversion time is set by the clock alone, so it is the same at every corner
      - 0.40 LSB
    * - ss, -40 C, 1.62 V, res and cap high
      - 16 us (8 periods)
-     - 151.2 uA
+     - 151.3 uA
      - 0.40 LSB
    * - ff, 125 C, 1.98 V, res and cap low
      - 16 us (8 periods)
-     - 386.6 uA
+     - 389.9 uA
      - 0.40 LSB
 
 The specification sets the supply current at typical, at most 280 uA.
@@ -206,7 +206,7 @@ Input range
 
 A step is one array unit Cu, and the input range is 255.5 Cu, up to the top of code 255. The MIM capacitance of a part sets Cu, which the array's own simulation gives at each cap corner. The step is 25 fF at typical, so the 3.2 pF trim point and the 6.375 pF full scale hold at typical alone. At cap low the range ends at 5.40 pF, and a larger sensor reads 255. The transmitter's system calibration takes out the gain, and the sensor must be chosen for the cap-low range.
 
-.. list-table:: Input range from the simulated array, whole sign-off run at commit 1937acb (array bench, schematic)
+.. list-table:: Input range from the simulated array, whole sign-off run at commit 2619350 (array bench, schematic)
    :header-rows: 1
 
    * - Cap corner
@@ -278,9 +278,9 @@ drv is set when ph2 rises and cleared about 25 ns after ph1 rises, so the plates
      - 0.77196
      - 1.6044 (slow)
      - ns
-     - whole sign-off run at commit 1937acb, extracted core
+     - whole sign-off run at commit 2619350, extracted core
 
-The figures in this table are from the whole sign-off run on a clean clone on 2026-12-24 at commit 1937acb, at the typical, slow and fast corners. A signoff sim of the phases testbench on the schematic placed the sample edge 143 ns after ph1 falls and 107 ns before drv rises at typical, as recorded in the design notes (Comparator with a sampled reference).
+The figures in this table are from the whole sign-off run on a clean clone on 2026-12-24 at commit 2619350, at the typical, slow and fast corners. A signoff sim of the phases testbench on the schematic placed the sample edge 143 ns after ph1 falls and 107 ns before drv rises at typical, as recorded in the design notes (Comparator with a sampled reference).
 
 The SAR changes state on the falling CLK edge only. START must be high at exactly one CLK fall, and the testbenches change it 400 ns away from a fall. A START that is still high at the fall after DONE rises begins a new conversion there. RST_N is asynchronous, and the testbenches release it 505 ns after the supply is applied. HOLD, TRIM[4:0] and DIFF are static levels, held constant through each testbench run. DIFF may change only while no conversion runs, one CLK period or more before START.
 
@@ -313,12 +313,12 @@ Without HOLD the search would end at the lowest code that decides 0, which leave
      - at least 8.4
      - 9.2070 (slow) to 11.875
      - mV
-     - whole sign-off run at commit 1937acb, extracted core
+     - whole sign-off run at commit 2619350, extracted core
    * - Threshold shift with HOLD asserted, at codes 1, 16 and 30, in steps to the next code
      - 0.4 to 0.6
      - 0.4646 to 0.5
      - trim steps
-     - whole sign-off run at commit 1937acb, extracted core
+     - whole sign-off run at commit 2619350, extracted core
    * - Trim step at the comparator input, 27 C and 1.8 V
      -
      - 0.341 (tt), 0.283 (ss), 0.406 (ff)
@@ -331,11 +331,11 @@ Without HOLD the search would end at the lowest code that decides 0, which leave
      - make trimstep at commit b77fd37, extracted core
    * - Trim codes over eight mismatch samples at typical
      -
-     - 15 to 19
+     - 13 to 19
      -
-     - whole sign-off run at commit 1937acb, extracted core
+     - whole sign-off run at commit 2619350, extracted core
 
-The range limit of 8.4 mV is +-35 fF at 1.8 V. It covers the offset before trim (code 16), whose worst of the five offset conditions ran from -9.03 to 4.53 fF over the corners and the eight samples (whole sign-off run at commit 1937acb, extracted core). Offset over mismatch gives its spread in 32 samples at typical and at slow, and the trim's reach in sigma.
+The range limit of 8.4 mV is +-35 fF at 1.8 V. It covers the offset before trim (code 16), whose worst of the five offset conditions ran from -11.08 to +8.20 fF over the eight samples at typical (whole sign-off run at commit 2619350, extracted core). Offset over mismatch gives its spread in 32 samples at typical and at slow, and the trim's reach in sigma.
 
 Offset after trim against temperature
 -------------------------------------
@@ -376,7 +376,7 @@ The figures are from ``make offset-curve`` on 2026-12-23 at commit ddd8e3d, with
 Transfer and linearity
 ----------------------
 
-The full linearity comes from the model of errors and noise, whose parameters are measured by block simulations at each corner and whose codes agree with the five transistor conversions at every corner. The rows below are from ``make model`` at the three corners on 2026-12-24 at commit 6dc341e (extracted core). The linearity band is that of 32 fixed-seed mismatch samples of the array's MIM units.
+The full linearity comes from the model of errors and noise, whose parameters are measured by block simulations at each corner and whose codes agree with the five transistor conversions at every corner. The rows below are from ``make model`` at the three corners on 2026-12-24 at commit 6dc341e (extracted core), before the integrator's reset switch was widened; the model's agreement with the transistors on the present circuit is held by the rows of the whole run below. The linearity band is that of 32 fixed-seed mismatch samples of the array's MIM units.
 
 .. figure:: transfer.png
 
@@ -410,14 +410,135 @@ The full linearity comes from the model of errors and noise, whose parameters ar
      - -0.075 to +0.046 LSB
      - -0.042 to +0.044 LSB
 
-The noise estimate of the integrator and preamp is 1.66 fF rms at typical (0.066 LSB), 1.86 fF at slow and 1.53 fF at fast, and the decision noise with the latch's own is 1.69, 1.90 and 1.56 fF (conversion bench, whole sign-off run at commit 1937acb). The model flips its decisions with the decision noise. A sensor that lies one noise sigma from a transition reads the neighbouring code in about 16% of conversions, and both codes lie within one step of it.
+The noise estimate of the integrator and preamp is 1.64 fF rms at typical (0.065 LSB), 1.83 fF at slow and 1.52 fF at fast, and the decision noise with the latch's own is 1.68, 1.87 and 1.55 fF (conversion bench, whole sign-off run at commit 2619350). The model flips its decisions with the decision noise. A sensor that lies one noise sigma from a transition reads the neighbouring code in about 16% of conversions, and both codes lie within one step of it.
+
+Differential mode
+-----------------
+
+With DIFF high the macro reads a bridged pair of capacitive sensors, two capacitors C1 and C2 that share one electrode, such as the fixed plates on either side of a pressure diaphragm. The common electrode goes to SNS, C1's plate to EXC and C2's plate to EXCN. EXCN rests at VSS in ph1 and rises with drv in ph2, opposite to EXC, so C2's charge enters with the array's sign. Bank 7 is driven inverted: its plate rests at VDD in ph1, falls with drv while sel7 is low and stays at VDD while sel7 is high. No plate moves when the SAR changes sel7 at a CLK fall. The charge of a transfer is (C1 - C2 + 128 Cu·(1 - sel7) - lower banks)·VDD, the SAR works as in single mode, and the code is offset binary:
+
+   N = floor(128 + (C1 - C2)/Cu)
+
+The reading of code N is (N - 128 + 1/2)·Cu. The range runs from -128 to +127.5 Cu, and each of C1 and C2 may be 0 to 6.4 pF. The testbenches model the pair as C1 and C2 to one common plate, with 2 pF from that plate to ground and 1 kOhm from it to SNS.
+
+DIFF is a static level. It may change only while no conversion runs, one CLK period or more before START. HOLD keeps drv low in both modes, so EXCN and bank 7 stay still in hold and the trim is the same in both modes. Nothing is added to SNS, and with DIFF low EXCN stays at VSS and every single-mode figure holds.
+
+.. list-table:: Differential input range from the simulated array, whole sign-off run at commit 2619350 (differential bench)
+   :header-rows: 1
+
+   * - Cap corner
+     - Cu
+     - Lowest C1 - C2 (-128 Cu)
+     - Highest C1 - C2 (+127.5 Cu)
+   * - typical (tt)
+     - 25.06 fF
+     - -3.21 pF
+     - +3.20 pF
+   * - high (ss)
+     - 29.47 fF
+     - -3.77 pF
+     - +3.76 pF
+   * - low (ff)
+     - 21.12 fF
+     - -2.70 pF
+     - +2.69 pF
+
+.. figure:: transfer_diff.png
+
+   Differential transfer curve from the model at tt, 27 C, 1.8 V, C1 + C2 = 6.4 pF, make model at commit 6dc341e.
+
+The differential bench trims as in single mode, sets DIFF and converts five pairs with C1 - C2 of -119.7, -60.3, +0.5, +60.7 and +119.9 Cu and C1 + C2 = 256 Cu at the corner's own Cu. The differential offset bench trims, then finds the 127/128 transition in C1 - C2 at C1 = C2 = 3.2 pF at 27 C and 1.8 V and the four extremes of temperature and supply, and the shift of that transition as C1 = C2 moves from 0.5 to 6 pF at the corner's own temperature and supply. The rows below are the design's own and are not locked.
+
+.. list-table:: Differential rows, whole sign-off run at commit 2619350
+   :header-rows: 1
+   :widths: 36 14 10 10 10 8 12
+
+   * - Row
+     - Limit
+     - Typical
+     - Slow
+     - Fast
+     - Unit
+     - Source
+   * - DIFF code error after trim, five differences from -119.7 to +119.9 Cu at C1 + C2 = 256 Cu
+     - at most 1
+     - 0.4
+     - 0.4
+     - 0.4
+     - LSB
+     - extracted core
+   * - Model against transistors in DIFF mode, worst code error difference at the five differences
+     - at most 0.5
+     - 0
+     - 0
+     - 0
+     - LSB
+     - model against the extracted core
+   * - DIFF 127/128 transition in C1 - C2 at C1 = C2 = 3.2 pF after trim, worst of five conditions
+     - -12.5 to 12.5
+     - -1
+     - -1.5
+     - -1
+     - fF
+     - extracted core
+   * - Shift of the DIFF 127/128 transition as C1 = C2 moves from 0.5 to 6 pF, at the corner's temperature and supply
+     - at most 2.5
+     - 0.25
+     - 1.75
+     - 0.5
+     - fF
+     - extracted core
+   * - DIFF full-scale transfer still unsettled when the strobe fires, as charge
+     - at most 2.5
+     - 0.026
+     - 0.018
+     - 1.628
+     - fF
+     - extracted core
+   * - DIFF settling of the full-scale transfer with C1 = 6.4 pF and C2 = 6.4 pF - 127 Cu, into 2.5 fF
+     - at most 600
+     -
+     - 390.7
+     -
+     - ns
+     - extracted core
+   * - Integrator loop phase margin in DIFF transfer with C1 = C2 = 6.4 pF
+     - at least 55
+     - 106.1
+     - 101.4
+     - 110.9
+     - deg
+     - extracted core
+   * - DIFF drive, worst of bank 7 inverted against 128 units, EXC and EXCN charges into equal loads, and EXCN's with DIFF low
+     - at most 0.5
+     - 0.0038
+     - 0.0085
+     - 0.0063
+     - units
+     - schematic
+   * - EXCN edge against EXC's, each into 1 kohm and 6.4 pF, rise and fall
+     - at most 5
+     - 0.141
+     - 0.189
+     - 0.141
+     - ns
+     - schematic
+   * - Average supply current during a DIFF conversion at C1 + C2 = 256 Cu
+     - at most 280
+     - 235.3
+     -
+     -
+     - uA
+     - extracted core
+
+The offset in DIFF mode is the comparator's alone, since bank 7 does not move in the MSB decision. In single mode the transition lies at Cs = C7, so bank 7's own error against 128 Cu is in the single-mode offset and not in the differential one. At 27 C and 1.8 V the differential offset less the single one is 0.00 fF at the three corners, within the searches' 0.5 fF resolution, and the array bench puts bank 7 within 0.01 units (0.2 fF) of 128 Cu in both modes.
 
 Every row
 ---------
 
-The table holds every row of the specification and every row that the design adds, from the whole ``.ci/run`` on a clean clone on 2026-12-24 at commit 1937acb, which ended in SIGNOFF PASS. Typical is tt, 27 C, 1.8 V, slow is ss, -40 C, 1.62 V with res and cap high, and fast is ff, 125 C, 1.98 V with res and cap low. A blank cell is a corner at which the row is not run. The mismatch column gives the worst of the eight fixed-seed samples at typical. Every bench that holds the comparator simulates its core from the extracted layout, and the other blocks from their schematics. ``doc/plots/rows.py`` generated the table from that run's spec/values.csv.
+The table holds every row of the specification and every row that the design adds, from the whole ``.ci/run`` on a clean clone on 2026-12-24 at commit 2619350, which ended in SIGNOFF PASS. Typical is tt, 27 C, 1.8 V, slow is ss, -40 C, 1.62 V with res and cap high, and fast is ff, 125 C, 1.98 V with res and cap low. A blank cell is a corner at which the row is not run. The mismatch column gives the worst of the eight fixed-seed samples at typical. Every bench that holds the comparator simulates its core from the extracted layout, and the other blocks from their schematics. ``doc/plots/rows.py`` generated the table from that run's spec/values.csv.
 
-.. list-table:: Every row, whole sign-off run at commit 1937acb
+.. list-table:: Every row, whole sign-off run at commit 2619350
    :header-rows: 1
    :widths: 34 12 9 9 9 11 6 10
 
@@ -472,7 +593,7 @@ The table holds every row of the specification and every row that the design add
    * - Offset after trim at 27 C and 1.8 V, worst of 27 C 1.8 V and the four extremes of -40/125 C and 1.62/1.98 V
      - -12.5 to 12.5
      - -0.5
-     - -0.5
+     - -1
      - -0.5
      -
      - fF
@@ -482,7 +603,7 @@ The table holds every row of the specification and every row that the design add
      -
      -
      -
-     - 4 (8)
+     - -4 (8)
      - fF
      - extracted core
    * - Offset before trim (trim code 16), worst of the same five conditions, reported only (stretch)
@@ -490,13 +611,13 @@ The table holds every row of the specification and every row that the design add
      -
      -
      -
-     - -9.03 (8)
+     - -11.08 (8)
      - fF
      - extracted core
    * - Integrator settling to 2.5 fF of charge, 255 units against the 128-unit bit
      - at most 600
      -
-     - 371
+     - 371.1
      -
      -
      - ns
@@ -504,8 +625,8 @@ The table holds every row of the specification and every row that the design add
    * - Integrator loop phase margin at the settling feedback factor
      - at least 55
      - 98.8
-     - 97.1
-     - 100.5
+     - 97
+     - 100.4
      -
      - deg
      - extracted core
@@ -527,7 +648,7 @@ The table holds every row of the specification and every row that the design add
      - schematic
    * - Input-referred noise of integrator and preamp, rms
      - at most 2.5
-     - 1.66066
+     - 1.64309
      -
      -
      -
@@ -543,7 +664,7 @@ The table holds every row of the specification and every row that the design add
      - Icarus, model front end
    * - Self-checking logic bench, conversions checked
      - at least 256
-     - 457
+     - 813
      -
      -
      -
@@ -581,6 +702,86 @@ The table holds every row of the specification and every row that the design add
      -
      -
      - routed logic
+   * - DIFF code error after trim, five differences from -119.7 to +119.9 Cu at C1 + C2 = 256 Cu
+     - at most 1
+     - 0.4
+     - 0.4
+     - 0.4
+     -
+     - LSB
+     - extracted core
+   * - Model against transistors in DIFF mode, worst code error difference at the five differences
+     - at most 0.5
+     - 0
+     - 0
+     - 0
+     -
+     - LSB
+     - model against the extracted core
+   * - Average supply current during a DIFF conversion at C1 + C2 = 256 Cu
+     - at most 280
+     - 235.3
+     -
+     -
+     -
+     - uA
+     - extracted core
+   * - DIFF full-scale transfer still unsettled when the strobe fires, as charge
+     - at most 2.5
+     - 0.026
+     - 0.018
+     - 1.628
+     -
+     - fF
+     - extracted core
+   * - DIFF 127/128 transition in C1 - C2 at C1 = C2 = 3.2 pF after trim, worst of five conditions
+     - -12.5 to 12.5
+     - -1
+     - -1.5
+     - -1
+     -
+     - fF
+     - extracted core
+   * - Shift of the DIFF 127/128 transition as C1 = C2 moves from 0.5 to 6 pF, at the corner's temperature and supply
+     - at most 2.5
+     - 0.25
+     - 1.75
+     - 0.5
+     -
+     - fF
+     - extracted core
+   * - DIFF settling of the full-scale transfer with C1 = 6.4 pF and C2 = 6.4 pF - 127 Cu, into 2.5 fF
+     - at most 600
+     -
+     - 390.7
+     -
+     -
+     - ns
+     - extracted core
+   * - Integrator loop phase margin in DIFF transfer with C1 = C2 = 6.4 pF
+     - at least 55
+     - 106.1
+     - 101.4
+     - 110.9
+     -
+     - deg
+     - extracted core
+   * - DIFF drive, worst of bank 7 inverted against 128 units, EXC and EXCN charges into equal loads, and EXCN's with DIFF low
+     - at most 0.5
+     - 0.0038
+     - 0.0085
+     - 0.0063
+     -
+     - units
+     - schematic
+   * - EXCN edge against EXC's, each into 1 kohm and 6.4 pF, rise and fall
+     - at most 5
+     - 0.141
+     - 0.189
+     - 0.141
+     -
+     - ns
+     - schematic
    * - Length of ph2, which must exceed the settling time
      - at least 600
      - 749.616
@@ -639,25 +840,25 @@ The table holds every row of the specification and every row that the design add
      - extracted core
    * - Integrator loop phase margin in reset, through the reset switch
      - at least 55
-     - 90.8
-     - 95
-     - 89.5
+     - 93.8
+     - 92.2
+     - 92.6
      -
      - deg
      - extracted core
    * - Integrator output back at its reset value by the end of ph1 after a Cs = 0 transfer
      - at most 2.5
      - 0
-     - 0.45
+     - 0.06
      - 0
      -
      - fF
      - extracted core
    * - Bank weights in units of Cu, worst \|w_k - 2^k\| over the eight banks
      - at most 0.5
-     - 0.0032
-     - 0.006
-     - 0.0114
+     - 0.002
+     - 0.0063
+     - 0.0107
      -
      - units
      - schematic

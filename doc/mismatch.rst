@@ -373,6 +373,100 @@ The noiseless threshold at each final code, with hold low:
      - +2.67
 
 
+Differential mode
+-----------------
+
+In the differential mode (DIFF high) a bridged pair is measured, C1 on EXC and C2 on EXCN, both on
+SNS. Its offset is C1 - C2 at the 127/128 transition with C1 = C2 = 3.2 pF. The differential offset
+testbench trims once at 27 C and 1.8 V, as the single mode does, with the sample's own mismatch. It
+then holds the code and measures the offset at the same five conditions, the single mode's offset at
+27 C and 1.8 V, and the common-mode shift, which is the change of the transition as C1 = C2 moves
+from 0.5 to 6 pF at 27 C and 1.8 V.
+
+From ``make mismatch-diff`` on 2026-12-24 at commit 2619350: the differential offset testbench in 32
+fixed-seed mismatch samples (seeds 1 to 32) at the typical corner (tt, 27 C and 1.8 V), simulated
+from the extracted layout of comparator_core and the schematics of the other blocks. Sigma is the
+sample standard deviation (n - 1). Without mismatch the worst DIFF offset after trim is -1.00 fF.
+Without mismatch the common-mode shift is 0.25 fF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Mean
+     - Sigma
+     - Least
+     - Greatest
+     - Mean - 3 sigma
+     - Mean + 3 sigma
+   * - DIFF offset, worst of five (fF)
+     - -0.31
+     - 2.27
+     - -4.25
+     - +3.50
+     - -7.13
+     - +6.50
+   * - DIFF offset, 27 C, 1.8 V (fF)
+     - +0.12
+     - 0.72
+     - -1.25
+     - +1.25
+     - -2.03
+     - +2.28
+   * - DIFF offset, -40 C, 1.62 V (fF)
+     - -0.31
+     - 1.56
+     - -4.00
+     - +2.50
+     - -4.99
+     - +4.37
+   * - DIFF offset, -40 C, 1.98 V (fF)
+     - +0.16
+     - 1.27
+     - -4.25
+     - +2.25
+     - -3.66
+     - +3.97
+   * - DIFF offset, 125 C, 1.62 V (fF)
+     - -0.39
+     - 1.97
+     - -4.00
+     - +3.50
+     - -6.29
+     - +5.51
+   * - DIFF offset, 125 C, 1.98 V (fF)
+     - -0.09
+     - 0.94
+     - -1.75
+     - +1.75
+     - -2.90
+     - +2.72
+   * - Single-mode offset, 27 C, 1.8 V (fF)
+     - +0.42
+     - 0.90
+     - -1.25
+     - +2.25
+     - -2.29
+     - +3.13
+   * - DIFF less single, 27 C, 1.8 V (fF)
+     - -0.30
+     - 0.54
+     - -1.50
+     - +0.50
+     - -1.91
+     - +1.31
+   * - Common-mode shift, 0.5 to 6 pF (fF)
+     - +0.36
+     - 0.15
+     - +0.00
+     - +0.50
+     - -0.10
+     - +0.82
+
+Mean - 3 sigma of the worst DIFF offset is -7.13 fF and mean + 3 sigma is +6.50 fF, within the aim
+of +-12.5 fF. The trim codes ran from 12 to 20.
+
+
 Design before the resize
 ------------------------
 

@@ -85,7 +85,7 @@ Transistors against the model
 
 ``make model CORNER=... TEMP=... VDD=...`` runs the conversion bench's trim, conversions and block simulations from the command line, then the linearity. The linearity is given for the nominal array and for 32 fixed-seed mismatch samples of it (MIM mismatch of every unit, seeds 1 to 32), each sample with its own bank weights and Cu and with the nominal offset, noise and settling.
 
-The three runs below were made on 2026-12-24 with the code of commit 6dc341e, with the comparator core extracted from its layout and the other blocks from their schematics. Each took 22 to 35 minutes on one thread with other runs on the machine. The typical run's parameters file is benches/model_typical.json.
+The three runs below were made on 2026-12-24 with the code of commit 6dc341e, with the comparator core extracted from its layout and the other blocks from their schematics. Each took 22 to 35 minutes on one thread with other runs on the machine. The typical run's parameters file is benches/model_typical.json. The integrator's reset switch was widened after these runs (commit 7f7c0de, design notes, Differential mode), and ``make model`` has not been run since. The conversion and differential benches of every whole sign-off run fit the model again at each corner and hold its agreement with the transistors in the rows model_agreement and diff_model_agreement.
 
 .. list-table:: make model at the three corners, extracted core, commit 6dc341e
    :header-rows: 1

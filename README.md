@@ -60,11 +60,11 @@ Runs too long for CI are make targets whose results are recorded in doc/:
 
 ## Results
 
-From the whole `.ci/run` on a clean clone of commit 1937acb with an empty HOME on 2026-12-24, on 8 cores, with nothing else running: 14 min 32 s in all, within the 25-minute aim and the specification's 30 minutes. `make test` runs the unit tests and both sign-off configurations side by side. `signoff run signoff/comparator.toml` and `signoff run signoff/dricap.toml` both ended in SIGNOFF PASS. The spec check of the comparator took 34 s, that of the macro 861 s and its three faults 7 s, and the unit tests 4 min 10 s beside them. After 1937acb the trim strings' near-flat share was made smaller and then restored (design notes, Trim step over temperature and supply), so the circuits are as they were at 1937acb; the other commits change the documents and the pending list. Whole `.ci/run`s on clean clones of commits b12bb72 and a4bc691 gave the same figures in every row, both configurations SIGNOFF PASS, in 15 min 12 s and 15 min 58 s.
+From the whole `.ci/run` on a clean clone of commit 2619350 with an empty HOME on 2026-12-24, on 8 cores, with nothing else running: 26 min 54 s in all, within the specification's 30 minutes. `make test` runs the unit tests and both sign-off configurations side by side. `signoff run signoff/comparator.toml` and `signoff run signoff/dricap.toml` both ended in SIGNOFF PASS. The spec check of the comparator took 58 s, that of the macro 1596 s and its four faults 12 s, and the unit tests 6 min 11 s beside them. The longest single run was the conversion bench (12.5 to 18.7 minutes a corner, of which the noise deck of its model fit takes 4.5 to 7 minutes at typical and fast). The differential bench (7.2 to 7.5 minutes), the differential offset bench (5.5 to 5.7 minutes) and the trim search (5.1 to 5.7 minutes) start once the locked rows' benches have started and end the run (design notes, CI time). An earlier whole run with the differential mode, at commit 7f7c0de with the same circuits, took 38 min 41 s before the benches were reordered.
 
-Every analog figure is from ngspice at the typical (tt, 27 C, 1.8 V), slow (ss, -40 C, 1.62 V, res and cap high) and fast (ff, 125 C, 1.98 V, res and cap low) corners and, for the sampled offset rows, in eight fixed-seed mismatch samples at typical. The comparator core is simulated from its layout, extracted with capacitance only, in every bench that holds the comparator ("extracted core" below); the integrator, array, bias and phase generator are simulated from their schematics. The logic rows are from Icarus, with the model at typical as the SAR's front end, and from the routed SAR. The comparator configuration found no DRC error in Magic or KLayout, matched its layout to its schematic in netgen, and caught the planted layout fault. The macro's three faults were caught: the dead start-up path (startup), the SAR that keeps a rejected bit (logic bench), and the swapped select lines 3 and 4, which fail the array bench's weight row.
+Every analog figure is from ngspice at the typical (tt, 27 C, 1.8 V), slow (ss, -40 C, 1.62 V, res and cap high) and fast (ff, 125 C, 1.98 V, res and cap low) corners and, for the sampled offset rows, in eight fixed-seed mismatch samples at typical. The comparator core is simulated from its layout, extracted with capacitance only, in every bench that holds the comparator ("extracted core" below); the integrator, array, bias and phase generator are simulated from their schematics. The logic rows are from Icarus, with the model at typical as the SAR's front end, and from the routed SAR. The comparator configuration found no DRC error in Magic or KLayout, matched its layout to its schematic in netgen, and caught the planted layout fault. The macro's four faults were caught: the dead start-up path (startup), the SAR that keeps a rejected bit (logic bench), the swapped select lines 3 and 4, which fail the array bench's weight row, and EXCN driven in phase with EXC, which fails the array bench's DIFF drive row.
 
-At the three corners the array unit was 25.064, 29.466 and 21.122 fF, so the input range (255.5 units) was 6.40, 7.53 and 5.40 pF, and the macro drew 235.4, 151.2 and 386.6 uA on average during a conversion. The model's parameters, from the conversion bench's block simulations, gave the same five codes as the transistors at every corner; its offset after trim at the corners' own conditions was -0.37, +1.00 and 0.00 fF, its noise estimate 1.66, 1.86 and 1.53 fF, and its decision noise with the latch 1.69, 1.90 and 1.56 fF. The trim codes over the eight samples ran from 15 to 19.
+At the three corners the array unit was 25.064, 29.466 and 21.122 fF, so the input range (255.5 units) was 6.40, 7.53 and 5.40 pF in single mode and -3.21 to +3.20, -3.77 to +3.76 and -2.70 to +2.69 pF in DIFF mode, and the macro drew 235.4, 151.3 and 389.9 uA on average during a conversion (235.3 uA in DIFF mode at typical). The model's parameters, from the conversion and differential benches' block simulations, gave the same five codes as the transistors in both modes at every corner; its offset after trim at the corners' own conditions was -0.37, -1.00 and 0.00 fF, its noise estimate 1.64, 1.83 and 1.52 fF, and its decision noise with the latch 1.68, 1.87 and 1.55 fF. The trim codes over the eight samples ran from 13 to 19.
 
 Each row below gives its worst value over the corners and samples at which it runs, where that was, and the least and greatest values (doc/plots/rows.py --markdown generated the table from the run's spec/values.csv). The worst of a row with limits is the value nearest a limit; a reported-only row gives its largest magnitude.
 
@@ -75,20 +75,30 @@ Each row below gives its worst value over the corners and samples at which it ru
 | Code error after trim, stretch goal (stretch) | at most 0.5 | 0.4 | LSB | typical | 0.4 | 0.4 | extracted core |
 | Model against transistors, worst difference in code error | at most 0.5 | 0 | LSB | typical | 0 | 0 | model against the extracted core |
 | Average supply current during a conversion | at most 280 | 235.4 | uA | typical | 235.4 | 235.4 | extracted core |
-| Offset after trim at 27 C and 1.8 V, worst of 27 C 1.8 V and the four extremes of -40/125 C and 1.62/1.98 V | -12.5 to 12.5 | -0.5 | fF | typical | -0.5 | -0.5 | extracted core |
-| Offset after trim in each mismatch sample, worst of the same five conditions | -12.5 to 12.5 | 4 | fF | typical sample 2 | -3 | 4 | extracted core |
-| Offset before trim (trim code 16), worst of the same five conditions, reported only (stretch) | reported | -9.03 | fF | typical sample 7 | -9.03 | 4.53 | extracted core |
-| Integrator settling to 2.5 fF of charge, 255 units against the 128-unit bit | at most 600 | 371 | ns | slow | 371 | 371 | extracted core |
-| Integrator loop phase margin at the settling feedback factor | at least 55 | 97.1 | deg | slow | 97.1 | 100.5 | extracted core |
+| Offset after trim at 27 C and 1.8 V, worst of 27 C 1.8 V and the four extremes of -40/125 C and 1.62/1.98 V | -12.5 to 12.5 | -1 | fF | slow | -1 | -0.5 | extracted core |
+| Offset after trim in each mismatch sample, worst of the same five conditions | -12.5 to 12.5 | -4 | fF | typical sample 1 | -4 | 4 | extracted core |
+| Offset before trim (trim code 16), worst of the same five conditions, reported only (stretch) | reported | -11.08 | fF | typical sample 2 | -11.08 | 8.2 | extracted core |
+| Integrator settling to 2.5 fF of charge, 255 units against the 128-unit bit | at most 600 | 371.1 | ns | slow | 371.1 | 371.1 | extracted core |
+| Integrator loop phase margin at the settling feedback factor | at least 55 | 97 | deg | slow | 97 | 100.4 | extracted core |
 | Comparator decision time for 1 mV at its input | at most 50 | 1.60437 | ns | slow | 0.771959 | 1.60437 | extracted core |
 | Bias start-up from the start of a 10 us supply ramp | at most 20 | 9.14 | us | slow | 8 | 9.14 | schematic |
-| Input-referred noise of integrator and preamp, rms | at most 2.5 | 1.66066 | fF | typical | 1.66066 | 1.66066 | extracted core |
+| Input-referred noise of integrator and preamp, rms | at most 2.5 | 1.64309 | fF | typical | 1.64309 | 1.64309 | extracted core |
 | Self-checking logic bench, failed checks | at most 0 | 0 |  | typical | 0 | 0 | Icarus, model front end |
-| Self-checking logic bench, conversions checked | at least 256 | 457 |  | typical | 457 | 457 | Icarus, model front end |
+| Self-checking logic bench, conversions checked | at least 256 | 813 |  | typical | 813 | 813 | Icarus, model front end |
 | Reset test, outputs unknown after reset | at most 0 | 0 |  | typical | 0 | 0 | Icarus, model front end |
 | Worst setup slack of the routed logic, slow and fast corners | at least 0 | 196.954 | ns | typical | 196.954 | 196.954 | routed logic |
 | Worst hold slack of the routed logic, slow and fast corners | at least 0 | 0.096 | ns | typical | 0.096 | 0.096 | routed logic |
 | Routing and antenna violations of the routed logic | at most 0 | 0 |  | typical | 0 | 0 | routed logic |
+| DIFF code error after trim, five differences from -119.7 to +119.9 Cu at C1 + C2 = 256 Cu | at most 1 | 0.4 | LSB | typical | 0.4 | 0.4 | extracted core |
+| Model against transistors in DIFF mode, worst code error difference at the five differences | at most 0.5 | 0 | LSB | typical | 0 | 0 | model against the extracted core |
+| Average supply current during a DIFF conversion at C1 + C2 = 256 Cu | at most 280 | 235.3 | uA | typical | 235.3 | 235.3 | extracted core |
+| DIFF full-scale transfer still unsettled when the strobe fires, as charge | at most 2.5 | 1.628 | fF | fast | 0.018 | 1.628 | extracted core |
+| DIFF 127/128 transition in C1 - C2 at C1 = C2 = 3.2 pF after trim, worst of five conditions | -12.5 to 12.5 | -1.5 | fF | slow | -1.5 | -1 | extracted core |
+| Shift of the DIFF 127/128 transition as C1 = C2 moves from 0.5 to 6 pF, at the corner's temperature and supply | at most 2.5 | 1.75 | fF | slow | 0.25 | 1.75 | extracted core |
+| DIFF settling of the full-scale transfer with C1 = 6.4 pF and C2 = 6.4 pF - 127 Cu, into 2.5 fF | at most 600 | 390.7 | ns | slow | 390.7 | 390.7 | extracted core |
+| Integrator loop phase margin in DIFF transfer with C1 = C2 = 6.4 pF | at least 55 | 101.4 | deg | slow | 101.4 | 110.9 | extracted core |
+| DIFF drive, worst of bank 7 inverted against 128 units, EXC and EXCN charges into equal loads, and EXCN's with DIFF low | at most 0.5 | 0.0085 | units | slow | 0.0038 | 0.0085 | schematic |
+| EXCN edge against EXC's, each into 1 kohm and 6.4 pF, rise and fall | at most 5 | 0.189 | ns | slow | 0.141 | 0.189 | schematic |
 | Length of ph2, which must exceed the settling time | at least 600 | 715.113 | ns | slow | 715.113 | 776.497 | schematic |
 | Sample switch open before drv rises | at least 70 | 95.854 | ns | fast | 95.854 | 120.789 | schematic |
 | Trim range from code 0 to 31 at the comparator input, +-35 fF at 1.8 V | at least 8.4 | 9.20703 | mV | slow | 9.20703 | 11.875 | extracted core |
@@ -96,11 +106,11 @@ Each row below gives its worst value over the corners and samples at which it ru
 | Threshold shift in hold at trim code 1, in steps to code 2 | 0.4 to 0.6 | 0.469388 |  | fast | 0.469388 | 0.5 | extracted core |
 | Threshold shift in hold at trim code 30, in steps to code 31 | 0.4 to 0.6 | 0.464646 |  | fast | 0.464646 | 0.493506 | extracted core |
 | Integrator loop phase margin at Cs = 0, in transfer | at least 55 | 88.6 | deg | typical | 88.6 | 89.4 | extracted core |
-| Integrator loop phase margin in reset, through the reset switch | at least 55 | 89.5 | deg | fast | 89.5 | 95 | extracted core |
-| Integrator output back at its reset value by the end of ph1 after a Cs = 0 transfer | at most 2.5 | 0.45 | fF | slow | 0 | 0.45 | extracted core |
-| Bank weights in units of Cu, worst \|w_k - 2^k\| over the eight banks | at most 0.5 | 0.0114 | units | fast | 0.0032 | 0.0114 | schematic |
+| Integrator loop phase margin in reset, through the reset switch | at least 55 | 92.2 | deg | slow | 92.2 | 93.8 | extracted core |
+| Integrator output back at its reset value by the end of ph1 after a Cs = 0 transfer | at most 2.5 | 0.06 | fF | slow | 0 | 0.06 | extracted core |
+| Bank weights in units of Cu, worst \|w_k - 2^k\| over the eight banks | at most 0.5 | 0.0107 | units | fast | 0.002 | 0.0107 | schematic |
 
-Runs kept outside CI are recorded in doc/, failures too: the crossings (doc/crossings.rst, an earlier design point); the offset over mismatch at commit b77fd37, 32 samples each at typical and slow (doc/mismatch.rst: after trim, mean +- 3 sigma -8.90 to +9.64 fF at typical and -7.53 to +11.00 fF at slow; raw sigma 0.841 and 0.844 mV at the comparator input; the trim reaches 6.1, 5.0 and 7.2 sigma at tt, ss and ff); the trim correction at forced codes at commit b77fd37 (doc/drift.rst: it grows +13.6 to +14.5% at 125 C and 1.62 V, outside the +-10% budget and listed in signoff/pending); and the trim step over temperature and supply at commit b77fd37 (design notes: largest change +8.9%, +6.3% and +11.3% at tt, ss and ff, ff outside the +-10% budget and listed), with the simulator settings tried for the whole-macro decks.
+Runs kept outside CI are recorded in doc/, failures too: the differential offset over mismatch at commit 2619350, 32 samples at typical (doc/mismatch.rst, Differential mode: worst of five conditions, mean +- 3 sigma -7.13 to +6.50 fF, within +-12.5 fF; common-mode shift at most 0.5 fF); the model at tt, ss and ff in both modes at commit 6dc341e (doc/model.rst). The records that follow predate the wider reset switch of commit 7f7c0de and have not been run since: the crossings (doc/crossings.rst, an earlier design point); the offset over mismatch at commit b77fd37, 32 samples each at typical and slow (doc/mismatch.rst: after trim, mean +- 3 sigma -8.90 to +9.64 fF at typical and -7.53 to +11.00 fF at slow; raw sigma 0.841 and 0.844 mV at the comparator input; the trim reaches 6.1, 5.0 and 7.2 sigma at tt, ss and ff); the trim correction at forced codes at commit b77fd37 (doc/drift.rst: it grows +13.6 to +14.5% at 125 C and 1.62 V, outside the +-10% budget and listed in signoff/pending); and the trim step over temperature and supply at commit b77fd37 (design notes: largest change +8.9%, +6.3% and +11.3% at tt, ss and ff, ff outside the +-10% budget and listed), with the simulator settings tried for the whole-macro decks.
 
 ## Layout of the repository
 
@@ -109,7 +119,7 @@ Runs kept outside CI are recorded in doc/, failures too: the crossings (doc/cros
 | spice/ | one block a file: integrator, array, comparator (the wrapper) and comparator_core (the drawn leaf), bias, phases, and the top `afe` that wires them |
 | rtl/ | the SAR (`sar.sv`) and its wrapper for ngspice's d_cosim |
 | benches/ | plain ngspice decks, one per bench (the comparator's trim deck and its decision-time deck share one fixture, `comparator_fixture.spice`), the SAR's Icarus testbench, and the configurations of the records kept outside CI |
-| dricap/ | the model of errors and noise, the block simulations that give its parameters, the trim, conversion and offset benches, the logic bench around the model, post-processing of bench data, `make run` and `make model`, and the crossing, trim-step, mismatch and offset-curve records |
+| dricap/ | the model of errors and noise in both modes, the block simulations that give its parameters, the trim, conversion and offset benches and their differential counterparts, the logic bench around the model, post-processing of bench data, `make run` and `make model`, and the crossing, trim-step, mismatch (single and differential) and offset-curve records |
 | flow/ | the OpenROAD flow settings and constraints for the SAR |
 | layout/ | the comparator core's klayout.db script and its plot |
 | signoff/ | sign-off configurations (the macro, and the drawn core), locked limits and the pending list |
