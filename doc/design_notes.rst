@@ -380,14 +380,14 @@ after these changes, gave the figures below. The settling testbench at slow gave
 before) in the whole sign-off run at commit 47a0fa6, the loop margins stayed above 88 degrees, and the kickback on the integrator output rose
 from 0.13 to 0.64 mV at typical, which no row limits.
 
-=================  =======  =====  =====
-Figure             typical  slow   fast
-=================  =======  =====  =====
-Preamp gain        8.03     6.75   8.53
-Trim step (mV)     0.341    0.297  0.401
-Trim range (mV)    10.56    9.21   12.45
-Decision time (ns) 1.00     1.60   0.77
-=================  =======  =====  =====
+==================  =======  =====  =====
+Figure              typical  slow   fast
+==================  =======  =====  =====
+Preamp gain         8.03     6.75   8.53
+Trim step (mV)      0.341    0.297  0.401
+Trim range (mV)     10.56    9.21   12.45
+Decision time (ns)  1.00     1.60   0.77
+==================  =======  =====  =====
 
 The preamp pair's stress terms are now equal by construction. Each row holds the complement of the
 other, so each device has one finger at every position along the diffusion, and the layout script's
