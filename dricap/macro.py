@@ -234,8 +234,8 @@ class Macro:
                 pass
         raise SimulationError(f"no current of {source}")
 
-    def _array_current(self, temperature, supply, key, drive, selects, stop):
-        """Time and the current into sns, held at VDD/2, of the array alone."""
+    def _array_run(self, temperature, supply, key, drive, selects, save, analysis, read):
+        """Run a deck of the array alone, sns held at VDD/2, and return read() of its vectors."""
         text = f"""* dricap array {key}
 {self.setup.header}.temp {temperature:g}
 .param vdd={supply:g}
@@ -243,19 +243,23 @@ class Macro:
 vdd vdd 0 {{vdd}}
 vsense sns 0 {{vdd/2}}
 {drive}
-vdiff diff 0 0
 xarray vdd 0 sns exc excn drv diff {selects} array
-.save i(vsense)
-.tran 1n {stop:g}
+.save {save}
+{analysis}
 .end
 """
         self._load(text, key)
         self._run()
         self.loaded = None
-        time = self.spice.vector("time")
-        current = self._branch("vsense")
+        found = read()
         self.spice.command("remcirc")
-        return time, current
+        return found
+
+    def _array_current(self, temperature, supply, key, drive, selects, stop):
+        """Time and the current into sns of the array alone in single mode."""
+        return self._array_run(temperature, supply, key, drive + "\nvdiff diff 0 0", selects, "i(vsense)",
+                               f".tran 1n {stop:g}",
+                               lambda: (self.spice.vector("time"), self._branch("vsense")))
 
     def unit_capacitance(self, temperature, supply):
         """Total of the array's 255 units over 255, from the charge that moves when all plates rise."""
@@ -279,26 +283,14 @@ vexc_held exc_held 0 {{vdd/2}}
 rexcn_load excn excn_load 1k
 cexcn_load excn_load excn_held {PAIR_LOAD:g}
 vexcn_held excn_held 0 {{vdd/2}}"""
-        text = f"""* dricap array pair
-{self.setup.header}.temp {temperature:g}
-.param vdd={supply:g}
-{self.setup.netlist}
-vdd vdd 0 {{vdd}}
-vsense sns 0 {{vdd/2}}
-{drive}
-xarray vdd 0 sns exc excn drv diff {" ".join(["0"] * SEL_BITS)} array
-.save i(vsense) i(vexc_held) i(vexcn_held) v(exc) v(excn) v(drv)
-.tran 0.1n {2 * window:g} 0 0.2n
-.end
-"""
-        self._load(text, "pair")
-        self._run()
-        self.loaded = None
-        time = self.spice.vector("time")
-        currents = [self._branch(source) for source in ("vsense", "vexc_held", "vexcn_held")]
-        plates = [self._node(name) for name in ("exc", "excn")]
-        drive = self._node("drv")
-        self.spice.command("remcirc")
+
+        def read():
+            return (self.spice.vector("time"),
+                    [self._branch(source) for source in ("vsense", "vexc_held", "vexcn_held")],
+                    [self._node(name) for name in ("exc", "excn")], self._node("drv"))
+        time, currents, plates, drive = self._array_run(
+            temperature, supply, "pair", drive, " ".join(["0"] * SEL_BITS),
+            "i(vsense) i(vexc_held) i(vexcn_held) v(exc) v(excn) v(drv)", f".tran 0.1n {2 * window:g} 0 0.2n", read)
         return pair_figures(time, currents, plates, drive, supply, window)
 
     def bank_capacitances(self, temperature, supply):
