@@ -241,7 +241,8 @@ comparator_trim, and lists the differential rows first among its own rows. The d
 bench's model takes only what the mode's agreement uses (the bank weights, bank 7's inverted
 charge, EXCN's ratio, q_d and r_d) and leaves the single mode's offset, trim step and noise to the
 conversion bench. The whole run at commit 2619350 on a clean clone, with nothing else on the
-machine, then took 26 min 54 s on 8 cores, and both configurations ended in SIGNOFF PASS.
+machine, then took 26 min 54 s on 8 cores, and both configurations ended in SIGNOFF PASS. The
+run at 738ed5f took 24 min 25 s with the same figure in every row.
 
 Comparator bench: a low decision below 0 V
 -------------------------------------------
