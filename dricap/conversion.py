@@ -14,6 +14,12 @@ CURRENT_UNITS = 130.5
 RESOLUTION = 0.25e-15
 
 
+def figure_name(prefix, units):
+    """code_20p1 or code_m119p7, since a figure's name holds neither '-' nor '.'."""
+    sign = "m" if units < 0 else ""
+    return f"{prefix}_{sign}{abs(units):g}".replace(".", "p")
+
+
 def conversions(macro, setup, unit, code):
     """Codes at the five sensor values and the supply current at the middle one."""
     codes, current = [], None
@@ -70,7 +76,7 @@ def model_lines(parameters, codes, setup):
               f"noise_ff = {parameters.noise_ff:.2f}",
               f"decision_noise_ff = {parameters.decision_noise_ff:.2f}",
               f"settling_residual = {parameters.settling:.2e}"]
-    lines += [f"model_code_{units:g}".replace(".", "p") + f" = {code}" for units, code in zip(SENSOR_UNITS, predicted)]
+    lines += [f"{figure_name('model_code', units)} = {code}" for units, code in zip(SENSOR_UNITS, predicted)]
     lines.append(f"model_error_lsb = {difference:.3f}")
     return lines
 
@@ -86,7 +92,7 @@ def main():
     except (SimulationError, ValueError) as error:
         sys.exit(f"conversion: {error}")
     for units, reading in zip(SENSOR_UNITS, codes):
-        print(f"code_{units:g}".replace(".", "p") + f" = {reading}")
+        print(f"{figure_name('code', units)} = {reading}")
     print(f"cu_ff = {unit * 1e15:.3f}")
     print(f"array_pf = {255 * unit * 1e12:.4f}")
     print(f"range_pf = {255.5 * unit * 1e12:.4f}")

@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from dricap import blocks, model, search, setup as setups, trim
+from dricap import blocks, conversion, model, search, setup as setups, trim
 from dricap.macro import Macro
 from dricap.ngspice import SimulationError
 
@@ -28,12 +28,6 @@ def pair(difference, common):
 def code_error(code, difference, unit):
     """Error of a differential reading in steps, the code's centre less 128 + (C1 - C2)/Cu."""
     return search.code_error(code, FULL_SCALE_UNITS * unit + difference, unit)
-
-
-def name(prefix, units):
-    """code_m119p7 or code_60p7, since a figure's name holds neither '-' nor '.'."""
-    sign = "m" if units < 0 else ""
-    return f"{prefix}_{sign}{abs(units):g}".replace(".", "p")
 
 
 def conversions(macro, setup, unit, code):
@@ -98,7 +92,8 @@ def model_lines(parameters, codes, unit, setup):
              f"diff_offset_ff = {parameters.diff_offset(setup.temperature, setup.supply):.2f}",
              f"diff_settling_residual = {parameters.diff_settling:.2e}",
              f"diff_strobe_error_ff = {abs(parameters.diff_settling) * SETTLING_UNITS * parameters.unit_ff:.3f}"]
-    lines += [f"{name('model_code', units)} = {reading}" for units, reading in zip(DIFFERENCE_UNITS, predicted)]
+    lines += [f"{conversion.figure_name('model_code', units)} = {reading}"
+              for units, reading in zip(DIFFERENCE_UNITS, predicted)]
     lines.append(f"model_error_lsb = {difference:.3f}")
     return lines
 
@@ -114,7 +109,7 @@ def main():
     except (SimulationError, ValueError) as error:
         sys.exit(f"differential: {error}")
     for units, reading in zip(DIFFERENCE_UNITS, codes):
-        print(f"{name('code', units)} = {reading}")
+        print(f"{conversion.figure_name('code', units)} = {reading}")
     print(f"cu_ff = {unit * 1e15:.3f}")
     print(f"range_low_pf = {-FULL_SCALE_UNITS * unit * 1e12:.4f}")
     print(f"range_high_pf = {(FULL_SCALE_UNITS - 0.5) * unit * 1e12:.4f}")

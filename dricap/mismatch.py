@@ -83,11 +83,17 @@ def configuration(samples):
                      f"Offset after trim at {temperature:g} C and {supply:g} V"))
         rows.append((untrimmed_row(temperature, supply), f"offset_untrimmed_{name}_ff", "fF",
                      f"Offset at trim code 16 at {temperature:g} C and {supply:g} V"))
+    return "\n".join(lines + reported_rows("offset", rows, samples))
+
+
+def reported_rows(bench, rows, samples):
+    """Reported-only rows of (name, figure, unit, about) on a bench's figures, in every sample."""
+    lines = []
     for name, figure, unit, about in rows:
-        lines += ["[[spec]]", f'name = "{name}"', f'figure = "offset.{figure}"']
+        lines += ["[[spec]]", f'name = "{name}"', f'figure = "{bench}.{figure}"']
         lines += [f'unit = "{unit}"'] if unit else []
         lines += [f"samples = {samples}", "stretch = true", f'about = "{about}"', ""]
-    return "\n".join(lines)
+    return lines
 
 
 @dataclass

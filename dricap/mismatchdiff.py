@@ -8,7 +8,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from dricap import crossings
-from dricap.mismatch import AIM_FF, KEPT_HEADING, KEPT_OPTIONAL, check_worst, numbered, signed, spread
+from dricap.mismatch import AIM_FF, KEPT_HEADING, KEPT_OPTIONAL, check_worst, numbered, reported_rows, signed, spread
 from dricap.offset import CONDITIONS, condition_name
 
 SAMPLES = 32
@@ -49,11 +49,8 @@ def configuration(samples):
     """The sign-off configuration with a reported row for each figure of the differential offset
     bench, so that signoff's values.csv holds every figure of every sample."""
     lines = [f'include = "{crossings.SIGNOFF_CONFIG}"', ""]
-    for name, (figure, unit, about) in rows().items():
-        lines += ["[[spec]]", f'name = "{name}"', f'figure = "{BENCH}.{figure}"']
-        lines += [f'unit = "{unit}"'] if unit else []
-        lines += [f"samples = {samples}", "stretch = true", f'about = "{about}"', ""]
-    return "\n".join(lines)
+    table = [(name, *fields) for name, fields in rows().items()]
+    return "\n".join(lines + reported_rows(BENCH, table, samples))
 
 
 @dataclass

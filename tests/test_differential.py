@@ -1,6 +1,6 @@
 import pytest
 
-from dricap import diffoffset, differential
+from dricap import conversion, diffoffset, differential
 from dricap.ngspice import SimulationError
 
 UNIT = 25e-15
@@ -40,9 +40,10 @@ def test_code_error_is_about_code_128():
 
 
 def test_figure_names_hold_no_sign_or_point():
-    assert differential.name("code", -119.7) == "code_m119p7"
-    assert differential.name("code", 0.5) == "code_0p5"
-    assert differential.name("model_code", 60.7) == "model_code_60p7"
+    assert conversion.figure_name("code", -119.7) == "code_m119p7"
+    assert conversion.figure_name("code", 0.5) == "code_0p5"
+    assert conversion.figure_name("model_code", 60.7) == "model_code_60p7"
+    assert conversion.figure_name("code", 239.9) == "code_239p9"
 
 
 def test_offset_lines_pick_the_worst_in_either_order():
@@ -116,7 +117,7 @@ def test_model_lines_of_the_hand_written_parameters():
     # 0.004 of the 127-unit step at 25.06 fF
     assert found["diff_strobe_error_ff"] == pytest.approx(12.73, abs=0.01)
     assert found["model_error_lsb"] == 0
-    assert [found[differential.name("model_code", units)] for units in differential.DIFFERENCE_UNITS] == codes
+    assert [found[conversion.figure_name("model_code", units)] for units in differential.DIFFERENCE_UNITS] == codes
 
     shifted = list(codes)
     shifted[2] += 2
