@@ -242,7 +242,7 @@ bench's model takes only what the mode's agreement uses (the bank weights, bank 
 charge, EXCN's ratio, q_d and r_d) and leaves the single mode's offset, trim step and noise to the
 conversion bench. The whole run at commit 2619350 on a clean clone, with nothing else on the
 machine, then took 26 min 54 s on 8 cores, and both configurations ended in SIGNOFF PASS. The
-run at 738ed5f took 24 min 25 s with the same figure in every row.
+run at 738ed5f took 24 min 25 s, and that at 089bfa0 22 min 10 s, with the same figure in every row.
 
 Comparator bench: a low decision below 0 V
 -------------------------------------------
@@ -567,6 +567,10 @@ The first netlist of the mode select named each pass gate's pins in the order dr
 where the kit's devices take drain, gate, source, body. Bank 7 then never moved, and the array
 bench stopped on a unit capacitance of 12.5 fF, which its check refuses as no MIM unit. The pins
 were put in the kit's order.
+
+The settling bench's DIFF case first set C2 by an alterparam to an expression in cu, and ngspice
+evaluated it before cu and stopped the deck. C2 now follows the deck's differential parameter
+(0 F in single mode, 6.4 pF - 127 Cu in the DIFF case), which needs no alterparam of its own.
 
 The benches hold C2 at 0 F in single mode. ngspice takes a 0 F capacitor, but it changes the
 simulator's time steps, and the settling records differ from those without it by up to 85 uV on

@@ -60,7 +60,7 @@ Runs too long for CI are make targets whose results are recorded in doc/:
 
 ## Results
 
-From the whole `.ci/run` on a clean clone of commit 2619350 with an empty HOME on 2026-12-24, on 8 cores, with nothing else running: 26 min 54 s in all, within the specification's 30 minutes. `make test` runs the unit tests and both sign-off configurations side by side. `signoff run signoff/comparator.toml` and `signoff run signoff/dricap.toml` both ended in SIGNOFF PASS. The spec check of the comparator took 58 s, that of the macro 1596 s and its four faults 12 s, and the unit tests 6 min 11 s beside them. The longest single run was the conversion bench (12.5 to 18.7 minutes a corner, of which the noise deck of its model fit takes 4.5 to 7 minutes at typical and fast). The differential bench (7.2 to 7.5 minutes), the differential offset bench (5.5 to 5.7 minutes) and the trim search (5.1 to 5.7 minutes) start once the locked rows' benches have started and end the run (design notes, CI time). An earlier whole run with the differential mode, at commit 7f7c0de with the same circuits, took 38 min 41 s before the benches were reordered. A whole run on a clean clone of commit 738ed5f, which shares one deck builder between the array bench's runs and changes the documents, took 24 min 25 s, both configurations SIGNOFF PASS, with every row's figure the same as at 2619350.
+From the whole `.ci/run` on a clean clone of commit 2619350 with an empty HOME on 2026-12-24, on 8 cores, with nothing else running: 26 min 54 s in all, within the specification's 30 minutes. `make test` runs the unit tests and both sign-off configurations side by side. `signoff run signoff/comparator.toml` and `signoff run signoff/dricap.toml` both ended in SIGNOFF PASS. The spec check of the comparator took 58 s, that of the macro 1596 s and its four faults 12 s, and the unit tests 6 min 11 s beside them. The longest single run was the conversion bench (12.5 to 18.7 minutes a corner, of which the noise deck of its model fit takes 4.5 to 7 minutes at typical and fast). The differential bench (7.2 to 7.5 minutes), the differential offset bench (5.5 to 5.7 minutes) and the trim search (5.1 to 5.7 minutes) start once the locked rows' benches have started and end the run (design notes, CI time). An earlier whole run with the differential mode, at commit 7f7c0de with the same circuits, took 38 min 41 s before the benches were reordered. A whole run on a clean clone of commit 738ed5f, which shares one deck builder between the array bench's runs and changes the documents, took 24 min 25 s, both configurations SIGNOFF PASS, with every row's figure the same as at 2619350. The run at 089bfa0, which shares the mismatch records' row writer and the figure names between the two modes' benches, took 22 min 10 s with the same figures; its conversion bench took 9.3 to 14.5 minutes a corner and its differential bench 6.4 to 6.7.
 
 Every analog figure is from ngspice at the typical (tt, 27 C, 1.8 V), slow (ss, -40 C, 1.62 V, res and cap high) and fast (ff, 125 C, 1.98 V, res and cap low) corners and, for the sampled offset rows, in eight fixed-seed mismatch samples at typical. The comparator core is simulated from its layout, extracted with capacitance only, in every bench that holds the comparator ("extracted core" below); the integrator, array, bias and phase generator are simulated from their schematics. The logic rows are from Icarus, with the model at typical as the SAR's front end, and from the routed SAR. The comparator configuration found no DRC error in Magic or KLayout, matched its layout to its schematic in netgen, and caught the planted layout fault. The macro's four faults were caught: the dead start-up path (startup), the SAR that keeps a rejected bit (logic bench), the swapped select lines 3 and 4, which fail the array bench's weight row, and EXCN driven in phase with EXC, which fails the array bench's DIFF drive row.
 
