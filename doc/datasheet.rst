@@ -185,7 +185,7 @@ The conversion time is set by the clock alone, so it is the same at every corner
    * - Corner
      - Conversion time
      - Supply current
-     - Code error, five values
+     - Code error, five values of 20.1 to 239.9 Cu
    * - tt, 27 C, 1.8 V
      - 16 us (8 periods)
      - 235.4 uA
@@ -204,7 +204,7 @@ The specification sets the supply current at typical, at most 280 uA.
 Input range
 -----------
 
-A step is one array unit Cu, and the input range is 255.5 Cu, up to the top of code 255. The MIM capacitance of a part sets Cu, which the array's own simulation gives at each cap corner. The step is 25 fF at typical, so the 3.2 pF trim point and the 6.375 pF full scale hold at typical alone. At cap low the range ends at 5.40 pF, and a larger sensor reads 255. The transmitter's system calibration takes out the gain, and the sensor must be chosen for the cap-low range.
+A step is one array unit Cu, and the input range is 255.5 Cu, up to the top of code 255. The MIM capacitance of a part sets Cu, which the array's own simulation gives at each cap corner. The step is 25 fF at typical, so the 3.2 pF trim point and the 6.375 pF full scale hold at typical alone. At cap low the range ends at 5.40 pF, and a larger sensor reads 255. The specification's code error row, whose values reach 6.0 pF, therefore fails at the fast corner. The transmitter's system calibration takes out the gain, and the sensor must be chosen for the cap-low range.
 
 .. list-table:: Input range from the simulated array, whole sign-off run at commit 2619350 (array bench, schematic)
    :header-rows: 1
@@ -313,7 +313,7 @@ Without HOLD the search would end at the lowest code that decides 0, which leave
      - at least 8.4
      - 9.2070 (slow) to 11.875
      - mV
-     - whole sign-off run at commit 2619350, extracted core
+     - comparator testbench, first decision after the operating point with a 2 ns strobe ramp through 200 Ohm; with the phase generator's strobe and a decision every period the step is smaller (whole sign-off run at commit 2619350, extracted core)
    * - Threshold shift with HOLD asserted, at codes 1, 16 and 30, in steps to the next code
      - 0.4 to 0.6
      - 0.4646 to 0.5
@@ -323,7 +323,7 @@ Without HOLD the search would end at the lowest code that decides 0, which leave
      -
      - 0.341 (tt), 0.283 (ss), 0.406 (ff)
      - mV
-     - make trimstep at commit b77fd37, extracted core
+     - comparator testbench, first decision after the operating point with a 2 ns strobe ramp through 200 Ohm; with the phase generator's strobe and a decision every period the step is smaller (make trimstep at commit b77fd37, extracted core)
    * - Largest change of the trim step over temperature and supply
      - within +-10%
      - +8.9% (tt), +6.3% (ss), +11.3% (ff, at -40 C and 1.62 V, outside the budget)
@@ -335,7 +335,7 @@ Without HOLD the search would end at the lowest code that decides 0, which leave
      -
      - whole sign-off run at commit 2619350, extracted core
 
-The range limit of 8.4 mV is +-35 fF at 1.8 V. It covers the offset before trim (code 16), whose worst of the five offset conditions ran from -11.08 to +8.20 fF over the eight samples at typical (whole sign-off run at commit 2619350, extracted core). Offset over mismatch gives its spread in 32 samples at typical and at slow, and the trim's reach in sigma.
+The range limit of 8.4 mV is +-35 fF at 1.8 V. It covers the offset before trim (code 16), whose worst of the five offset conditions ran from -11.08 to +8.20 fF over the eight samples at typical (whole sign-off run at commit 2619350, extracted core). Offset over mismatch gives its spread in 32 samples at typical and at slow, and the trim's reach in sigma. That reach and the step of about 2.5 to 2.9 fF in the count's noise argument above rest on the range and step from the comparator testbench, first decision after the operating point with a 2 ns strobe ramp through 200 Ohm; with the phase generator's strobe and a decision every period the step is smaller.
 
 Offset after trim against temperature
 -------------------------------------

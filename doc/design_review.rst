@@ -44,7 +44,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - startup bench at every corner, and the crossing runs
    * - 7
      - At cap low the unit is 21.1 fF and the input range is 255.5 Cu = 5.40 pF, so a 6.0 pF sensor reads 255. No locked row sees it, because the benches set sensors in units of Cu.
-     - range short at cap low
+     - the specification's code error row fails at 6.0 pF at the fast corner; listed as unmet
      - None in the circuit. A fixed 25 fF step at typical and a MIM unit that moves from -16% to +18% cannot give 6.375 pF at cap low. The datasheet gives the range at each corner from the simulated array.
      - conversion bench prints array_pf and range_pf at each corner
    * - 8
