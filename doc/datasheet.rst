@@ -536,9 +536,9 @@ The offset in DIFF mode is the comparator's alone, since bank 7 does not move in
 Every row
 ---------
 
-The table holds every row of the specification and every row that the design adds, from the whole ``.ci/run`` on a clean clone on 2026-12-24 at commit 2619350, which ended in SIGNOFF PASS. Typical is tt, 27 C, 1.8 V, slow is ss, -40 C, 1.62 V with res and cap high, and fast is ff, 125 C, 1.98 V with res and cap low. A blank cell is a corner at which the row is not run. The mismatch column gives the worst of the eight fixed-seed samples at typical. Every bench that holds the comparator simulates its core from the extracted layout, and the other blocks from their schematics. ``doc/plots/rows.py`` generated the table from that run's spec/values.csv.
+The table holds every row of the specification and every row that the design adds, from the whole ``.ci/run`` on a clean clone on 2026-12-24 at commit d6b5f3a, which ended in SIGNOFF PASS with every figure the same as in the run at commit 2619350 that the other tables name. Typical is tt, 27 C, 1.8 V, slow is ss, -40 C, 1.62 V with res and cap high, and fast is ff, 125 C, 1.98 V with res and cap low. A blank cell is a corner at which the row is not run. The mismatch column gives the worst of the eight fixed-seed samples at typical. Every bench that holds the comparator simulates its core from the extracted layout, and the other blocks from their schematics. ``doc/plots/rows.py`` generated the table from that run's spec/values.csv.
 
-.. list-table:: Every row, whole sign-off run at commit 2619350
+.. list-table:: Every row, whole sign-off run at commit d6b5f3a
    :header-rows: 1
    :widths: 34 12 9 9 9 11 6 10
 
@@ -558,7 +558,7 @@ The table holds every row of the specification and every row that the design add
      -
      - LSB
      - extracted core
-   * - Code error after trim, five values from 0.5 to 6 pF
+   * - Code error after trim, five values of 20.1 to 239.9 Cu at the corner (0.5 to 6 pF at typical)
      - at most 1
      - 0.4
      - 0.4
