@@ -335,7 +335,7 @@ Without HOLD the search would end at the lowest code that decides 0, which leave
      -
      - whole sign-off run at commit 2619350, extracted core
 
-The range limit of 8.4 mV is +-35 fF at 1.8 V. It covers the offset before trim (code 16), whose worst of the five offset conditions ran from -11.08 to +8.20 fF over the eight samples at typical (whole sign-off run at commit 2619350, extracted core). Offset over mismatch gives its spread in 32 samples at typical and at slow, and the trim's reach in sigma. That reach and the step of about 2.5 to 2.9 fF in the count's noise argument above rest on the range and step from the comparator testbench, first decision after the operating point with a 2 ns strobe ramp through 200 Ohm; with the phase generator's strobe and a decision every period the step is smaller.
+The range limit of 8.4 mV is +-35 fF at 1.8 V. It covers the offset before trim (code 16), whose worst of the five offset conditions ran from -11.08 to +8.20 fF over the eight samples at typical (whole sign-off run at commit 2619350, extracted core). Offset over mismatch gives its spread in 32 samples at typical and at slow, and the trim's reach in sigma. That reach and the step of about 2.5 to 2.9 fF in the count's noise argument above rest on the range and step of this table, and hold under the same testbench conditions.
 
 Offset after trim against temperature
 -------------------------------------
