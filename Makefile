@@ -5,28 +5,41 @@ CS ?= 3.2p
 CS2 ?= 0
 DIFF ?= 0
 TRIM ?=
-PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
 
+# Python runs in the project's own environment, built from requirements.txt on first use; its
+# bin/ leads PATH, so the benches that signoff starts as python3 run in it too
+# the interpreter that the environment is made from, also when make runs inside it
+BASE_PYTHON := $(shell python3 -c 'import sys; print(getattr(sys, "_base_executable", sys.executable))')
+VENV := $(CURDIR)/build/venv
+PYTHON := $(VENV)/bin/python3
+export PATH := $(VENV)/bin:$(PATH)
 export TMPDIR := /tmp
 
-.PHONY: all build run trim model sar flow core crossings mismatch mismatch-diff trimstep drift contributions noisy-trim trim-model tolerances offset-curve plots test pytest signoff signoff-comparator signoff-dricap clean
+.PHONY: all build venv run trim model sar flow core crossings mismatch mismatch-diff trimstep drift contributions noisy-trim trim-model tolerances offset-curve plots test pytest signoff signoff-comparator signoff-dricap clean
 
 all: build
 
-build: build/sar_cosim.vvp
+build: venv build/sar_cosim.vvp
+
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	$(BASE_PYTHON) -m venv --clear $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
 build/sar_cosim.vvp: rtl/sar.sv rtl/sar_cosim.sv
 	@mkdir -p build
 	iverilog -g2012 -o $@ $^
 
 # arguments are checked before anything is built, drawn or extracted
-run:
+run: venv
 	@$(PYTHON) -m dricap.cli check run '--corner=$(CORNER)' '--temp=$(TEMP)' '--vdd=$(VDD)' '--cs=$(CS)' '--cs2=$(CS2)' '--diff=$(DIFF)' '--trim=$(TRIM)'
 	@$(MAKE) --no-print-directory build core
 	@$(PYTHON) -m dricap.cli run '--corner=$(CORNER)' '--temp=$(TEMP)' '--vdd=$(VDD)' '--cs=$(CS)' '--cs2=$(CS2)' '--diff=$(DIFF)' '--trim=$(TRIM)'
 
-trim:
+trim: venv
 	@$(PYTHON) -m dricap.cli check trim '--corner=$(CORNER)'
 	@$(MAKE) --no-print-directory build core
 	@$(PYTHON) -m dricap.cli trim '--corner=$(CORNER)'
@@ -34,10 +47,10 @@ trim:
 model: build core
 	@$(PYTHON) -m dricap.modelrun '--corner=$(CORNER)' '--temp=$(TEMP)' '--vdd=$(VDD)'
 
-sar:
+sar: venv
 	$(PYTHON) -m dricap.sarbench
 
-flow:
+flow: venv
 	$(PYTHON) -m dricap.flow
 
 core:
@@ -53,19 +66,19 @@ mismatch: build
 mismatch-diff: build core
 	$(PYTHON) -m dricap.mismatchdiff
 
-trimstep:
+trimstep: venv
 	$(PYTHON) -m dricap.trimstep
 
 drift: build core
 	$(PYTHON) -m dricap.drift
 
-contributions:
+contributions: venv
 	$(PYTHON) -m dricap.contributions
 
-noisy-trim: core
+noisy-trim: venv core
 	$(PYTHON) -m dricap.noisytrim
 
-trim-model:
+trim-model: venv
 	$(PYTHON) -m dricap.searchmodel
 
 tolerances: build core
@@ -74,7 +87,7 @@ tolerances: build core
 offset-curve: build
 	$(PYTHON) -m dricap.offset_curve
 
-plots:
+plots: venv
 	PYTHONPATH=. $(PYTHON) doc/plots/transfer.py
 	PYTHONPATH=. $(PYTHON) doc/plots/offset_curve.py
 

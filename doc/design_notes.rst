@@ -244,6 +244,12 @@ conversion bench. The whole run at commit 2619350 on a clean clone, with nothing
 machine, then took 26 min 54 s on 8 cores, and both configurations ended in SIGNOFF PASS. The
 run at 738ed5f took 24 min 25 s, and that at 089bfa0 22 min 10 s, with the same figure in every row.
 
+.ci/run installed the Python packages with pip into the python3 that came first on PATH. Debian's
+own python3 refuses such installs (externally-managed-environment), so with the system's PATH the
+run would have stopped before its first test. The Makefile now builds its own environment,
+build/venv, from requirements.txt on first use, and puts its bin/ first on PATH in every recipe,
+so the benches that signoff starts as python3 run in it; .ci/run builds it with ``make venv``.
+
 Comparator bench: a low decision below 0 V
 -------------------------------------------
 

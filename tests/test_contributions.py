@@ -15,7 +15,7 @@ def threshold(name, steps=STEPS):
 
 def test_threshold_from_the_decisions():
     # low at 0, high at 4 and 2 mV leaves 0 to 2 mV
-    assert threshold("threshold_1mv.log") == pytest.approx(1e-3, abs=1e-12)
+    assert threshold("threshold_1mv.txt") == pytest.approx(1e-3, abs=1e-12)
 
 
 def test_threshold_follows_a_moved_window():
@@ -28,7 +28,7 @@ def test_threshold_follows_a_moved_window():
 
 def test_threshold_outside_the_window_names_its_side():
     with pytest.raises(contributions.Unbracketed) as found:
-        threshold("unbracketed_low.log")
+        threshold("unbracketed_low.txt")
     assert found.value.side == "below"
     swapped = "decision -0.008 1.8\ndecision 0.008 0\n"
     with pytest.raises(ValueError, match="low end decided high"):
@@ -36,8 +36,8 @@ def test_threshold_outside_the_window_names_its_side():
 
 
 @pytest.mark.parametrize("name, message", [
-    ("undecided.log", "neither rail"), ("not_measured.log", "not measured"), ("short.log", "2 bisection steps"),
-    ("wrong_middle.log", "not at"), ("garbled.log", "cannot read"), ("error.log", "ngspice")])
+    ("undecided.txt", "neither rail"), ("not_measured.txt", "not measured"), ("short.txt", "2 bisection steps"),
+    ("wrong_middle.txt", "not at"), ("garbled.txt", "cannot read"), ("error.txt", "ngspice")])
 def test_a_broken_run_gives_no_threshold(name, message):
     with pytest.raises(ValueError, match=message):
         threshold(name)
@@ -202,14 +202,14 @@ NAMES = {"comparator_core.xm1": "m.xdut.xcore.xm1.msky130_fd_pr__nfet_01v8_lvt",
 
 
 def test_draws_are_read_for_every_device():
-    found = contributions.read_draws((CASES / "draws.log").read_text(), NAMES)
+    found = contributions.read_draws((CASES / "draws.txt").read_text(), NAMES)
     assert found == {"comparator_core.xm1": 6.062643e-04, "comparator_core.xm2": -8.66504e-05}
     with pytest.raises(ValueError, match="no delvto for comparator_core.xm3"):
-        contributions.read_draws((CASES / "draws.log").read_text(), {**NAMES, "comparator_core.xm3": "m.x.xm3"})
+        contributions.read_draws((CASES / "draws.txt").read_text(), {**NAMES, "comparator_core.xm3": "m.x.xm3"})
     with pytest.raises(ValueError, match="no comparator transistor"):
-        contributions.read_draws((CASES / "draws.log").read_text(), {"comparator_core.xm1": NAMES["comparator_core.xm1"]})
+        contributions.read_draws((CASES / "draws.txt").read_text(), {"comparator_core.xm1": NAMES["comparator_core.xm1"]})
     with pytest.raises(ValueError, match="cannot read"):
-        contributions.read_draws((CASES / "draws.log").read_text().replace("6.062643e-04", "6.06x"), NAMES)
+        contributions.read_draws((CASES / "draws.txt").read_text().replace("6.062643e-04", "6.06x"), NAMES)
 
 
 def test_a_raised_threshold_acts_as_a_lowered_gate():
