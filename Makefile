@@ -34,13 +34,13 @@ build/sar_cosim.vvp: rtl/sar.sv rtl/sar_cosim.sv
 	iverilog -g2012 -o $@ $^
 
 # arguments are checked before anything is built, drawn or extracted
-run: venv
-	@$(PYTHON) -m dricap.cli check run '--corner=$(CORNER)' '--temp=$(TEMP)' '--vdd=$(VDD)' '--cs=$(CS)' '--cs2=$(CS2)' '--diff=$(DIFF)' '--trim=$(TRIM)'
+run:
+	@$(BASE_PYTHON) -m dricap.arguments run '--corner=$(CORNER)' '--temp=$(TEMP)' '--vdd=$(VDD)' '--cs=$(CS)' '--cs2=$(CS2)' '--diff=$(DIFF)' '--trim=$(TRIM)'
 	@$(MAKE) --no-print-directory build core
 	@$(PYTHON) -m dricap.cli run '--corner=$(CORNER)' '--temp=$(TEMP)' '--vdd=$(VDD)' '--cs=$(CS)' '--cs2=$(CS2)' '--diff=$(DIFF)' '--trim=$(TRIM)'
 
-trim: venv
-	@$(PYTHON) -m dricap.cli check trim '--corner=$(CORNER)'
+trim:
+	@$(BASE_PYTHON) -m dricap.arguments trim '--corner=$(CORNER)'
 	@$(MAKE) --no-print-directory build core
 	@$(PYTHON) -m dricap.cli trim '--corner=$(CORNER)'
 

@@ -248,7 +248,12 @@ run at 738ed5f took 24 min 25 s, and that at 089bfa0 22 min 10 s, with the same 
 own python3 refuses such installs (externally-managed-environment), so with the system's PATH the
 run would have stopped before its first test. The Makefile now builds its own environment,
 build/venv, from requirements.txt on first use, and puts its bin/ first on PATH in every recipe,
-so the benches that signoff starts as python3 run in it; .ci/run builds it with ``make venv``.
+so the benches that signoff starts as python3 run in it; .ci/run builds it with ``make venv``. The
+first whole run in it failed six unit tests and stopped five at set-up: the layout tests import klayout, which the old
+python3 had from an earlier install, and make run and make trim built the environment before
+checking their arguments, so a bad argument left build/ behind. klayout is now in
+requirements.txt, and the check is dricap/arguments.py, which needs the standard library alone and
+which make runs with the base python3 before it builds anything.
 
 Comparator bench: a low decision below 0 V
 -------------------------------------------

@@ -6,19 +6,19 @@ import sys
 
 import pytest
 
-from dricap import cli, setup
+from dricap import arguments, cli, setup
 
 
 @pytest.mark.parametrize("text, value", [("3.2p", 3.2e-12), ("1.892p", 1.892e-12), ("3200f", 3.2e-12),
                                          ("3.2e-12", 3.2e-12), ("0", 0.0), ("6.375pF", 6.375e-12)])
 def test_capacitance(text, value):
-    assert cli.capacitance(text) == pytest.approx(value)
+    assert arguments.capacitance(text) == pytest.approx(value)
 
 
 @pytest.mark.parametrize("text", ["", "abc", "-1p", "9p", "3.2q", "1e-9"])
 def test_capacitance_refused(text):
     with pytest.raises(ValueError):
-        cli.capacitance(text)
+        arguments.capacitance(text)
 
 
 @pytest.mark.parametrize("arguments, message", [
@@ -71,9 +71,9 @@ def test_negative_capacitance_reaches_the_range_check(capsys, tmp_path):
 
 
 def test_joined_keeps_ordinary_words():
-    assert cli.joined(["run", "--cs", "-1p", "--temp=-40", "--vdd", "1.8"]) == \
+    assert arguments.joined(["run", "--cs", "-1p", "--temp=-40", "--vdd", "1.8"]) == \
         ["run", "--cs=-1p", "--temp=-40", "--vdd=1.8"]
-    assert cli.joined(["run", "--cs", "--temp", "-40"]) == ["run", "--cs", "--temp=-40"]
+    assert arguments.joined(["run", "--cs", "--temp", "-40"]) == ["run", "--cs", "--temp=-40"]
 
 
 def test_make_run_passes_a_negative_value_whole(tmp_path):
@@ -201,7 +201,7 @@ def make(copy, *arguments):
 @pytest.mark.parametrize("assignment, message", BAD_MAKE_ARGUMENTS)
 def test_check_gives_one_line_for_a_bad_argument(assignment, message):
     name, value = assignment.split("=")
-    result = subprocess.run([sys.executable, "-m", "dricap.cli", "check", "run", f"--{name.lower()}={value}"],
+    result = subprocess.run([sys.executable, "-m", "dricap.arguments", "run", f"--{name.lower()}={value}"],
                             cwd=setup.ROOT, capture_output=True, text=True, timeout=60)
     assert result.returncode != 0
     lines = result.stderr.strip().splitlines()
@@ -235,20 +235,28 @@ def test_check_of_good_arguments_makes_nothing(capsys, tmp_path, monkeypatch):
         raise AssertionError("check must not set up a run")
 
     monkeypatch.setattr(setup, "from_arguments", refused)
-    monkeypatch.setattr(cli, "Macro", refused)
-    monkeypatch.setattr(cli, "CountingMacro", refused)
     folder = tmp_path / "run"
-    assert cli.main(["check", "run", "--corner", "ss", "--temp", "-40", "--vdd", "1.62", "--cs", "6.375p",
-                     "--trim", "31", "--folder", str(folder)]) == 0
-    assert cli.main(["check", "trim", "--corner", "ff", "--folder", str(folder)]) == 0
+    assert arguments.main(["run", "--corner", "ss", "--temp", "-40", "--vdd", "1.62", "--cs", "6.375p",
+                           "--trim", "31", "--folder", str(folder)]) == 0
+    assert arguments.main(["trim", "--corner", "ff", "--folder", str(folder)]) == 0
     captured = capsys.readouterr()
     assert captured.out == "" and captured.err == ""
     assert not folder.exists()
 
 
 def test_check_needs_a_command(capsys):
-    assert cli.main(["check"]) == 2
+    assert arguments.main([]) == 2
     assert len(capsys.readouterr().err.strip().splitlines()) == 1
+
+
+def test_check_loads_neither_the_simulator_nor_numpy():
+    # make runs the check with the base python3, before the project's environment exists
+    probe = ("import sys, dricap.arguments\n"
+             "loaded = sorted({'numpy', 'dricap.macro', 'dricap.ngspice'} & set(sys.modules))\n"
+             "print(*loaded)\n"
+             "sys.exit(1 if loaded else 0)")
+    result = subprocess.run([sys.executable, "-c", probe], cwd=setup.ROOT, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
 
 
 def test_make_run_passes_the_pair_and_its_mode(monkeypatch, capsys, tmp_path):

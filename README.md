@@ -128,4 +128,4 @@ Runs kept outside CI are recorded in doc/, failures too: the differential offset
 
 ## Packages
 
-The Python code uses numpy, scipy and pytest, and the plot scripts use matplotlib, all installed from `requirements.txt` into the Makefile's own environment, build/venv, which any make target that runs Python builds on first use (matplotlib is there because the unit tests run the plot scripts). Its bin/ leads PATH in every recipe, so the benches that signoff starts as python3 run in it. The layout script uses klayout, the klayout.db module of the PDK tools' Python (`$PYTHON_EXE`); `.ci/run` installs klayout from PyPI into build/venv where that module is missing.
+The Python code uses numpy, scipy and pytest, the plot scripts use matplotlib and the layout script and its tests klayout, all installed from `requirements.txt` into the Makefile's own environment, build/venv, which any make target that runs Python builds on first use (matplotlib is there because the unit tests run the plot scripts). Its bin/ leads PATH in every recipe, so the benches that signoff starts as python3 run in it. `make core` runs the layout script in the PDK tools' Python (`$PYTHON_EXE`); `.ci/run` points `$PYTHON_EXE` at build/venv where that Python lacks klayout.db. The arguments of `make run` and `make trim` are checked with the base python3, before the environment is built.
