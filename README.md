@@ -66,7 +66,7 @@ Every analog figure is from ngspice at the typical (tt, 27 C, 1.8 V), slow (ss, 
 
 At the three corners the array unit was 25.064, 29.466 and 21.122 fF, so the input range (255.5 units) was 6.40, 7.53 and 5.40 pF in single mode and -3.21 to +3.20, -3.77 to +3.76 and -2.70 to +2.69 pF in DIFF mode, and the macro drew 235.4, 151.3 and 389.9 uA on average during a conversion (235.3 uA in DIFF mode at typical). The model's parameters, from the conversion and differential benches' block simulations, gave the same five codes as the transistors in both modes at every corner; its offset after trim at the corners' own conditions was -0.37, -1.00 and 0.00 fF, its noise estimate 1.64, 1.83 and 1.52 fF, and its decision noise with the latch 1.68, 1.87 and 1.55 fF. The trim codes over the eight samples ran from 13 to 19.
 
-A whole run on a clean clone of commit d6b5f3a, which changes documents and the copied limits file alone, took 27 min 10 s (182 CPU minutes), both configurations SIGNOFF PASS, with every row's figure the same as at 2619350. Each row below gives its worst value over the corners and samples at which it runs, where that was, and the least and greatest values (doc/plots/rows.py --markdown generated the table from the spec/values.csv of the run at d6b5f3a). The worst of a row with limits is the value nearest a limit; a reported-only row gives its largest magnitude.
+A whole run on a clean clone of commit d6b5f3a, which changes documents and the copied limits file alone, took 27 min 10 s (182 CPU minutes), both configurations SIGNOFF PASS, with every row's figure the same as at 2619350. A whole run on a clean clone of commit f68d9ed, whose Python runs in the Makefile's environment under build/venv, with the system's own python3 first on PATH, took 28 min 12 s (196 CPU minutes), both configurations SIGNOFF PASS and 577 unit tests passed, with the same figure in every row. Each row below gives its worst value over the corners and samples at which it runs, where that was, and the least and greatest values (doc/plots/rows.py --markdown generated the table from the spec/values.csv of the run at d6b5f3a). The worst of a row with limits is the value nearest a limit; a reported-only row gives its largest magnitude.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Source |
 |---|---|---|---|---|---|---|---|
